@@ -1,0 +1,50 @@
+# ----------------------------------------------------------------------
+# Makefile
+# dac10 layouts, tests and sign-off
+# ----------------------------------------------------------------------
+
+BASE_PYTHON ?= $(or $(PYTHON_EXE),python3)
+VENV        := build/venv
+PYTHON      := $(VENV)/bin/python
+SIGNOFF     ?= signoff
+CELLS       := cs_quarter sw_cell
+GDS         := $(CELLS:%=build/gds/%.gds)
+LIBRARY     := $(wildcard transistorgrid/*.py)
+
+.PHONY: dac10 test unit gds ci-budget clean
+
+# ---- main job --------------------------------------------------------
+
+dac10: gds
+	$(SIGNOFF) run signoff/dac10.toml --only drc,lvs,pex
+
+gds: $(GDS)
+
+build/gds/%.gds: designs/dac10/build.py $(LIBRARY) | $(VENV)/.done
+	$(PYTHON) designs/dac10/build.py --out build/gds $*
+
+# ---- tests -----------------------------------------------------------
+
+test: unit
+	rm -rf build/gds
+	$(MAKE) gds
+	$(SIGNOFF) run signoff/dac10.toml
+
+unit: | $(VENV)/.done
+	$(PYTHON) -m pytest -q tests
+
+# ---- studies ---------------------------------------------------------
+
+ci-budget: | $(VENV)/.done
+	$(PYTHON) benches/core_timing.py
+
+# ---- set-up ----------------------------------------------------------
+
+$(VENV)/.done:
+	$(BASE_PYTHON) -m venv --system-site-packages $(VENV)
+	$(PYTHON) -c "import klayout.db, numpy"
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest
+	touch $@
+
+clean:
+	rm -rf build

@@ -1,0 +1,142 @@
+# ----------------------------------------------------------------------
+# build.py
+# dac10 leaf cell layouts
+# ----------------------------------------------------------------------
+
+import argparse
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
+
+from transistorgrid import Device                        # noqa: E402
+from transistorgrid import draw                          # noqa: E402
+from transistorgrid.tech import nm, rule                 # noqa: E402
+
+# ---- planning sizes (um) ---------------------------------------------
+
+UNIT_W, UNIT_L = 1.0, 6.0
+CASCODE_W, CASCODE_L, CASCODE_FINGERS = 2.0, 0.5, 2
+SWITCH_W, SWITCH_L, SWITCH_FINGERS = 2.0, 0.5, 2
+
+PFET = "pfet_g5v0d10v5"
+
+
+def well(cell, parts):
+    """One nwell with its hvi over a list of boxes, at the HV enclosure."""
+    grow = nm(rule("difftap.8hv"))
+    outline = draw.span(parts).enlarged(grow, grow)
+    draw.box(cell, "nwell", outline.left, outline.bottom, outline.right, outline.top)
+    draw.box(cell, "hvi", outline.left, outline.bottom, outline.right, outline.top)
+    return outline
+
+
+def diffusion(device, x, y, mirror=False):
+    top = y - device.w_nm if mirror else y + device.w_nm
+    return draw.kdb.Box(x, min(y, top), x + device.length, max(y, top))
+
+
+# ---- cs_quarter ------------------------------------------------------
+
+def cs_quarter(layout):
+    """Four M1 units as two mirrored rows of two fingers sharing the drain bus."""
+    cell = layout.create_cell("cs_quarter")
+    unit = Device(PFET, w=UNIT_W, l=UNIT_L, fingers=2)
+
+    lower = unit.place(cell, 0, 0)
+    shift = lower["D"].top + lower["D"].bottom
+    upper = unit.place(cell, 0, shift, mirror=True)
+
+    # VBP strap along the gate pads
+    gate = lower["G"] + upper["G"]
+    draw.box(cell, "met1", gate.left, gate.bottom, gate.right, gate.top)
+
+    # VDD strap through the last source stripes
+    right = lower["S"].right
+    draw.box(cell, "met1", right - 230, lower["S"].bottom, right, upper["S"].top)
+
+    # taps under both source buses
+    taps = []
+    for bus in (lower["S"], upper["S"]):
+        taps.append(draw.tap_strip(cell, 0, unit.length, bus.center().y))
+    parts = [diffusion(unit, 0, 0), diffusion(unit, 0, shift, mirror=True)]
+    parts += [draw.kdb.Box(0, t.bottom - 65, unit.length, t.top + 65) for t in taps]
+    well(cell, parts)
+
+    draw.port(cell, "met1", lower["S"], "VDD")
+    draw.port(cell, "met1", gate, "VBP")
+    draw.port(cell, "met1", lower["D"], "D")
+    return cell
+
+
+# ---- sw_cell ---------------------------------------------------------
+
+def sw_cell(layout):
+    """Cascode M2 in a VDD well under the switch pair M3/M4 in a common-node well."""
+    cell = layout.create_cell("sw_cell")
+    cascode = Device(PFET, w=CASCODE_W, l=CASCODE_L, fingers=CASCODE_FINGERS)
+    switch = Device(PFET, w=SWITCH_W, l=SWITCH_L, fingers=SWITCH_FINGERS)
+    metal_space = nm(rule("m1.2"))
+
+    # cascode and its VDD tap below the branch bus
+    m2 = cascode.place(cell, 0, 0)
+    tap_half = 145
+    vdd_y = m2["S"].bottom - metal_space - tap_half
+    vdd = draw.tap_strip(cell, 0, cascode.length, vdd_y)
+    vdd_well = well(cell, [diffusion(cascode, 0, 0),
+                           draw.kdb.Box(0, vdd.bottom - 65, cascode.length, vdd.top + 65)])
+
+    # switch pair in its own well, tap on the common node
+    grow = nm(rule("difftap.8hv"))
+    tap_reach = -switch.source_bus[0] + 65
+    base = vdd_well.top + nm(rule("nwell.8")) + grow + tap_reach
+    base = -(-base // 10) * 10
+    bar_end = switch.gate_x(switch.fingers - 1) + switch.l_nm
+    npc_overhang = nm(rule("licon.15")) - nm(rule("licon.8a"))
+    second = bar_end + 2 * npc_overhang + nm(rule("npc.2")) + switch.tab
+    second = -(-second // 10) * 10
+    m3 = switch.place(cell, 0, base)
+    m4 = switch.place(cell, second, base)
+    common = draw.tap_strip(cell, 0, second + switch.length, m3["S"].center().y)
+    well(cell, [diffusion(switch, 0, base), diffusion(switch, second, base),
+                draw.kdb.Box(0, common.bottom - 65, second + switch.length, common.top + 65)])
+
+    # common node riser
+    drain = m2["D"]
+    draw.box(cell, "met1", drain.left, drain.bottom, drain.right, common.top)
+
+    draw.port(cell, "met1", vdd, "VDD")
+    draw.port(cell, "met1", m2["G"], "VBC")
+    draw.port(cell, "met1", m2["S"], "BR")
+    draw.port(cell, "met1", m3["G"], "SWP")
+    draw.port(cell, "met1", m4["G"], "SWN")
+    draw.port(cell, "met1", m3["D"], "IOUTP")
+    draw.port(cell, "met1", m4["D"], "IOUTN")
+    return cell
+
+
+CELLS = {"cs_quarter": cs_quarter, "sw_cell": sw_cell}
+
+
+def main():
+    parser = argparse.ArgumentParser(description="write the dac10 leaf cell layouts")
+    parser.add_argument("--out", default="build/gds")
+    parser.add_argument("cells", nargs="*", default=sorted(CELLS))
+    args = parser.parse_args()
+    os.makedirs(args.out, exist_ok=True)
+    for name in args.cells:
+        if name not in CELLS:
+            parser.error(f"unknown cell '{name}'")
+        layout = draw.new_layout()
+        cell = CELLS[name](layout)
+        for other in [c for c in layout.each_cell() if c.cell_index() != cell.cell_index()]:
+            other.delete()
+        path = os.path.join(args.out, f"{name}.gds")
+        layout.write(path)
+        area = cell.bbox().width() * cell.bbox().height() / 1e6
+        print(f"{name}: {cell.bbox().width() / 1000:.3f} x {cell.bbox().height() / 1000:.3f} um, "
+              f"{area:.1f} um2 -> {path}")
+
+
+if __name__ == "__main__":
+    main()

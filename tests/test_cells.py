@@ -1,0 +1,64 @@
+# ----------------------------------------------------------------------
+# test_cells.py
+# dac10 leaf cells against their schematics
+# ----------------------------------------------------------------------
+
+import os
+import re
+import sys
+
+import klayout.db as kdb
+import pytest
+
+from transistorgrid import draw
+
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+sys.path.insert(0, os.path.join(ROOT, "designs", "dac10"))
+
+import build  # noqa: E402
+
+
+def schematic(name):
+    """Ports and (W, L) of every device in a cell's schematic."""
+    path = os.path.join(ROOT, "designs", "dac10", f"{name}.spice")
+    ports, sizes = None, []
+    for line in open(path):
+        words = line.split()
+        if words[:2] == [".subckt", name]:
+            ports = words[2:]
+        elif words and words[0].upper().startswith("XM"):
+            values = dict(re.findall(r"(\w+)=([\d.]+)", line))
+            sizes.append((float(values["W"]), float(values["L"])))
+    return ports, sizes
+
+
+def drawn(name):
+    layout = draw.new_layout()
+    cell = build.CELLS[name](layout)
+    diff = kdb.Region(cell.begin_shapes_rec(draw.layer_index(layout, "diff")))
+    poly = kdb.Region(cell.begin_shapes_rec(draw.layer_index(layout, "poly")))
+    gates = [(g.bbox().height() / 1000, g.bbox().width() / 1000)
+             for g in (diff & poly).merged().each()]
+    index = draw.layer_index(layout, "met1.label")
+    texts = [s.text.string for s in cell.shapes(index).each() if s.is_text()]
+    return gates, texts
+
+
+@pytest.mark.parametrize("name", sorted(build.CELLS))
+def test_ports_labelled_on_metal(name):
+    ports, _ = schematic(name)
+    _, texts = drawn(name)
+    assert sorted(texts) == sorted(ports)
+
+
+@pytest.mark.parametrize("name", sorted(build.CELLS))
+def test_total_gate_area(name):
+    _, sizes = schematic(name)
+    gates, _ = drawn(name)
+    assert sum(w * l for w, l in gates) == pytest.approx(sum(w * l for w, l in sizes))
+    assert {l for _, l in gates} == {l for _, l in sizes}
+
+
+def test_quarter_has_four_units():
+    gates, _ = drawn("cs_quarter")
+    assert gates == [(1.0, 6.0)] * 4

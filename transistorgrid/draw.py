@@ -1,0 +1,105 @@
+# ----------------------------------------------------------------------
+# draw.py
+# boxes, contact arrays, taps and port labels
+# ----------------------------------------------------------------------
+
+import klayout.db as kdb
+
+from .tech import DBU, layer, rule, nm
+
+
+def new_layout():
+    layout = kdb.Layout()
+    layout.dbu = DBU
+    return layout
+
+
+def layer_index(layout, name):
+    number, datatype = layer(name)
+    return layout.layer(number, datatype)
+
+
+def box(cell, name, x0, y0, x1, y1):
+    """Rectangle in database units; corners in any order."""
+    shape = kdb.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+    cell.shapes(layer_index(cell.layout(), name)).insert(shape)
+    return shape
+
+
+def fit(length, size, space, margin):
+    """Count and first offset of cuts that fit along a length."""
+    room = length - 2 * margin
+    count = (room + space) // (size + space)
+    if count < 1:
+        return 0, 0
+    span = count * size + (count - 1) * space
+    start = margin + ((room - span) // 10) * 5
+    return count, start
+
+
+def cut_row(cell, name, x0, x1, y0, size, space, margin):
+    """Row of square cuts along x between x0 and x1, bottom edge at y0."""
+    count, start = fit(x1 - x0, size, space, margin)
+    cuts = []
+    for index in range(count):
+        left = x0 + start + index * (size + space)
+        cuts.append(box(cell, name, left, y0, left + size, y0 + size))
+    return cuts
+
+
+def cut_column(cell, name, y0, y1, x0, size, space, margin):
+    """Column of square cuts along y between y0 and y1, left edge at x0."""
+    count, start = fit(y1 - y0, size, space, margin)
+    cuts = []
+    for index in range(count):
+        bottom = y0 + start + index * (size + space)
+        cuts.append(box(cell, name, x0, bottom, x0 + size, bottom + size))
+    return cuts
+
+
+def span(shapes):
+    """Bounding box of a list of boxes."""
+    total = kdb.Box()
+    for shape in shapes:
+        total += shape
+    return total
+
+
+# ---- well taps -------------------------------------------------------
+
+def tap_strip(cell, x0, x1, yc, kind="n"):
+    """Contacted tap strip centred on yc, with li and a met1 strap.
+
+    Returns the met1 strap box.
+    """
+    contact = nm(rule("licon.1"))
+    tap_half = contact // 2 + nm(rule("licon.7")) + 5
+    implant = "nsdm" if kind == "n" else "psdm"
+    tap = box(cell, "tap", x0, yc - tap_half, x1, yc + tap_half)
+    grow = nm(rule("nsd.psd.5"))
+    box(cell, implant, x0 - grow, tap.bottom - grow, x1 + grow, tap.top + grow)
+
+    bottom = yc - contact // 2
+    cuts = cut_row(cell, "licon", x0, x1, bottom, contact,
+                   nm(rule("licon.2")), nm(rule("licon.7")))
+    strip = span(cuts)
+    li_end = nm(rule("li.5"))
+    box(cell, "li", strip.left - li_end, strip.bottom, strip.right + li_end, strip.top)
+
+    mcon = nm(rule("ct.1"))
+    vias = cut_row(cell, "mcon", strip.left - li_end, strip.right + li_end,
+                   yc - mcon // 2, mcon, nm(rule("ct.2")), 0)
+    vias_box = span(vias)
+    end = nm(rule("m1.5"))
+    return box(cell, "met1", min(x0, vias_box.left - end), vias_box.bottom - end,
+               max(x1, vias_box.right + end), vias_box.top + end)
+
+
+# ---- ports -----------------------------------------------------------
+
+def port(cell, metal, shape, text):
+    """Pin shape and text label of a port on a metal layer."""
+    cell.shapes(layer_index(cell.layout(), metal + ".pin")).insert(shape)
+    centre = shape.center()
+    label = kdb.Text(text, kdb.Trans(centre.x, centre.y))
+    cell.shapes(layer_index(cell.layout(), metal + ".label")).insert(label)

@@ -1,0 +1,55 @@
+# transistorgrid
+
+transistorgrid is a Python library that draws matched analog structures for the SKY130 thick-oxide devices (pfet_g5v0d10v5 and nfet_g5v0d10v5) with klayout.db. Every device, tap, contact and via is drawn from the SKY130 rules by the library itself. No kit cell or device layout is copied.
+
+The library is proved on `dac10`, the analog core of a 10-bit current-steering DAC segmented as 6 thermometer bits and 4 binary bits. The LSB current is 1 uA, the full-scale current 1.023 mA, and the supply 3.3 V. Each of the 63 thermometer branches and 4 binary branches is a PMOS current source, a PMOS cascode and a PMOS switch pair. The core is signed off over corners and mismatch after extraction.
+
+## 1. Commands
+
+Both commands do their own set-up on a fresh machine.
+
+| Command | What it does |
+|---|---|
+| `make dac10` | builds the GDS of every cell and runs DRC, LVS and extraction through `signoff` |
+| `make test` | runs the unit tests, builds every layout from source and runs the whole sign-off |
+
+The layouts are written to `build/gds/`, and the sign-off logs and `report.json` to `build/signoff/dac10/`.
+
+## 2. Tools
+
+The project needs the following tools on the machine. CI installs any system package it uses that is missing.
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction, specification rows and faults |
+| Magic, Netgen, KLayout, ngspice | run by `signoff` |
+| SKY130 kit under `PDK_ROOT` | rules, models and tool set-up |
+| Python 3 with klayout and numpy | the library; pytest is installed into `build/venv` |
+
+Only a last line of `SIGNOFF PASS` from `signoff run signoff/dac10.toml` means signed off. `SIGNOFF OPEN` means that every failing item is on the list in `signoff/pending`, which also names every cell, bench and fault of the plan that is not built yet.
+
+## 3. Library
+
+A device is drawn as follows.
+
+```python
+from transistorgrid import Device
+
+unit = Device('pfet_g5v0d10v5', w=1.0, l=6.0, fingers=4)
+cell = unit.draw()
+```
+
+`w` is the width of one finger and `l` the gate length, both in um on the 5 nm grid. Sources and drains alternate, source first. The terminals D, G, S and B are pin shapes with labels. An unknown device, a kit that is not installed, a size below the kit minimum, an off-grid value or a non-numeric value is refused with a `DeviceError`.
+
+## 4. Layout of the repository
+
+The folders are listed in the following table.
+
+| Folder | Contents |
+|---|---|
+| `transistorgrid/` | the library |
+| `designs/dac10/` | layout build script and SPICE schematics of the cells |
+| `benches/` | ngspice decks and studies |
+| `signoff/` | `dac10.toml`, the locked `dac10.limits.toml` and `pending` |
+| `doc/` | design review table and CI time budget |
+| `tests/` | unit tests, with `cases/`, `fixtures/` and `faults/` |
