@@ -1,0 +1,134 @@
+.. ----------------------------------------------------------------------
+.. design_review.rst
+.. dac10 design review findings and their cover
+.. ----------------------------------------------------------------------
+
+=========================
+dac10 design review table
+=========================
+
+1. Findings
+===========
+
+The findings DR-1 to DR-8 come from the Design review of the dac10 plan,
+made before design work started. A second reading of the plan added
+the case of the off-switch gates (DR-9), which a simulation of one branch
+confirmed. Each finding is listed with its failing case, severity, fix and
+the test or run that covers it. Where the covering part is not built yet,
+the plan step that builds it is named, and the part stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - One ``op`` after an ``alter`` took about 1.9 s on a 1,300-device core,
+       so 30 linearity samples took 28 to 43 minutes on 2 cores.
+     - blocker
+     - The linearity bench is one ``.dc`` sweep of an index source a sample,
+       and the W-cut fault fails the one-run ``dnl_nominal`` row.
+     - CI time budget, section 3: the 67-point sweep of a 1,240-device core
+       took 15.2 s to 15.8 s on 2 cores (0.175 s a point). Measured again
+       in step 5.
+   * - DR-2
+     - With VBC referred to VSS the whole VDD ripple falls across M1, about
+       9.7 % of full scale per volt (20.2 dB) at 1 MHz.
+     - blocker
+     - VBC comes from a PMOS diode stack from VDD and is decoupled to VDD.
+     - ``psrr`` row at every corner and its comparison with the hand budget
+       at tt (step 6, pending).
+   * - DR-3
+     - 10 fF from VBP to VSS costs 0.2 % per volt, a 30 fF IREF sink 0.63 %
+       per volt, and switch pairs in VDD wells 0.37 % per volt.
+     - major
+     - RC between the IREF pin and VBP with VBP decoupled to VDD, an IREF
+       sink of 62.5 Mohm and 50 fF in the benches, and each switch pair in
+       its own nwell tied to the common node.
+     - LVS of ``sw_cell`` now holds M3 and M4 with their bulk on the common
+       node. The ``psrr`` row with the non-ideal sink and the extracted
+       VBP capacitance follow in steps 5 and 6 (pending).
+   * - DR-4
+     - At a unit sigma of 2.3 % the INL yield is 94.7 % and the 30-sample
+       row passes with a probability of about 0.52.
+     - major
+     - The unit is sized for a 0.99 probability that the 30-sample row
+       passes (yields of 99.5 %, unit sigma at most 1.75 %), with WL of
+       6 um2 or more.
+     - Sizing report and its test (step 2), the ``dnl_yield`` and
+       ``inl_yield`` rows and ``make mc N=500`` (step 5, pending).
+   * - DR-5
+     - A centroid check that reads the previous build's GDS passes a
+       row-filled array, and one that raises stops the fault build.
+     - major
+     - ``check_centroids()`` works in memory and raises only with
+       ``strict=True``. The gradient and ring commands read the GDS just
+       built and refuse an older one. The via fault removes every cut.
+     - Row-fill and missing-via ``[[fault]]`` entries and a unit test with
+       a stale GDS (steps 3 and 4, pending).
+   * - DR-6
+     - No row used the carry figures, so signoff never ran the carry bench.
+     - major
+     - The locked row ``carry_error`` uses it.
+     - ``carry_error`` row (step 5, pending).
+   * - DR-7
+     - Complementary drivers crossing at VDD/2 turn both switches off at
+       ss, -40 C and 3.0 V, and the branch falls to 11.7 uA (about
+       3.6 pV*s).
+     - major
+     - The gate that turns on reaches 0 V before the opposite gate starts
+       to rise, in every bench and in the phase 2 latch.
+     - ``glitch`` and ``fft`` benches and a sweep of the crossing level
+       (step 6, pending).
+   * - DR-8
+     - The cascodes and switches sit outside ``dac10_array``, so the router
+       had no pins to reach.
+     - major
+     - The router takes the branch nets to pins at the array edge, and the
+       ``dac10`` build joins them to the switch cells.
+     - ``sw_cell`` has its branch input BR as a met1 port. LVS of
+       ``dac10_array`` and ``dac10`` follows in steps 4 and 5 (pending).
+   * - DR-9
+     - With all branches on IOUTP every SWN gate is high. A bench with
+       ideal DC gate sources leaves VDD ripple off them, but in use the
+       drivers hold them at VDD. The off gate couples 5.45 fF a branch
+       into IOUTP, 0.214 % of full scale per volt over 63.94 branch
+       equivalents, more than the largest path of the 0.4 % budget.
+     - major
+     - The ``psrr`` bench drives every high switch gate from the VDD node.
+       The supply rejection budget is split again within 0.5 % per volt
+       with this path in it when the bench is built.
+     - ``benches/offgate_ripple.sp`` (one branch at tt, run below). The
+       ``psrr`` row with the gates on VDD (step 6, pending).
+
+2. Off-gate run
+===============
+
+The figures of DR-9 come from ``ngspice -b benches/offgate_ripple.sp`` at
+commit 9318afa, one thermometer branch at tt, 3.3 V and 27 C with 1 V of
+AC at 1 MHz. The results are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20
+
+   * - Variant
+     - IOUTP current
+   * - SWN gate on an ideal 3.3 V source, ripple on VDD
+     - 25.49 nA
+   * - SWN gate tied to VDD, ripple on VDD
+     - 50.90 nA
+   * - Ripple on the SWN gate alone
+     - 34.23 nA
+
+The isolated current is 90 degrees ahead of the ripple, a capacitance of
+5.45 fF. This matches the gate capacitance that ngspice reports for the
+off switch (4.61 fF intrinsic plus 0.83 fF source overlap). Scaled to the
+whole core the path reads 2.19 uA per volt, 0.214 % of full scale per
+volt. A hand calculation with the whole 6.28 fF gate gives 0.236 %, within
+11 % of the run.
