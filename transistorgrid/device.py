@@ -154,11 +154,12 @@ class Device:
         li_end = nm(rule("li.5")) + 10
         for stripe in range(self.fingers + 1):
             x = self.stripe_x(stripe) + (self.sd - contact) // 2
-            stack = draw.cut_column(cell, "licon", 0, self.w_nm, x, contact,
-                                    nm(rule("licon.2")), nm(rule("licon.5c")))
+            stack = draw.cut_row(cell, "licon", 0, self.w_nm, x, contact,
+                                 nm(rule("licon.2")), nm(rule("licon.5c")), vertical=True)
             column = draw.span(stack)
             li = draw.box(cell, "li", x, column.bottom - li_end, x + contact, column.top + li_end)
-            vias = draw.cut_column(cell, "mcon", li.bottom, li.top, x, mcon, nm(rule("ct.2")), 0)
+            vias = draw.cut_row(cell, "mcon", li.bottom, li.top, x, mcon,
+                                nm(rule("ct.2")), 0, vertical=True)
             reach = draw.span(vias)
             if stripe % 2 == 0:
                 strip = draw.box(cell, "met1", x - m1_side, self.source_bus[0],

@@ -37,23 +37,19 @@ def fit(length, size, space, margin):
     return count, start
 
 
-def cut_row(cell, name, x0, x1, y0, size, space, margin):
-    """Row of square cuts along x between x0 and x1, bottom edge at y0."""
+def cut_row(cell, name, x0, x1, y0, size, space, margin, vertical=False):
+    """Row of square cuts between x0 and x1 with their lower edge at y0.
+
+    With `vertical` the row runs along y between x0 and x1 and y0 is the
+    left edge of the cuts.
+    """
     count, start = fit(x1 - x0, size, space, margin)
     cuts = []
     for index in range(count):
-        left = x0 + start + index * (size + space)
-        cuts.append(box(cell, name, left, y0, left + size, y0 + size))
-    return cuts
-
-
-def cut_column(cell, name, y0, y1, x0, size, space, margin):
-    """Column of square cuts along y between y0 and y1, left edge at x0."""
-    count, start = fit(y1 - y0, size, space, margin)
-    cuts = []
-    for index in range(count):
-        bottom = y0 + start + index * (size + space)
-        cuts.append(box(cell, name, x0, bottom, x0 + size, bottom + size))
+        near = x0 + start + index * (size + space)
+        corners = (y0, near) if vertical else (near, y0)
+        cuts.append(box(cell, name, corners[0], corners[1],
+                        corners[0] + size, corners[1] + size))
     return cuts
 
 
