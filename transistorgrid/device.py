@@ -207,7 +207,7 @@ class Device:
         the pin boxes in the coordinates of `target`.
         """
         layout = target.layout()
-        if getattr(self, "cell", None) is None or self.cell.layout() is not layout:
+        if getattr(self, "layout", None) is not layout:
             self.draw(layout)
         trans = kdb.Trans(0, bool(mirror), x, y)
         for name in DRAWN:
