@@ -8,10 +8,11 @@ VENV        := build/venv
 PYTHON      := $(VENV)/bin/python
 SIGNOFF     ?= signoff
 CELLS       := cs_quarter sw_cell
-GDS         := $(CELLS:%=build/gds/%.gds)
+ARRAYS      := dac10_array
+GDS         := $(CELLS:%=build/gds/%.gds) $(ARRAYS:%=build/gds/%.gds)
 LIBRARY     := $(wildcard transistorgrid/*.py)
 
-.PHONY: dac10 test unit gds sizing ci-budget clean
+.PHONY: dac10 test unit gds sizing placement ci-budget clean
 
 # ---- main job --------------------------------------------------------
 
@@ -37,6 +38,9 @@ unit: | $(VENV)/.done
 
 sizing: | $(VENV)/.done
 	$(PYTHON) benches/sizing.py
+
+placement: build/gds/dac10_array.gds | $(VENV)/.done
+	$(PYTHON) benches/placement.py
 
 ci-budget: | $(VENV)/.done
 	$(PYTHON) benches/core_timing.py

@@ -74,8 +74,16 @@ the plan step that builds it is named, and the part stands in
      - ``check_centroids()`` works in memory and raises only with
        ``strict=True``. The gradient and ring commands read the GDS just
        built and refuse an older one. The via fault removes every cut.
-     - Row-fill and missing-via ``[[fault]]`` entries and a unit test with
-       a stale GDS (steps 3 and 4, pending).
+     - The ``rowfill_placer`` fault patches the placer to fill the grid
+       row by row. Its build finishes and ``spec:gradient_inl`` catches it
+       at 1.275 LSB against 0.000176 LSB for the drawn placement
+       (``signoff run signoff/dac10.toml``, see the placement study).
+       ``check_centroids()`` reads the group tags of the drawn instances,
+       and ``tests/test_array.py`` swaps two instances to show it. The
+       gradient command refuses a GDS older than its placement report,
+       a missing or unreadable GDS, and a placement report that disagrees
+       with the drawn units (``tests/test_gradient.py``). The
+       missing-via fault follows with the router in step 4 (pending).
    * - DR-6
      - No row used the carry figures, so signoff never ran the carry bench.
      - major

@@ -96,6 +96,32 @@ def test_place_drops_pins():
     assert pins["G"].left < 1000
 
 
+def test_drain_first_split_drains():
+    device = Device(PFET, w=1.0, l=0.5, fingers=2, source_first=False, split_drains=True)
+    cell = device.draw()
+    texts = sorted(text for text, _, _ in labels(cell, "met1.label"))
+    assert texts == ["D0", "D1", "G", "S"]
+    assert len(device.gate_count()) == 2
+    assert device.cell_name.endswith("_dfirst_split")
+
+    # both drains at the outer stripes, the source bus under all three
+    pins = {name: box for name, (_, box) in device.pins.items()}
+    assert pins["D0"].left < device.gate_x(0) < device.gate_x(1) < pins["D1"].left
+    assert pins["S"].left <= pins["D0"].left and pins["S"].right >= pins["D1"].right
+    met1 = kdb.Region(cell.begin_shapes_rec(draw.layer_index(cell.layout(), "met1"))).merged()
+    touching = [piece for piece in met1.each()
+                if kdb.Region(piece).interacting(kdb.Region(pins["D0"])).count()]
+    assert len(touching) == 1
+    assert not kdb.Region(touching[0]).interacting(kdb.Region(pins["D1"])).count()
+    assert not kdb.Region(touching[0]).interacting(kdb.Region(pins["S"])).count()
+
+
+def test_source_first_unchanged_by_default():
+    device = Device(PFET, w=1.0, l=0.5, fingers=2)
+    assert (device.source_first, device.split_drains) == (True, False)
+    assert not device.cell_name.endswith("_split")
+
+
 # ---- refused inputs --------------------------------------------------
 
 @pytest.mark.parametrize("kwargs, message", [

@@ -4,5 +4,7 @@
 # ----------------------------------------------------------------------
 
 from .device import Device, DeviceError
+from .array import ArrayError, CentroidArray, CentroidError
+from .rings import DummyRing
 
-__all__ = ["Device", "DeviceError"]
+__all__ = ["ArrayError", "CentroidArray", "CentroidError", "Device", "DeviceError", "DummyRing"]

@@ -35,13 +35,15 @@ def _length(name, value):
 class Device:
     """A thick-oxide MOSFET of `fingers` gates, each `w` wide and `l` long (um).
 
-    Source and drain stripes alternate, source first. Sources join on a met1
-    bus below the diffusion, drains on a met1 bus above the gate bar, and the
-    gate bar ends in a met1 pad on the left. Origin at the lower left corner
-    of the diffusion.
+    Source and drain stripes alternate, source first unless `source_first`
+    is false. Sources join on a met1 bus below the diffusion, drains on a
+    met1 bus above the gate bar, and the gate bar ends in a met1 pad on the
+    left. With `split_drains` every drain stripe keeps its own pin (D0, D1,
+    ...) at the height of the drain bus. Origin at the lower left corner of
+    the diffusion.
     """
 
-    def __init__(self, name, w, l, fingers=1, kit=KIT):
+    def __init__(self, name, w, l, fingers=1, kit=KIT, source_first=True, split_drains=False):
         if name not in DEVICES:
             known = ", ".join(sorted(DEVICES))
             raise DeviceError(f"unknown device '{name}': known devices are {known}")
@@ -57,6 +59,8 @@ class Device:
         if isinstance(fingers, bool) or not isinstance(fingers, numbers.Integral) or fingers < 1:
             raise DeviceError(f"fingers must be a whole number of 1 or more, not {fingers!r}")
         self.fingers = int(fingers)
+        self.source_first = bool(source_first)
+        self.split_drains = bool(split_drains)
 
         w_min = max(DEVICES[name]["w_min"], rule("difftap.14"))
         l_min = max(DEVICES[name]["l_min"], rule("poly.13"))
@@ -76,7 +80,12 @@ class Device:
     def cell_name(self):
         def text(value):
             return f"{value:g}".replace(".", "p")
-        return f"{self.name}_w{text(self.w)}_l{text(self.l)}_f{self.fingers}"
+        name = f"{self.name}_w{text(self.w)}_l{text(self.l)}_f{self.fingers}"
+        if not self.source_first:
+            name += "_dfirst"
+        if self.split_drains:
+            name += "_split"
+        return name
 
     def __repr__(self):
         return f"Device('{self.name}', w={self.w:g}, l={self.l:g}, fingers={self.fingers})"
@@ -161,7 +170,7 @@ class Device:
             vias = draw.cut_row(cell, "mcon", li.bottom, li.top, x, mcon,
                                 nm(rule("ct.2")), 0, vertical=True)
             reach = draw.span(vias)
-            if stripe % 2 == 0:
+            if (stripe % 2 == 0) == self.source_first:
                 strip = draw.box(cell, "met1", x - m1_side, self.source_bus[0],
                                  x + contact + m1_side, reach.top + m1_end)
                 sources.append(strip)
@@ -170,12 +179,19 @@ class Device:
                                  x + contact + m1_side, self.drain_bus[1])
                 drains.append(strip)
 
-        source_bus = draw.box(cell, "met1", sources[0].left, self.source_bus[0],
-                              sources[-1].right, self.source_bus[1])
-        drain_bus = draw.box(cell, "met1", drains[0].left, self.drain_bus[0],
-                             drains[-1].right, self.drain_bus[1])
+        # a drain-first row still gets a source bus across every stripe
+        reach = sources if self.source_first else sources + drains
+        source_bus = draw.box(cell, "met1", min(s.left for s in reach), self.source_bus[0],
+                              max(s.right for s in reach), self.source_bus[1])
         self.pins["S"] = ("met1", source_bus)
-        self.pins["D"] = ("met1", drain_bus)
+        if self.split_drains:
+            for index, strip in enumerate(drains):
+                pad = kdb.Box(strip.left, self.drain_bus[0], strip.right, self.drain_bus[1])
+                self.pins[f"D{index}"] = ("met1", pad)
+        else:
+            drain_bus = draw.box(cell, "met1", drains[0].left, self.drain_bus[0],
+                                 drains[-1].right, self.drain_bus[1])
+            self.pins["D"] = ("met1", drain_bus)
 
         # well, thick oxide and body
         if self.polarity == "p":

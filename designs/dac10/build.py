@@ -10,7 +10,8 @@ import tomllib
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
 
-from transistorgrid import Device                        # noqa: E402
+from transistorgrid import CentroidArray, Device         # noqa: E402
+from transistorgrid.array import Site, format_centroids  # noqa: E402
 from transistorgrid import draw                          # noqa: E402
 from transistorgrid.tech import nm, rule                 # noqa: E402
 
@@ -43,35 +44,25 @@ def diffusion(device, x, y, mirror=False):
 
 # ---- cs_quarter ------------------------------------------------------
 
+def unit():
+    return Device(PFET, w=UNIT_W, l=UNIT_L)
+
+
 def cs_quarter(layout):
     """Four M1 units as two mirrored rows of two fingers sharing the drain bus."""
-    cell = layout.create_cell("cs_quarter")
-    unit = Device(PFET, w=UNIT_W, l=UNIT_L, fingers=2)
+    site = Site(unit(), ("D",) * 4)
+    return site.draw(layout, ports=True)
 
-    lower = unit.place(cell, 0, 0)
-    shift = lower["D"].top + lower["D"].bottom
-    upper = unit.place(cell, 0, shift, mirror=True)
 
-    # VBP strap along the gate pads
-    gate = lower["G"] + upper["G"]
-    draw.box(cell, "met1", gate.left, gate.bottom, gate.right, gate.top)
+# ---- dac10_array -----------------------------------------------------
 
-    # VDD strap through the last source stripes
-    right = lower["S"].right
-    draw.box(cell, "met1", right - 230, lower["S"].bottom, right, upper["S"].top)
-
-    # taps under both source buses
-    taps = []
-    for bus in (lower["S"], upper["S"]):
-        taps.append(draw.tap_strip(cell, 0, unit.length, bus.center().y))
-    parts = [diffusion(unit, 0, 0), diffusion(unit, 0, shift, mirror=True)]
-    parts += [draw.kdb.Box(0, t.bottom - 65, unit.length, t.top + 65) for t in taps]
-    well(cell, parts)
-
-    draw.port(cell, "met1", lower["S"], "VDD")
-    draw.port(cell, "met1", gate, "VBP")
-    draw.port(cell, "met1", lower["D"], "D")
-    return cell
+def dac10_array():
+    """63 thermometer branches in quarters and 4 binary bits in a dummy ring."""
+    array = CentroidArray(unit=unit(), groups=[16] * 63 + [1, 2, 4, 8], split=4,
+                          grid=(16, 16), name="dac10_array")
+    array.place()
+    report = array.check_centroids()
+    return array, report
 
 
 # ---- sw_cell ---------------------------------------------------------
@@ -121,23 +112,31 @@ def sw_cell(layout):
 
 
 CELLS = {"cs_quarter": cs_quarter, "sw_cell": sw_cell}
+ARRAYS = {"dac10_array": dac10_array}
 
 
 def main():
-    parser = argparse.ArgumentParser(description="write the dac10 leaf cell layouts")
+    parser = argparse.ArgumentParser(description="write the dac10 layouts")
     parser.add_argument("--out", default="build/gds")
-    parser.add_argument("cells", nargs="*", default=sorted(CELLS))
+    parser.add_argument("cells", nargs="*", default=sorted(CELLS) + sorted(ARRAYS))
     args = parser.parse_args()
     os.makedirs(args.out, exist_ok=True)
     for name in args.cells:
-        if name not in CELLS:
-            parser.error(f"unknown cell '{name}'")
-        layout = draw.new_layout()
-        cell = CELLS[name](layout)
-        for other in [c for c in layout.each_cell() if c.cell_index() != cell.cell_index()]:
-            other.delete()
         path = os.path.join(args.out, f"{name}.gds")
-        layout.write(path)
+        if name in ARRAYS:
+            array, report = ARRAYS[name]()
+            for line in format_centroids(report):
+                print(f"{name}: {line}")
+            array.write_gds(path)
+            cell = array.cell
+        elif name in CELLS:
+            layout = draw.new_layout()
+            cell = CELLS[name](layout)
+            for other in [c for c in layout.each_cell() if c.cell_index() != cell.cell_index()]:
+                other.delete()
+            layout.write(path)
+        else:
+            parser.error(f"unknown cell '{name}'")
         area = cell.bbox().width() * cell.bbox().height() / 1e6
         print(f"{name}: {cell.bbox().width() / 1000:.3f} x {cell.bbox().height() / 1000:.3f} um, "
               f"{area:.1f} um2 -> {path}")

@@ -13,7 +13,7 @@ Both commands do their own set-up on a fresh machine.
 | `make dac10` | builds the GDS of every cell and runs DRC, LVS and extraction through `signoff` |
 | `make test` | runs the unit tests, builds every layout from source and runs the whole sign-off |
 
-The layouts are written to `build/gds/`, and the sign-off logs and `report.json` to `build/signoff/dac10/`. `make sizing` reruns the mismatch study that sets the M1 unit and rewrites `doc/sizing.rst` and `designs/dac10/unit.toml`. It takes about two minutes and is not part of CI.
+The layouts are written to `build/gds/`, and the sign-off logs and `report.json` to `build/signoff/dac10/`. `make sizing` reruns the mismatch study that sets the M1 unit and rewrites `doc/sizing.rst` and `designs/dac10/unit.toml`. It takes about two minutes and is not part of CI. `make placement` rewrites `doc/placement.rst` and its picture, the gradient study of the array placement.
 
 ## 2. Tools
 
@@ -41,6 +41,21 @@ cell = unit.draw()
 
 `w` is the width of one finger and `l` the gate length, both in um on the 5 nm grid. Sources and drains alternate, source first. The terminals D, G, S and B are pin shapes with labels. An unknown device, a kit that is not installed, a size below the kit minimum, an off-grid value or a non-numeric value is refused with a `DeviceError`.
 
+The current-source array is placed as follows.
+
+```python
+from transistorgrid import CentroidArray, Device
+
+unit = Device('pfet_g5v0d10v5', w=1.005, l=6.03)
+arr = CentroidArray(unit=unit, groups=[16]*63 + [1, 2, 4, 8], split=4, grid=(16, 16))
+arr.place().check_centroids()
+arr.write_gds('build/gds/dac10_array.gds')
+```
+
+Each group of 16 units is split into four sites of 4 units at 90 degree rotations about the grid centre, and the binary groups share the four central sites. The groups are the branches in switching order, and their drain nets are labelled BR0 to BR66. `place()` surrounds the grid with a `DummyRing` of one site unless `dummy_ring=0` is given. `check_centroids()` returns the offset of every group from the grid centre and raises a `CentroidError` only with `strict=True`. `write_gds()` writes the placement report (`.place.json`) and then the GDS. A group list that does not fill the grid, a group that cannot be split, a grid that is too small or not square, and a group size that is not a whole number are refused with an `ArrayError`.
+
+`python -m transistorgrid.gradient GDS` rebuilds every branch from the pfet gates and labelled drain nets of a GDS, refuses a GDS older than its placement report or one that disagrees with it, and prints the worst INL under a linear gradient of 1 % across the grid at 12 angles (`gradient_inl_lsb`), and the same for a row-by-row fill of the same sites (`rowfill_inl_lsb`).
+
 The unit size comes from `transistorgrid.sizing`, which fits the Pelgrom coefficients to Monte Carlo runs of single devices and finds the largest unit spread at which the 30-sample yield rows pass with a probability of 0.99. `transistorgrid.linearity` gives the INL and DNL of the 6+4 DAC from its 67 branch weights.
 
 ## 4. Layout of the repository
@@ -53,5 +68,5 @@ The folders are listed in the following table.
 | `designs/dac10/` | layout build script, SPICE schematics of the cells and the unit size |
 | `benches/` | ngspice decks and studies |
 | `signoff/` | `dac10.toml`, the locked `dac10.limits.toml` and `pending` |
-| `doc/` | design review table, CI time budget and unit sizing report |
+| `doc/` | design review table, CI time budget, unit sizing report and placement study |
 | `tests/` | unit tests, with `cases/`, `fixtures/` and `faults/` |
