@@ -9,7 +9,7 @@ PYTHON      := $(VENV)/bin/python
 SIGNOFF     ?= signoff
 CELLS       := cs_quarter sw_cell
 ARRAYS      := dac10_array
-GDS         := $(CELLS:%=build/gds/%.gds) $(ARRAYS:%=build/gds/%.gds)
+GDS         := $(CELLS:%=build/gds/%.gds) $(ARRAYS:%=build/gds/%.gds) $(ARRAYS:%=build/gds/%.place.json)
 LIBRARY     := $(wildcard transistorgrid/*.py)
 
 .PHONY: dac10 test unit gds sizing placement ci-budget clean
@@ -23,6 +23,10 @@ gds: $(GDS)
 
 build/gds/%.gds: designs/dac10/build.py designs/dac10/unit.toml $(LIBRARY) | $(VENV)/.done
 	$(PYTHON) designs/dac10/build.py --out build/gds $*
+
+# an array's GDS and its placement report are written together
+build/gds/dac10_array.gds build/gds/dac10_array.place.json &: designs/dac10/build.py designs/dac10/unit.toml $(LIBRARY) | $(VENV)/.done
+	$(PYTHON) designs/dac10/build.py --out build/gds dac10_array
 
 # ---- tests -----------------------------------------------------------
 

@@ -67,6 +67,56 @@ of commit 2639896, pinned to two cores in the same way, the 84 unit tests
 took 7.3 s (``make unit``) and ``.ci/run`` took 17.7 s with an empty HOME.
 ``make sizing`` is not part of CI.
 
+The placement step added ``dac10_array`` (324 sites, 1,296 gates) to
+DRC, LVS and extraction, the ``gradient`` bench and the ``rowfill_placer``
+fault. It was timed on a clean clone of commit 7178bc4, pinned to two
+cores as before. The gradient command runs once at each of the five
+corners, because signoff runs a command at every corner even when it
+bears on none. The times are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 35 10
+
+   * - Stage
+     - Command
+     - Time (s)
+   * - Unit tests (192)
+     - ``make unit``
+     - 12.6
+   * - Layout build, two leaf cells and ``dac10_array``
+     - ``make gds``
+     - 0.7
+   * - DRC of three cells
+     - ``signoff run signoff/dac10.toml --only drc``
+     - 12.0
+   * - LVS of three cells
+     - ``signoff run signoff/dac10.toml --only lvs``
+     - 7.1
+   * - Extraction of three cells
+     - ``signoff run signoff/dac10.toml --only pex``
+     - 8.9
+   * - Specification rows, five runs of the gradient command
+     - ``signoff run signoff/dac10.toml --only spec``
+     - 13.0
+   * - One run of the gradient command
+     - ``python -m transistorgrid.gradient build/gds/dac10_array.gds``
+     - 1.2
+   * - Row-fill fault, rebuild and ``spec:gradient_inl`` on the copy
+     - ``signoff run signoff/dac10.toml --only faults``
+     - 24.4
+   * - Whole sign-off run
+     - ``signoff run signoff/dac10.toml``
+     - 36.1
+   * - ``.ci/run`` on the clean clone, empty HOME
+     - ``bash .ci/run``
+     - 54.1
+
+The array is not routed yet, so its LVS fails and stands in
+``signoff/pending``. Its DRC and extraction are the first figures on an
+array of full size. The routed array and the rc extraction replace them
+in step 4.
+
 3. Linearity sweep of the planned core
 ======================================
 
@@ -101,7 +151,7 @@ command was ``taskset -c 0,1 python3 benches/core_timing.py`` at commit
 
 The 0.175 s a point agrees with the 0.2 s of the plan. With ``VBC`` at 1.6
 V below VDD the units left saturation (VDS of 0.36 V against a VDSAT of
-0.52 V), so the bench of step 5 must set VBC with that margin in mind.
+0.52 V), so the bench of step 6 must set VBC with that margin in mind.
 
 4. Projection for the full dac10
 ================================
@@ -110,7 +160,7 @@ The projection below counts one ngspice thread a run and two runs at a
 time on 2 cores. The extracted netlist with ``parasitics = "rc"`` is not
 built yet, so its slowdown is an estimate of three times the schematic
 sweep (about 50 s a linearity run with the model load). This figure must
-be replaced by a measurement in step 5.
+be replaced by a measurement in step 4.
 
 .. list-table::
    :header-rows: 1
@@ -130,7 +180,7 @@ be replaced by a measurement in step 5.
      - 2
    * - ``carry`` and ``psrr`` at 5 corners
      - 2
-   * - ``gradient`` and ``rings`` commands
+   * - ``gradient`` and ``rings`` commands (gradient measured, 0.2)
      - 0.5
    * - Faults: W-cut (``dnl_nominal`` at 5 corners) and the layout faults
      - 4

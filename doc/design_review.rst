@@ -35,14 +35,14 @@ the plan step that builds it is named, and the part stands in
        and the W-cut fault fails the one-run ``dnl_nominal`` row.
      - CI time budget, section 3: the 67-point sweep of a 1,240-device core
        took 15.2 s to 15.8 s on 2 cores (0.175 s a point). Measured again
-       in step 5.
+       in step 7.
    * - DR-2
      - With VBC referred to VSS the whole VDD ripple falls across M1, about
        9.7 % of full scale per volt (20.2 dB) at 1 MHz.
      - blocker
      - VBC comes from a PMOS diode stack from VDD and is decoupled to VDD.
      - ``psrr`` row at every corner and its comparison with the hand budget
-       at tt (step 6, pending).
+       at tt (step 8, pending).
    * - DR-3
      - 10 fF from VBP to VSS costs 0.2 % per volt, a 30 fF IREF sink 0.63 %
        per volt, and switch pairs in VDD wells 0.37 % per volt.
@@ -52,7 +52,7 @@ the plan step that builds it is named, and the part stands in
        its own nwell tied to the common node.
      - LVS of ``sw_cell`` now holds M3 and M4 with their bulk on the common
        node. The ``psrr`` row with the non-ideal sink and the extracted
-       VBP capacitance follow in steps 5 and 6 (pending).
+       VBP capacitance follow in steps 6 and 8 (pending).
    * - DR-4
      - At a unit sigma of 2.3 % the INL yield is 94.7 % and the 30-sample
        row passes with a probability of about 0.52.
@@ -88,7 +88,7 @@ the plan step that builds it is named, and the part stands in
      - No row used the carry figures, so signoff never ran the carry bench.
      - major
      - The locked row ``carry_error`` uses it.
-     - ``carry_error`` row (step 5, pending).
+     - ``carry_error`` row (step 7, pending).
    * - DR-7
      - Complementary drivers crossing at VDD/2 turn both switches off at
        ss, -40 C and 3.0 V, and the branch falls to 11.7 uA (about
@@ -97,7 +97,7 @@ the plan step that builds it is named, and the part stands in
      - The gate that turns on reaches 0 V before the opposite gate starts
        to rise, in every bench and in the phase 2 latch.
      - ``glitch`` and ``fft`` benches and a sweep of the crossing level
-       (step 6, pending).
+       (step 8, pending).
    * - DR-8
      - The cascodes and switches sit outside ``dac10_array``, so the router
        had no pins to reach.
@@ -105,7 +105,7 @@ the plan step that builds it is named, and the part stands in
      - The router takes the branch nets to pins at the array edge, and the
        ``dac10`` build joins them to the switch cells.
      - ``sw_cell`` has its branch input BR as a met1 port. LVS of
-       ``dac10_array`` and ``dac10`` follows in steps 4 and 5 (pending).
+       ``dac10_array`` and ``dac10`` follows in steps 4 and 6 (pending).
    * - DR-9
      - With all branches on IOUTP every SWN gate is high. A bench with
        ideal DC gate sources leaves VDD ripple off them, but in use the
@@ -117,7 +117,7 @@ the plan step that builds it is named, and the part stands in
        The supply rejection budget is split again within 0.5 % per volt
        with this path in it when the bench is built.
      - ``benches/offgate_ripple.sp`` (one branch at tt, run below). The
-       ``psrr`` row with the gates on VDD (step 6, pending).
+       ``psrr`` row with the gates on VDD (step 8, pending).
 
 2. Off-gate run
 ===============

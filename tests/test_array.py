@@ -59,7 +59,7 @@ def test_small_grid_centroids_by_hand():
 
 def test_dac_bit0_offset_in_um(dac):
     offset = dac.check_centroids()["BR63"]["offset_um"]
-    assert offset == pytest.approx((3.9575, -1.6175), abs=1e-9)
+    assert offset == pytest.approx((4.065, -1.6175), abs=1e-9)
 
 
 def test_every_branch_rotates_about_the_centre(dac):
@@ -208,6 +208,13 @@ def test_placement_written_before_gds(tmp_path):
     ([16] * 64 + [1, 2, 4, 8], {}, "grid too small"),
     ([16] * 63 + [1, 2, 4, 8], {"grid": (14, 14)}, "grid too small"),
     ([16] * 63 + [1, 2, 4, 8], {"split": 3}, "split must be 4"),
+    ([16] * 63 + [1, 2, 4, 8], {"split": 4.0}, "split must be 4"),
+    ([16] * 64, {}, "grid too small: 64 split groups"),
+    ([16] * 63 + [8, 4, 2, 1], {}, "in bit order"),
+    ([1, 2, 4, 8] + [16] * 63, {}, "in bit order"),
+    ([16] * 63 + [1, 2, 4, 8], {"name": "cs_quarter"}, "taken by a site cell"),
+    ([16] * 63 + [1, 2, 4, 8], {"name": "cs_site_aabc"}, "taken by a site cell"),
+    ([16] * 63 + [1, 2, 4, 8], {"name": ""}, "empty"),
     ([15] * 63 + [1, 2, 4, 8], {}, "cannot be split"),
     ([20] * 63 + [1, 2, 4, 8], {}, "cannot be split"),
     ([16] * 62 + [12, 1, 2, 4, 8], {}, "cannot be split"),
@@ -231,6 +238,8 @@ def test_unit_refused():
         CentroidArray(unit="pfet", groups=DAC)
     with pytest.raises(ArrayError, match="one gate"):
         CentroidArray(unit=Device(PFET, w=1.0, l=0.5, fingers=2), groups=DAC)
+    with pytest.raises(ArrayError, match="not for nfet_g5v0d10v5"):
+        CentroidArray(unit=Device("nfet_g5v0d10v5", w=1.0, l=0.5), groups=DAC)
 
 
 # ---- schematic ---------------------------------------------------------
@@ -244,16 +253,44 @@ def test_schematic_matches_its_generator():
 
 @pytest.mark.parametrize("past, ok", [(5, False), (-5, True)])
 def test_odd_group_tolerance_edge(past, ok):
-    # moving the bit 0 site moves the grid centre by 4 of its 64 slots too
+    # the units move off the lattice too, so the group is judged on its offset alone
     array = small_array().place()
     offset = array.check_centroids()["BR3"]["offset_um"][0] * 1000
     limit = array.pitch[0] / 2
-    shift = round((limit - offset) * 16 / 15) + past
     site = next(i for i in array.cell.each_inst() if "BR3" in i.property(placer.TAG).split())
-    site.transform(kdb.Trans(shift, 0))
+    site.transform(kdb.Trans(round(limit - offset) + past, 0))
     entry = array.check_centroids()["BR3"]
-    assert entry["ok"] is ok
     assert (abs(entry["offset_um"][0] * 1000) < limit) is ok
+    assert not entry["ok"]
+
+
+def test_moved_site_judged_not_raised():
+    array = small_array().place()
+    site = next(i for i in array.cell.each_inst() if i.property(placer.TAG).startswith("BR0 "))
+    site.transform(kdb.Trans(-5, 0))
+    entry = array.check_centroids()["BR0"]
+    assert not entry["placed"] and not entry["ok"]
+
+
+def test_stacked_sites_seen():
+    # quarters 0 and 2 moved onto 1 and 3 keep the centroid exact
+    array = small_array().place()
+    at = {(i.trans.disp.x, i.trans.disp.y): i for i in array.cell.each_inst()}
+    quarters = [at[(column * array.pitch[0], row * array.pitch[1])]
+                for column, row in array._thermo_sites()[0]]
+    quarters[0].trans = quarters[1].trans
+    quarters[2].trans = quarters[3].trans
+    report = array.check_centroids()
+    assert report["BR0"]["exact"] and not report["BR0"]["ok"]
+    with pytest.raises(CentroidError, match="BR0"):
+        array.check_centroids(strict=True)
+
+
+def test_turned_site_seen():
+    array = small_array().place()
+    site = next(i for i in array.cell.each_inst() if i.property(placer.TAG).startswith("BR2 "))
+    site.trans = kdb.Trans(2, False, site.trans.disp)
+    assert not array.check_centroids()["BR2"]["ok"]
 
 
 def test_even_group_one_step_off():

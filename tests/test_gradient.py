@@ -3,6 +3,7 @@
 # gradient command on a built array and on hand cases
 # ----------------------------------------------------------------------
 
+import hashlib
 import json
 import os
 
@@ -91,11 +92,92 @@ def test_missing_gds_refused(copy):
         gradient.measure(copy)
 
 
+def rewrite(gds, change):
+    """Edit the placement report of a copy, and keep the GDS the newer file."""
+    path = placement_path(gds)
+    with open(path) as handle:
+        report = json.load(handle)
+    change(report)
+    with open(path, "w") as handle:
+        json.dump(report, handle)
+    later(gds, 20)
+
+
 def test_garbled_gds_refused(copy):
     with open(copy, "w") as handle:
         handle.write("not a stream file\n")
-    later(copy, 20)
+    with open(copy, "rb") as handle:
+        digest = hashlib.sha256(handle.read()).hexdigest()
+    rewrite(copy, lambda report: report.update(gds_sha256=digest))
     with pytest.raises(gradient.GradientError, match="not a readable GDS"):
+        gradient.measure(copy)
+
+
+def test_other_gds_refused(copy):
+    array = CentroidArray(unit=Device(PFET, w=1.005, l=6.03), groups=DAC, grid=(16, 16),
+                          name="dac10_array")
+    other = copy.replace(".gds", "_other.gds")
+    array.place().write_gds(other)
+    os.replace(other, copy)
+    later(copy, 20)
+    with pytest.raises(gradient.GradientError, match="not the GDS written with"):
+        gradient.measure(copy)
+
+
+def test_renamed_top_refused(built, tmp_path):
+    array, _, _ = built
+    path = str(tmp_path / "dac10_array.gds")
+    array.cell.name = "renamed"
+    try:
+        array.write_gds(path)
+    finally:
+        array.cell.name = "dac10_array"
+    rewrite(path, lambda report: report.update(cell="dac10_array"))
+    with pytest.raises(gradient.GradientError, match="top cell is renamed"):
+        gradient.measure(path)
+
+
+def scale_pitch(report):
+    report["pitch_nm"] = [value * 2 for value in report["pitch_nm"]]
+
+
+def shift_centre(report):
+    report["centre_nm"][0] += 10
+
+
+def first_unit_nan(report):
+    report["groups"]["BR0"]["units"][0] = [float("nan"), 0.0]
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda report: report.update(grid=[32, 32]), "grid holds 4096"),
+    (scale_pitch, "do not fall 4 to a site"),
+    (shift_centre, "drawn grid centre"),
+    (lambda report: report.update(groups=dict(sorted(report["groups"].items()))), "in that order"),
+])
+def test_placement_against_drawing_refused(copy, change, message):
+    rewrite(copy, change)
+    with pytest.raises(gradient.GradientError, match=message):
+        gradient.measure(copy)
+
+
+@pytest.mark.parametrize("change", [
+    first_unit_nan,
+    lambda report: report["groups"]["BR0"].update(size=16.7),
+    lambda report: report["groups"]["BR0"].update(size=True),
+    lambda report: report.update(groups=[]),
+    lambda report: report["groups"]["BR0"]["units"].__setitem__(0, [1, 2, 3]),
+    lambda report: report.update(pitch_nm=[0, 5730]),
+    lambda report: report.update(pitch_nm=[float("nan"), 5730]),
+    lambda report: report.update(grid="16 x 16"),
+    lambda report: report.update(grid=[16.0, 16]),
+    lambda report: report.update(centre_nm=None),
+    lambda report: report.pop("gds_sha256"),
+    lambda report: report.update(cell=7),
+])
+def test_placement_fields_refused(copy, change):
+    rewrite(copy, change)
+    with pytest.raises(gradient.GradientError, match="not a placement report"):
         gradient.measure(copy)
 
 
@@ -130,6 +212,13 @@ def test_placement_that_disagrees_refused(copy):
 
 @pytest.mark.parametrize("body, message", [
     (None, "no netlist"),
+    (".subckt dac10_array A\nX1 a b c c sky130_fd_pr__pfet_g5v0d10v5 w=1.005 l=6.03\n",
+     "has no .ends"),
+    (".subckt dac10_array A\n.ends\n.subckt dac10_array A\n.ends\n", "2 times"),
+    (".subckt dac10_array A\nX1 a b c c sky130_fd_pr__pfet_g5v0d10v5 w=1.005 l=6.03 m=2\n.ends\n",
+     "m=2"),
+    (".subckt dac10_array A\nX1 a b c c sky130_fd_pr__pfet_g5v0d10v5 w=1.005 l=6.03 nf=2\n.ends\n",
+     "nf=2"),
     (".subckt other A\n.ends\n", "no subcircuit dac10_array"),
     (".subckt dac10_array A\nR1 A B 1k\n.ends\n", "holds no pfet"),
     (".subckt dac10_array A\nX1 a b c c sky130_fd_pr__pfet_g5v0d10v5 w=1.005\n.ends\n",
@@ -147,18 +236,38 @@ def test_netlist_refused(copy, tmp_path, body, message):
         gradient.measure(copy, netlist=str(deck))
 
 
+def test_netlist_sizes_compared_one_by_one(copy, tmp_path):
+    deck = tmp_path / "cells.spice"
+    lines = [".subckt dac10_array VDD VBP"]
+    lines += [f"X{index} a b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.005 l=6.03"
+              for index in range(1295)]
+    lines += ["X1295 a b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.0 l=6.03", ".ends"]
+    deck.write_text("\n".join(lines) + "\n")
+    with pytest.raises(gradient.GradientError, match="1000 x 6030 nm in the netlist"):
+        gradient.measure(copy, netlist=str(deck))
+
+
+def test_netlist_case_and_continuation(tmp_path):
+    deck = tmp_path / "cells.spice"
+    deck.write_text(".SUBCKT DAC10_ARRAY A\nXM1 a b c c SKY130_FD_PR__PFET_G5V0D10V5\n"
+                    "+ W=1.005e-6 L=6.03U\n.ENDS\n")
+    assert gradient.netlist_units(str(deck), "dac10_array") == [(1005, 6030)]
+
+
 def test_netlist_lengths():
     assert gradient._length_um("1.005") == 1.005
     assert gradient._length_um("6.03u") == 6.03
-    with pytest.raises(ValueError):
-        gradient._length_um("6.03e")
+    assert gradient._length_um("6.03e-6") == pytest.approx(6.03)
+    for text in ("6.03e", "0", "-1", "nan"):
+        with pytest.raises(ValueError):
+            gradient._length_um(text)
 
 
 # ---- unit grouping -----------------------------------------------------
 
-def device(source, drain, same=False):
+def device(source, drain, same=False, gate=3):
     return {"x": 0, "y": 0, "w": 1.0, "l": 1.0, "source": source, "drain": drain,
-            "source_id": 1, "drain_id": 1 if same else 2, "gate": "VBP"}
+            "source_id": 1, "drain_id": 1 if same else 2, "gate": "VBP", "gate_id": gate}
 
 
 def test_branches_grouped_by_drain():
@@ -174,7 +283,18 @@ def test_branches_grouped_by_drain():
 ])
 def test_branches_refused(ends, message):
     with pytest.raises(gradient.GradientError, match=message):
-        gradient.branches([device(*ends)], ["BR0", "BR1"])
+        gradient.branches([device("VDD", "BR0"), device(*ends)], ["BR0", "BR1"])
+
+
+def test_unlabelled_array_refused():
+    with pytest.raises(gradient.GradientError, match="no unit reaches a branch label"):
+        gradient.branches([device("VDD", None)], ["BR0"])
+
+
+@pytest.mark.parametrize("gate", [1, 2])
+def test_gate_on_source_or_drain_refused(gate):
+    with pytest.raises(gradient.GradientError, match="gate on its source or drain"):
+        gradient.branches([device("VDD", "BR0", gate=gate)], ["BR0"])
 
 
 # ---- gradient model by hand --------------------------------------------
@@ -227,3 +347,24 @@ def test_gradient_spans_the_grid_at_45_degrees():
     units = {"A": [(100.0, 50.0)], "B": [(-100.0, -50.0)]}
     weights = gradient.weights(units, ["A", "B"], 45, extent=(200.0, 100.0))
     assert weights[0] - weights[1] == pytest.approx(gradient.GRADIENT)
+
+
+# ---- site wiring -------------------------------------------------------
+
+def test_every_site_one_source_net(tmp_path):
+    # the well is not a wire here, so each site must join its rows in metal
+    array = CentroidArray(unit=Device(PFET, w=1.0, l=0.5), groups=[16] * 3 + [1, 2, 4, 8],
+                          grid=(4, 4))
+    path = str(tmp_path / "small.gds")
+    array.place().write_gds(path)
+    _, devices = gradient.extract(path)
+    sources = {}
+    for device in devices:
+        site = (round((device["x"] - array.pitch[0] / 2) / array.pitch[0]),
+                round((device["y"] - array.pitch[1] / 2) / array.pitch[1]))
+        # source and drain come out in either order
+        supply = device["drain_id"] if (device["source"] or "").startswith("BR") \
+            else device["source_id"]
+        sources.setdefault(site, set()).add(supply)
+    assert len(sources) == 6 * 6
+    assert all(len(ids) == 1 for ids in sources.values())

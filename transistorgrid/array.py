@@ -3,6 +3,7 @@
 # common-centroid current-source array
 # ----------------------------------------------------------------------
 
+import hashlib
 import json
 import numbers
 import os
@@ -24,6 +25,7 @@ BINARY = (1, 2, 4, 8)
 BINARY_SLOTS = ((8, 8, 4, 2), (8, 8, 1, 4), (4, None, 8, 8), (2, 4, 8, 8))
 TAG = 1
 NET = "BR{}"
+SITE_NAMES = ("cs_quarter", "cs_dummy")
 
 # nsdm spacing is the widest rule between the outer shapes of two sites
 SITE_SPACE = 380
@@ -95,10 +97,12 @@ class Site:
         gate = lower["G"] + upper["G"]
         draw.box(cell, "met1", gate.left, gate.bottom, gate.right, gate.top)
 
-        # VDD strap through the last source stripes
-        if all(self.shared):
-            right = lower["S"].right
-            draw.box(cell, "met1", right - 230, lower["S"].bottom, right, upper["S"].top)
+        # VDD strap beside the last stripes, clear of a drain there
+        right = lower["S"].right
+        strap = right + nm(rule("m1.2"))
+        draw.box(cell, "met1", strap, lower["S"].bottom, strap + 230, upper["S"].top)
+        for bus in (lower["S"], upper["S"]):
+            draw.box(cell, "met1", right, bus.bottom, strap, bus.top)
 
         # drains by slot, dummies tied down to their source bus
         self.drains = {}
@@ -206,7 +210,7 @@ def switching_order(errors, target=0):
             running += errors[best]
         return order
 
-    low = abs(target)
+    low = abs(target) - 1
     high = low + sum(abs(value) for value in errors.values())
     while high - low > 1:
         middle = (low + high) // 2
@@ -231,13 +235,17 @@ class CentroidArray:
             raise ArrayError(f"unit must be a Device, not {unit!r}")
         if unit.fingers != 1:
             raise ArrayError("unit is one gate; the sites draw their own rows of two")
+        if unit.polarity != "p":
+            raise ArrayError(f"the sites are drawn in an nwell for pfet units, not for {unit.name}")
+        if not isinstance(name, str) or not name or name in SITE_NAMES or name.startswith("cs_site_"):
+            raise ArrayError(f"array name {name!r} is empty or taken by a site cell")
         self.unit = unit
         self.name = name
         self.net = net
         self.groups = [_size(index, value) for index, value in enumerate(groups)]
         if not self.groups:
             raise ArrayError("no groups to place")
-        if isinstance(split, bool) or split != SPLIT:
+        if isinstance(split, bool) or not isinstance(split, numbers.Integral) or split != SPLIT:
             raise ArrayError(f"split must be {SPLIT}, the quarters at 90 degree rotations, not {split!r}")
         self.split = split
 
@@ -268,15 +276,23 @@ class CentroidArray:
                                  f"quarter sites, and the central sites pack binary groups of "
                                  f"{', '.join(map(str, wanted))} units only")
 
-        sites = self.side ** 2
-        need = len(self.thermo) * split + (SLOTS if self.binary else 0)
-        if need > sites:
-            raise ArrayError(f"grid too small: the groups need {need} sites and a "
-                             f"{self.side} x {self.side} grid has {sites}")
-        if need < sites or sizes != wanted:
-            raise ArrayError(f"the groups do not fill the grid: {need} of {sites} sites taken, "
-                             f"and the central sites need binary groups of "
-                             f"{', '.join(map(str, wanted))} units")
+        room = len(orbits(self.side))
+        grid_text = f"a {self.side} x {self.side} grid"
+        if len(self.thermo) > room:
+            raise ArrayError(f"grid too small: {len(self.thermo)} split groups need as many "
+                             f"rotation orbits of four sites, and {grid_text} has {room} "
+                             f"beside its four central sites")
+        if len(self.thermo) < room:
+            raise ArrayError(f"the groups do not fill the grid: {len(self.thermo)} split groups "
+                             f"take {len(self.thermo)} of the {room} rotation orbits of {grid_text}")
+        if sizes != wanted:
+            raise ArrayError(f"the groups do not fill the grid: the four central sites take "
+                             f"binary groups of {', '.join(map(str, wanted))} units, not "
+                             f"{', '.join(map(str, sizes)) or 'none'}")
+        if self.thermo != list(range(len(self.thermo))) or \
+                [self.groups[index] for index in self.binary] != wanted:
+            raise ArrayError("groups must list the split groups first and then the binary "
+                             f"groups of {', '.join(map(str, wanted))} units in bit order")
         self.layout = None
         self.cell = None
 
@@ -437,31 +453,44 @@ class CentroidArray:
                     found.append((net, x2 + 2 * shift.x, y2 + 2 * shift.y))
         return found
 
+    def site_index(self, shift):
+        """Nearest grid site (column, row) of an instance displacement."""
+        return round(shift.x / self.pitch[0]), round(shift.y / self.pitch[1])
+
     def grid_centre(self):
-        """Centre of every unit slot of the active grid, dummy slots included, in nm."""
-        total_x, total_y, count = 0, 0, 0
+        """Centre of the unit slots of the active grid on the site lattice, in nm."""
+        slots = self.sites["cs_quarter"].centres2
+        return tuple(Fraction((self.side - 1) * pitch, 2) + Fraction(sum(axis), 2 * len(slots))
+                     for pitch, axis in zip(self.pitch, zip(*slots)))
+
+    def misplaced(self):
+        """Nets of instances turned, off the site lattice, or sharing a site."""
+        bad, seen = set(), {}
         for instance in self.cell.each_inst():
             shift = instance.trans.disp
-            column, row = shift.x // self.pitch[0], shift.y // self.pitch[1]
-            if not (0 <= column < self.side and 0 <= row < self.side):
-                continue
-            for x2, y2 in self.sites[instance.cell.name].centres2:
-                total_x += x2 + 2 * shift.x
-                total_y += y2 + 2 * shift.y
-                count += 1
-        if count != SLOTS * self.side ** 2:
-            raise ArrayError(f"{count} unit slots drawn in the grid, not {SLOTS * self.side ** 2}")
-        return Fraction(total_x, 2 * count), Fraction(total_y, 2 * count)
+            column, row = self.site_index(shift)
+            nets = set((instance.property(TAG) or "").split()) - {"-"}
+            lattice = (column * self.pitch[0], row * self.pitch[1])
+            if instance.trans.rot != 0 or instance.trans.is_mirror() or (shift.x, shift.y) != lattice:
+                bad |= nets
+            seen.setdefault((column, row), []).append(nets)
+        for members in seen.values():
+            if len(members) > 1:
+                bad = bad.union(*members)
+        return bad
 
     def check_centroids(self, strict=False):
         """Centroid offset of every group from the centre of its units.
 
         Groups of even size must sit exactly on the centre, odd ones within
-        half a site pitch on each axis. With `strict` a group outside its
-        tolerance raises CentroidError; otherwise the report says so.
+        half a site pitch on each axis, and every site of a group must lie
+        unturned on the site lattice with no other site on it. With
+        `strict` a group that fails raises CentroidError. Otherwise the
+        report says so.
         """
         units = self.units()
         centre = self.grid_centre()
+        misplaced = self.misplaced()
         members = {}
         for net, x2, y2 in units:
             members.setdefault(net, []).append((x2, y2))
@@ -482,9 +511,10 @@ class CentroidArray:
             else:
                 ok = abs(offset[0]) < tolerance[0] and abs(offset[1]) < tolerance[1]
                 limit = (tolerance[0] / 1000, tolerance[1] / 1000)
-            report[net] = {"size": size, "drawn": size,
+            placed = net not in misplaced
+            report[net] = {"size": size, "drawn": size, "placed": placed,
                            "offset_um": (float(offset[0]) / 1000, float(offset[1]) / 1000),
-                           "tolerance_um": limit, "exact": exact, "ok": ok}
+                           "tolerance_um": limit, "exact": exact, "ok": ok and placed}
         self.centre = (float(centre[0]), float(centre[1]))
         self.centroids = report
         bad = [net for net, entry in report.items() if not entry["ok"]]
@@ -503,7 +533,8 @@ class CentroidArray:
         sites = []
         for instance in self.cell.each_inst():
             disp = instance.trans.disp
-            sites.append({"column": disp.x // self.pitch[0], "row": disp.y // self.pitch[1],
+            column, row = self.site_index(disp)
+            sites.append({"column": column, "row": row,
                           "cell": instance.cell.name, "slots": instance.property(TAG).split()})
         sites.sort(key=lambda site: (site["row"], site["column"]))
         return {"cell": self.name, "grid": list(self.grid), "ring": self.ring,
@@ -515,19 +546,27 @@ class CentroidArray:
                 "sites": sites}
 
     def write_gds(self, path):
-        """Write the placement report (path.place.json), then the GDS."""
+        """Write the placement report (path.place.json) and the GDS, in that order."""
         if self.cell is None:
             raise ArrayError("place() has not been run")
         directory = os.path.dirname(path)
         if directory:
             os.makedirs(directory, exist_ok=True)
-        report = placement_path(path)
-        with open(report, "w") as handle:
-            json.dump(self.placement(), handle, indent=1)
-            handle.write("\n")
+        # the report carries the GDS digest, so the GDS is written aside and
+        # moved in and touched after the report
+        part = path + ".part"
         options = kdb.SaveLayoutOptions()
         options.select_cell(self.cell.cell_index())
-        self.layout.write(path, options)
+        self.layout.write(part, options)
+        with open(part, "rb") as handle:
+            digest = hashlib.sha256(handle.read()).hexdigest()
+        report = self.placement()
+        report["gds_sha256"] = digest
+        with open(placement_path(path), "w") as handle:
+            json.dump(report, handle, indent=1)
+            handle.write("\n")
+        os.replace(part, path)
+        os.utime(path)
         return path
 
 
@@ -545,7 +584,7 @@ def format_centroids(report):
                          f"{entry['drawn']} of {entry['size']} units drawn")
             continue
         dx, dy = entry["offset_um"]
-        status = "exact" if entry["exact"] else (
+        status = "off the site lattice or stacked" if not entry["placed"] else "exact" if entry["exact"] else (
             f"within {entry['tolerance_um'][0]:.3f} x {entry['tolerance_um'][1]:.3f} um"
             if entry["ok"] else "off centre")
         lines.append(f"{net:<6} {entry['size']:>5} {dx:>9.4f} {dy:>9.4f}  {status}")

@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------
 
 import argparse
+import hashlib
 import json
 import math
 import os
@@ -13,7 +14,7 @@ import klayout.db as kdb
 import numpy as np
 
 from . import linearity
-from .array import placement_path
+from .array import SLOTS, placement_path
 from .tech import layer
 
 GRADIENT = 0.01
@@ -73,13 +74,13 @@ def extract(gds):
     extractor = kdb.DeviceExtractorMOS4Transistor("PFET")
     l2n.extract_devices(extractor, {"SD": diffusion, "G": gate, "P": shapes["poly"],
                                     "W": shapes["nwell"]})
+    # the well is not joined to its taps, so a supply joined only through it stays apart
     for region in (diffusion, shapes["poly"], shapes["licon"], shapes["li"], shapes["mcon"],
-                   shapes["met1"], shapes["nwell"], ntap):
+                   shapes["met1"], ntap, shapes["nwell"]):
         l2n.connect(region)
     for lower, upper in ((diffusion, shapes["licon"]), (shapes["poly"], shapes["licon"]),
                          (ntap, shapes["licon"]), (shapes["licon"], shapes["li"]),
-                         (shapes["li"], shapes["mcon"]), (shapes["mcon"], shapes["met1"]),
-                         (ntap, shapes["nwell"])):
+                         (shapes["li"], shapes["mcon"]), (shapes["mcon"], shapes["met1"])):
         l2n.connect(lower, upper)
     l2n.connect(shapes["met1"], text)
     l2n.extract_netlist()
@@ -88,9 +89,9 @@ def extract(gds):
     if circuit is None:
         raise GradientError(f"no netlist extracted for {top.name}")
     devices = []
-    # the extractor puts each gate's abstract at the centre of the gate
+    # the extractor puts each gate's abstract at the centre of the gate, in um
     for device in circuit.each_device():
-        centre = device.trans.disp * (1 / layout.dbu)
+        centre = device.trans.disp * 1000.0
         names = {}
         for key, index in (("source", kdb.DeviceClassMOS4Transistor.TERMINAL_S),
                            ("drain", kdb.DeviceClassMOS4Transistor.TERMINAL_D),
@@ -102,7 +103,7 @@ def extract(gds):
                         "l": device.parameter("L"), **names})
     if not devices:
         raise GradientError(f"{gds} holds no pfet gates")
-    return devices
+    return top.name, devices
 
 
 def branches(devices, nets):
@@ -113,6 +114,9 @@ def branches(devices, nets):
     with no branch net, or with one on both sides, is refused.
     """
     wanted = set(nets)
+    if not any(device[end] in wanted for device in devices for end in ("source", "drain")):
+        raise GradientError("no unit reaches a branch label; the labels must be on met1 "
+                            "in the top cell")
     units = {net: [] for net in nets}
     for device in devices:
         ends = (device["source"], device["drain"])
@@ -123,16 +127,27 @@ def branches(devices, nets):
         if len(found) != 1:
             raise GradientError(f"{where} joins {len(found)} branch nets "
                                 f"(source {ends[0]}, drain {ends[1]})")
+        if device["gate_id"] in (device["source_id"], device["drain_id"]):
+            raise GradientError(f"{where} of {found[0]} has its gate on its source or drain")
         units[found[0]].append((device["x"], device["y"]))
     return units
+
+
+def active_slots(devices):
+    """Gates that are not a ring dummy: every unit and the dummy slots among them."""
+    return [(device["x"], device["y"]) for device in devices
+            if device["gate_id"] is None or device["gate_id"] != device["source_id"]]
 
 
 # ---- extracted netlist -------------------------------------------------
 
 def _length_um(text):
-    """A length in um, written bare (Magic) or with a u suffix."""
+    """A length in um: bare (Magic's scale), with a u suffix, or in metres below 1 nm."""
     text = text.lower()
-    return float(text[:-1] if text.endswith("u") else text)
+    value = float(text[:-1]) if text.endswith("u") else float(text)
+    if not math.isfinite(value) or value <= 0:
+        raise ValueError(text)
+    return value * 1e6 if value < 1e-3 and not text.endswith("u") else value
 
 
 def netlist_units(path, cell, model="pfet_g5v0d10v5"):
@@ -147,20 +162,25 @@ def netlist_units(path, cell, model="pfet_g5v0d10v5"):
                 lines[-1] += " " + line[1:]
             elif line and not line.startswith("*"):
                 lines.append(line)
-    inside, found, sizes = False, False, []
+    inside, found, closed, sizes = False, 0, False, []
     for line in lines:
         words = line.split()
         keyword = words[0].lower()
-        if keyword == ".subckt" and len(words) > 1 and words[1] == cell:
-            inside = found = True
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
+            inside = True
+            found += 1
         elif keyword == ".ends" and inside:
-            inside = False
-        elif inside and keyword[0] in "xm" and any(model in word for word in words):
+            inside, closed = False, True
+        elif inside and keyword[0] in "xm" and any(model in word.lower() for word in words):
             values = {}
             for word in words:
                 if "=" in word:
                     key, value = word.split("=", 1)
                     values[key.lower()] = value
+            for key in ("m", "nf", "mult"):
+                if key in values and values[key] not in ("1", "1.0"):
+                    raise GradientError(f"{path}: {key}={values[key]} in '{line[:80]}'; "
+                                        "every unit must stand on its own line")
             try:
                 sizes.append((round(_length_um(values["w"]) * 1000),
                               round(_length_um(values["l"]) * 1000)))
@@ -168,6 +188,10 @@ def netlist_units(path, cell, model="pfet_g5v0d10v5"):
                 raise GradientError(f"{path}: no w and l in '{line[:80]}'") from None
     if not found:
         raise GradientError(f"{path} has no subcircuit {cell}")
+    if found > 1:
+        raise GradientError(f"{path} defines subcircuit {cell} {found} times")
+    if not closed:
+        raise GradientError(f"{path}: subcircuit {cell} has no .ends")
     if not sizes:
         raise GradientError(f"{path}: subcircuit {cell} holds no {model}")
     return sorted(sizes)
@@ -176,15 +200,28 @@ def netlist_units(path, cell, model="pfet_g5v0d10v5"):
 def same_devices(devices, sizes):
     """The GDS read here must hold the devices of the extracted netlist."""
     drawn = sorted((round(d["w"] * 1000), round(d["l"] * 1000)) for d in devices)
-    if drawn != sizes:
-        raise GradientError(f"the GDS holds {len(drawn)} pfet gates and the netlist "
-                            f"{len(sizes)}, or their sizes differ")
+    if len(drawn) != len(sizes):
+        raise GradientError(f"the GDS holds {len(drawn)} pfet gates and the netlist {len(sizes)}")
+    for mine, theirs in zip(drawn, sizes):
+        if mine != theirs:
+            raise GradientError(f"a gate of {mine[0]} x {mine[1]} nm in the GDS stands against "
+                                f"{theirs[0]} x {theirs[1]} nm in the netlist")
 
 
 # ---- placement report --------------------------------------------------
 
+def _pair(value, positive=False):
+    if not isinstance(value, list) or len(value) != 2:
+        raise ValueError(f"{value!r} is not a pair")
+    for number in value:
+        if isinstance(number, bool) or not isinstance(number, (int, float)) \
+                or not math.isfinite(number) or (positive and number <= 0):
+            raise ValueError(f"{value!r} holds {number!r}")
+    return tuple(value)
+
+
 def read_placement(gds, path=None):
-    """The placement that the GDS was written from; an older GDS is refused."""
+    """The placement that the GDS was written from; an older or other GDS is refused."""
     path = path or placement_path(gds)
     if not os.path.isfile(path):
         raise GradientError(f"no placement report at {path}")
@@ -195,18 +232,38 @@ def read_placement(gds, path=None):
     try:
         with open(path) as handle:
             report = json.load(handle)
-        groups = report["groups"]
-        grid = report["grid"]
-        pitch = report["pitch_nm"]
-        centre = report["centre_nm"]
-        sizes = {net: int(entry["size"]) for net, entry in groups.items()}
-        placed = {net: [tuple(point) for point in entry["units"]] for net, entry in groups.items()}
-    except (OSError, ValueError, KeyError, TypeError) as error:
+        cell, digest = report["cell"], report["gds_sha256"]
+        if not isinstance(cell, str) or not isinstance(digest, str):
+            raise ValueError("cell or gds_sha256 is not a string")
+        grid = _pair(report["grid"], positive=True)
+        if any(not isinstance(value, int) for value in grid):
+            raise ValueError(f"grid {grid} is not whole sites")
+        pitch = _pair(report["pitch_nm"], positive=True)
+        centre = _pair(report["centre_nm"])
+        sizes, placed = {}, {}
+        for net, entry in report["groups"].items():
+            size = entry["size"]
+            if isinstance(size, bool) or not isinstance(size, int) or size < 1:
+                raise ValueError(f"{net} has size {size!r}")
+            sizes[net] = size
+            placed[net] = [_pair(point) for point in entry["units"]]
+    except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
         raise GradientError(f"{path} is not a placement report: {error}") from None
-    if len(grid) != 2 or len(pitch) != 2 or len(centre) != 2:
-        raise GradientError(f"{path} is not a placement report: grid, pitch or centre malformed")
-    return {"cell": report.get("cell"), "grid": grid, "pitch": pitch, "centre": centre,
+    with open(gds, "rb") as handle:
+        if hashlib.sha256(handle.read()).hexdigest() != digest:
+            raise GradientError(f"{gds} is not the GDS written with {path}")
+    return {"cell": cell, "grid": grid, "pitch": pitch, "centre": centre,
             "sizes": sizes, "units": placed}
+
+
+def dac_order(placement):
+    """Groups must be BR0 to BR66 of the 6+4 DAC in switching and bit order."""
+    wanted = [linearity.SEGMENT] * linearity.THERMO + [1 << bit for bit in range(linearity.BINARY)]
+    names = [f"BR{index}" for index in range(linearity.BRANCHES)]
+    if list(placement["sizes"]) != names or list(placement["sizes"].values()) != wanted:
+        raise GradientError("the placement does not hold groups BR0 to BR66 of 16 units each "
+                            "and then 1, 2, 4 and 8 units, in that order")
+    return names
 
 
 def agree(units, placement):
@@ -218,9 +275,36 @@ def agree(units, placement):
             raise GradientError(f"{net}: {len(drawn)} units drawn, {len(placed)} placed, "
                                 f"group of {size}")
         for (x0, y0), (x1, y1) in zip(drawn, placed):
-            if abs(x0 - x1) > MATCH_NM or abs(y0 - y1) > MATCH_NM:
+            if not (abs(x0 - x1) <= MATCH_NM and abs(y0 - y1) <= MATCH_NM):
                 raise GradientError(f"{net}: unit drawn at ({x0 / 1000:.3f}, {y0 / 1000:.3f}) um "
                                     f"is not in the placement")
+
+
+def sites_of(points, placement):
+    """Site (row, column) of each point on the report's grid about its centre."""
+    columns, rows = placement["grid"]
+    pitch, centre = placement["pitch"], placement["centre"]
+    return [(math.floor((y - centre[1]) / pitch[1] + rows / 2),
+             math.floor((x - centre[0]) / pitch[0] + columns / 2)) for x, y in points]
+
+
+def same_grid(slots, placement):
+    """The report's grid, pitch and centre must be those of the drawn unit slots."""
+    columns, rows = placement["grid"]
+    if len(slots) != columns * rows * SLOTS:
+        raise GradientError(f"{len(slots)} active unit slots drawn, and a {columns} x {rows} "
+                            f"grid holds {columns * rows * SLOTS}")
+    count = {}
+    for row, column in sites_of(slots, placement):
+        if not (0 <= row < rows and 0 <= column < columns):
+            raise GradientError("an active unit lies outside the grid of the placement report")
+        count[(row, column)] = count.get((row, column), 0) + 1
+    if set(count.values()) != {SLOTS}:
+        raise GradientError(f"the active units do not fall {SLOTS} to a site of the reported pitch")
+    mean = np.mean(np.asarray(slots, dtype=float), axis=0)
+    if not np.all(np.abs(mean - np.asarray(placement["centre"])) <= MATCH_NM):
+        raise GradientError(f"the drawn grid centre ({mean[0] / 1000:.3f}, {mean[1] / 1000:.3f}) um "
+                            f"is not the reported one")
 
 
 # ---- gradient model --------------------------------------------------
@@ -266,14 +350,10 @@ def row_fill(units, nets, placement):
     sizes = placement["sizes"]
     largest = max(sizes.values())
     split = [net for net in nets if sizes[net] == largest]
-    columns, rows = placement["grid"]
-    pitch, centre = placement["pitch"], placement["centre"]
     sites = {}
     for net in split:
-        for x, y in units[net]:
-            key = (math.floor((y - centre[1]) / pitch[1] + rows / 2),
-                   math.floor((x - centre[0]) / pitch[0] + columns / 2))
-            sites.setdefault(key, []).append((x, y))
+        for key, point in zip(sites_of(units[net], placement), units[net]):
+            sites.setdefault(key, []).append(point)
     pool = sorted(sites)
     if not split or len(pool) % len(split):
         raise GradientError(f"{len(pool)} sites cannot be dealt out to {len(split)} branches")
@@ -289,15 +369,16 @@ def row_fill(units, nets, placement):
 
 def measure(gds, placement_file=None, netlist=None, angles=ANGLES, strength=GRADIENT):
     placement = read_placement(gds, placement_file)
-    nets = list(placement["sizes"])
+    nets = dac_order(placement)
     sizes = None if netlist is None else netlist_units(netlist, placement["cell"])
-    devices = extract(gds)
+    top, devices = extract(gds)
+    if top != placement["cell"]:
+        raise GradientError(f"the GDS top cell is {top}, and the placement is of {placement['cell']}")
     if sizes is not None:
         same_devices(devices, sizes)
     units = branches(devices, nets)
     agree(units, placement)
-    if len(nets) != linearity.BRANCHES:
-        raise GradientError(f"{len(nets)} branches placed, the DAC has {linearity.BRANCHES}")
+    same_grid(active_slots(devices), placement)
     columns, rows = placement["grid"]
     extent = (columns * placement["pitch"][0], rows * placement["pitch"][1])
     model = {"strength": strength, "centre": placement["centre"], "extent": extent}
@@ -316,7 +397,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         figures = measure(args.gds, args.placement, args.netlist)
-    except GradientError as error:
+    except (GradientError, linearity.LinearityError) as error:
         print(f"gradient: {error}", file=sys.stderr)
         return 1
     print(f"units = {figures['units']}")

@@ -125,7 +125,11 @@ def main():
         path = os.path.join(args.out, f"{name}.gds")
         if name in ARRAYS:
             array, report = ARRAYS[name]()
-            for line in format_centroids(report):
+            exact = sum(1 for entry in report.values() if entry["exact"])
+            print(f"{name}: {exact} of {len(report)} group centroids exact")
+            lines = format_centroids(report)
+            rest = [line for line, entry in zip(lines[1:], report.values()) if not entry["exact"]]
+            for line in lines[:1] + rest if rest else []:
                 print(f"{name}: {line}")
             array.write_gds(path)
             cell = array.cell
