@@ -69,7 +69,7 @@ took 7.3 s (``make unit``) and ``.ci/run`` took 17.7 s with an empty HOME.
 
 The placement step added ``dac10_array`` (324 sites, 1,296 gates) to
 DRC, LVS and extraction, the ``gradient`` bench and the ``rowfill_placer``
-fault. It was timed on a clean clone of commit 7178bc4, pinned to two
+fault. It was timed on a clean clone of commit e8213ec, pinned to two
 cores as before. The gradient command runs once at each of the five
 corners, because signoff runs a command at every corner even when it
 bears on none. The times are listed in the following table.
@@ -81,38 +81,39 @@ bears on none. The times are listed in the following table.
    * - Stage
      - Command
      - Time (s)
-   * - Unit tests (192)
+   * - Unit tests (230)
      - ``make unit``
-     - 12.6
+     - 19.8
    * - Layout build, two leaf cells and ``dac10_array``
      - ``make gds``
-     - 0.7
+     - 1.0
    * - DRC of three cells
      - ``signoff run signoff/dac10.toml --only drc``
-     - 12.0
+     - 15.1
    * - LVS of three cells
      - ``signoff run signoff/dac10.toml --only lvs``
-     - 7.1
+     - 10.3
    * - Extraction of three cells
      - ``signoff run signoff/dac10.toml --only pex``
-     - 8.9
+     - 9.1
    * - Specification rows, five runs of the gradient command
      - ``signoff run signoff/dac10.toml --only spec``
-     - 13.0
+     - 12.7
    * - One run of the gradient command
      - ``python -m transistorgrid.gradient build/gds/dac10_array.gds``
-     - 1.2
+     - 1.5
    * - Row-fill fault, rebuild and ``spec:gradient_inl`` on the copy
      - ``signoff run signoff/dac10.toml --only faults``
-     - 24.4
+     - 29.5
    * - Whole sign-off run
      - ``signoff run signoff/dac10.toml``
-     - 36.1
+     - 40.7
    * - ``.ci/run`` on the clean clone, empty HOME
      - ``bash .ci/run``
-     - 54.1
+     - 61.0
 
-The array is not routed yet, so its LVS fails and stands in
+``make placement``, which is not part of CI, took 2.6 s. The array is
+not routed yet, so its LVS fails and stands in
 ``signoff/pending``. Its DRC and extraction are the first figures on an
 array of full size. The routed array and the rc extraction replace them
 in step 4.

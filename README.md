@@ -52,9 +52,9 @@ arr.place().check_centroids()
 arr.write_gds('build/gds/dac10_array.gds')
 ```
 
-Each group of 16 units is split into four sites of 4 units at 90 degree rotations about the grid centre, and the binary groups share the four central sites. The groups are the branches in switching order, and their drain nets are labelled BR0 to BR66. `place()` surrounds the grid with a `DummyRing` of one site unless `dummy_ring=0` is given. `check_centroids()` returns the offset of every group from the grid centre and raises a `CentroidError` only with `strict=True`. `write_gds()` writes the placement report (`.place.json`) and then the GDS. A group list that does not fill the grid, a group that cannot be split, a grid that is too small or not square, and a group size that is not a whole number are refused with an `ArrayError`.
+Each group of 16 units is split into four sites of 4 units at 90 degree rotations about the grid centre, and the binary groups share the four central sites. The groups are the branches in switching order, and their drain nets are labelled BR0 to BR66. `place()` surrounds the grid with a `DummyRing` of one site unless `dummy_ring=0` is given. `check_centroids()` returns the offset of every group from the grid centre and raises a `CentroidError` only with `strict=True`. `write_gds()` writes the placement report (`.place.json`) and then the GDS. A group list that does not fill the grid or is out of order (split groups first, then the bits in order), a group that cannot be split, a grid that is too small or not square, a group size that is not a whole number and a unit that is not a pfet are refused with an `ArrayError`.
 
-`python -m transistorgrid.gradient GDS` rebuilds every branch from the pfet gates and labelled drain nets of a GDS, refuses a GDS older than its placement report or one that disagrees with it, and prints the worst INL under a linear gradient of 1 % across the grid at 12 angles (`gradient_inl_lsb`), and the same for a row-by-row fill of the same sites (`rowfill_inl_lsb`).
+`python -m transistorgrid.gradient GDS` rebuilds every branch from the pfet gates and labelled drain nets of a GDS, refuses a GDS older than its placement report, another GDS than the one the report was written with, or one whose units, grid or centre disagree with it, and prints the worst INL under a linear gradient of 1 % across the grid at 12 angles (`gradient_inl_lsb`), and the same for a row-by-row fill of the same sites (`rowfill_inl_lsb`).
 
 The unit size comes from `transistorgrid.sizing`, which fits the Pelgrom coefficients to Monte Carlo runs of single devices and finds the largest unit spread at which the 30-sample yield rows pass with a probability of 0.99. `transistorgrid.linearity` gives the INL and DNL of the 6+4 DAC from its 67 branch weights.
 
