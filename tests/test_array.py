@@ -104,6 +104,20 @@ def test_switching_order_follows_target():
     assert placer.switching_order(errors, target=-4) == [(1, 5), (1, 7), (1, 1), (1, 3)]
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: the band search takes the largest "
+                   "error that fits, which is not always the narrowest order")
+def test_switching_order_narrowest_band():
+    # errors of 7, 5, 16, 8, -12 and -24 about 1: the order 5, 8, -24, 7,
+    # 16, -12 stays within 12, the search returns a band of 13
+    errors = {(1, 2 * index + 1): value for index, value in enumerate([7, 5, 16, 8, -12, -24])}
+    order = placer.switching_order(errors, target=1)
+    running, band = 0, 1
+    for key in order:
+        running += errors[key]
+        band = max(band, abs(running - 1))
+    assert band == 12
+
+
 def test_quadratic_errors_sum_to_zero(dac):
     errors, binary = dac._quadratic_errors()
     assert len(errors) == 63
