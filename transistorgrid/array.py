@@ -133,10 +133,7 @@ class Site:
         width = lower_device.w_nm
         parts = [kdb.Box(0, 0, length, width), kdb.Box(0, shift - width, length, shift)]
         parts += [kdb.Box(0, t.bottom - 65, length, t.top + 65) for t in taps]
-        grow = nm(rule("difftap.8hv"))
-        outline = draw.span(parts).enlarged(grow, grow)
-        self.well = draw.box(cell, "nwell", outline.left, outline.bottom, outline.right, outline.top)
-        draw.box(cell, "hvi", outline.left, outline.bottom, outline.right, outline.top)
+        self.well = draw.hv_well(cell, parts)
 
         if ports:
             draw.port(cell, "met1", lower["S"], "VDD")

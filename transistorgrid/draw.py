@@ -91,6 +91,17 @@ def tap_strip(cell, x0, x1, yc, kind="n"):
                max(x1, vias_box.right + end), vias_box.top + end)
 
 
+# ---- wells -----------------------------------------------------------
+
+def hv_well(cell, parts):
+    """One nwell with its hvi over a list of boxes, at the HV enclosure."""
+    grow = nm(rule("difftap.8hv"))
+    outline = span(parts).enlarged(grow, grow)
+    box(cell, "nwell", outline.left, outline.bottom, outline.right, outline.top)
+    box(cell, "hvi", outline.left, outline.bottom, outline.right, outline.top)
+    return outline
+
+
 # ---- ports -----------------------------------------------------------
 
 def port(cell, metal, shape, text):

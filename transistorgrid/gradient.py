@@ -31,7 +31,7 @@ class GradientError(ValueError):
 def _texts(layout, top, name):
     """Labels of one layer in the top cell only, copied to a scratch layer."""
     source = layout.layer(*layer(name))
-    scratch = layout.layer(10000, 0)
+    scratch = layout.insert_layer(kdb.LayerInfo())
     for shape in top.shapes(source).each():
         if shape.is_text():
             top.shapes(scratch).insert(shape.text)
@@ -41,8 +41,9 @@ def _texts(layout, top, name):
 def extract(gds):
     """Every pfet gate of a GDS with the nets at its terminals.
 
-    Returns a list of dicts: x, y (gate centre, nm), w, l (um), and the
-    names of the source, drain and gate nets, from labels of the top cell.
+    Returns the top cell name and a list of dicts: x, y (gate centre, nm),
+    w, l (um), and the names and ids of the source, drain and gate nets,
+    named by the labels of the top cell.
     """
     if not os.path.isfile(gds):
         raise GradientError(f"no GDS at {gds}")

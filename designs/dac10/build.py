@@ -28,15 +28,6 @@ SWITCH_W, SWITCH_L, SWITCH_FINGERS = 2.0, 0.5, 2
 PFET = "pfet_g5v0d10v5"
 
 
-def well(cell, parts):
-    """One nwell with its hvi over a list of boxes, at the HV enclosure."""
-    grow = nm(rule("difftap.8hv"))
-    outline = draw.span(parts).enlarged(grow, grow)
-    draw.box(cell, "nwell", outline.left, outline.bottom, outline.right, outline.top)
-    draw.box(cell, "hvi", outline.left, outline.bottom, outline.right, outline.top)
-    return outline
-
-
 def diffusion(device, x, y, mirror=False):
     top = y - device.w_nm if mirror else y + device.w_nm
     return draw.kdb.Box(x, min(y, top), x + device.length, max(y, top))
@@ -79,7 +70,7 @@ def sw_cell(layout):
     tap_half = 145
     vdd_y = m2["S"].bottom - metal_space - tap_half
     vdd = draw.tap_strip(cell, 0, cascode.length, vdd_y)
-    vdd_well = well(cell, [diffusion(cascode, 0, 0),
+    vdd_well = draw.hv_well(cell, [diffusion(cascode, 0, 0),
                            draw.kdb.Box(0, vdd.bottom - 65, cascode.length, vdd.top + 65)])
 
     # switch pair in its own well, tap on the common node
@@ -94,7 +85,7 @@ def sw_cell(layout):
     m3 = switch.place(cell, 0, base)
     m4 = switch.place(cell, second, base)
     common = draw.tap_strip(cell, 0, second + switch.length, m3["S"].center().y)
-    well(cell, [diffusion(switch, 0, base), diffusion(switch, second, base),
+    draw.hv_well(cell, [diffusion(switch, 0, base), diffusion(switch, second, base),
                 draw.kdb.Box(0, common.bottom - 65, second + switch.length, common.top + 65)])
 
     # common node riser
