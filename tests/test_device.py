@@ -4,12 +4,16 @@
 # ----------------------------------------------------------------------
 
 import math
+import os
+import re
 
 import klayout.db as kdb
+import numpy
 import pytest
 
 from transistorgrid import Device, DeviceError
-from transistorgrid import draw
+from transistorgrid import bins, draw
+from transistorgrid.tech import DEVICES, KIT, rule
 
 PFET = "pfet_g5v0d10v5"
 NFET = "nfet_g5v0d10v5"
@@ -156,3 +160,130 @@ def test_refused_without_pdk_root(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(DeviceError, match="PDK_ROOT is not set"):
         Device(PFET, w=1.0, l=1.0)
+
+
+# ---- model bins ------------------------------------------------------
+
+CARD = """\
+.model sky130_fd_pr__pfet_g5v0d10v5__model.0 pmos
+* DC IV MOS Parameters
++ lmin = {lmin} lmax = 1.0e-04 wmin = 4.2e-07 wmax = 1.0e-4
++ level = 54.0
+"""
+
+
+def limits(name):
+    return bins.extent(bins.device_bins(name))
+
+
+@pytest.mark.parametrize("name", [PFET, NFET])
+def test_bin_units(name):
+    smallest = limits(name)
+    assert smallest.l_min == pytest.approx(rule("poly.13"))
+    assert smallest.w_min == pytest.approx(DEVICES[name]["w_min"])
+
+
+@pytest.mark.parametrize("name", [PFET, NFET])
+def test_largest_bin_accepted(name):
+    largest = limits(name)
+    device = Device(name, w=largest.w_max, l=largest.l_max)
+    assert (device.w, device.l) == (largest.w_max, largest.l_max)
+
+
+@pytest.mark.parametrize("name", [PFET, NFET])
+def test_above_largest_bin_refused(name):
+    largest = limits(name)
+    with pytest.raises(DeviceError, match=f"w = .* above the largest model bin of {largest.w_max:g} um"):
+        Device(name, w=round(largest.w_max + 0.005, 3), l=1.0)
+    with pytest.raises(DeviceError, match=f"l = .* above the largest model bin of {largest.l_max:g} um"):
+        Device(name, w=1.0, l=round(largest.l_max + 0.005, 3))
+
+
+@pytest.mark.parametrize("name", [PFET, NFET])
+def test_just_above_lower_limits_accepted(name):
+    smallest = limits(name)
+    w = round(smallest.w_min + 0.005, 3)
+    l = round(smallest.l_min + 0.005, 3)
+    device = Device(name, w=w, l=l)
+    assert (device.w, device.l) == (w, l)
+
+
+def test_bins_read_once():
+    assert bins.device_bins(PFET) is bins.device_bins(PFET)
+
+
+def test_missing_model_file(tmp_path):
+    with pytest.raises(bins.BinError, match="model file absent.pm3.spice is missing"):
+        bins.read(str(tmp_path / "absent.pm3.spice"), "sky130_fd_pr__pfet_g5v0d10v5")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("garbled\n", "no model cards of sky130_fd_pr__pfet_g5v0d10v5"),
+    (CARD.format(lmin="{lmin_pfet}"), "line 3: cannot read lmin = {lmin_pfet}"),
+    (CARD.format(lmin="-5e-07"), "line 3: lmin = -5e-07 is not a length"),
+    (CARD.format(lmin="5e-07 lmin = 6e-07"), "line 3: lmin is given twice"),
+    (CARD.format(lmin="2e-04"), "line 1: the card has a minimum at or above its maximum"),
+    (CARD.format(lmin="5e-07").replace("wmax = 1.0e-4", ""), "line 1: the card has no wmax"),
+])
+def test_garbled_model_file(tmp_path, text, message):
+    path = tmp_path / "garbled.pm3.spice"
+    path.write_text(text)
+    with pytest.raises(bins.BinError, match=re.escape(message)):
+        bins.read(str(path), "sky130_fd_pr__pfet_g5v0d10v5")
+
+
+def test_model_file_of_another_device(tmp_path):
+    path = tmp_path / "pfet.pm3.spice"
+    path.write_text(CARD.format(lmin="5e-07"))
+    with pytest.raises(bins.BinError, match="no model cards of sky130_fd_pr__nfet_g5v0d10v5"):
+        bins.read(str(path), "sky130_fd_pr__nfet_g5v0d10v5")
+
+
+def test_good_card_read(tmp_path):
+    path = tmp_path / "good.pm3.spice"
+    path.write_text(CARD.format(lmin="5e-07"))
+    (size,) = bins.read(str(path), "sky130_fd_pr__pfet_g5v0d10v5")
+    assert (size.l_min, size.l_max, size.w_min, size.w_max) == (0.5, 100.0, 0.42, 100.0)
+
+
+def fake_kit(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    (tmp_path / KIT).mkdir()
+    return bins.model_file(PFET)
+
+
+def test_device_refused_without_model_file(tmp_path, monkeypatch):
+    fake_kit(tmp_path, monkeypatch)
+    with pytest.raises(DeviceError, match="no model bins for pfet_g5v0d10v5: .* is missing"):
+        Device(PFET, w=1.0, l=1.0)
+
+
+def test_device_refused_on_garbled_model_file(tmp_path, monkeypatch):
+    path = fake_kit(tmp_path, monkeypatch)
+    os.makedirs(os.path.dirname(path))
+    with open(path, "w") as handle:
+        handle.write(CARD.format(lmin="half"))
+    with pytest.raises(DeviceError, match="no model bins for pfet_g5v0d10v5: .* cannot read lmin"):
+        Device(PFET, w=1.0, l=1.0)
+
+
+# ---- float32 sizes ---------------------------------------------------
+
+@pytest.mark.parametrize("w, l", [(0.42, 6.03), (6.03, 0.5)])
+def test_float32_accepted(w, l):
+    single = Device(PFET, w=numpy.float32(w), l=numpy.float32(l))
+    double = Device(PFET, w=w, l=l)
+    assert (single.w_nm, single.l_nm) == (double.w_nm, double.l_nm)
+    assert (single.w, single.l) == (w, l)
+
+
+@pytest.mark.parametrize("kwargs, message", [
+    (dict(w=numpy.float32(0.423), l=1.0), "w = 0.423 um: .* off the 5 nm grid"),
+    (dict(w=1.0, l=numpy.float32(6.0001)), "l = 6.0001 um: .* off the 5 nm grid"),
+    (dict(w=numpy.float32(math.nan), l=1.0), "w must be a finite number"),
+    (dict(w=1.0, l=numpy.float32(math.inf)), "l must be a finite number"),
+    (dict(w=numpy.bool_(True), l=1.0), "w must be a number"),
+])
+def test_float32_refused(kwargs, message):
+    with pytest.raises(DeviceError, match=message):
+        Device(PFET, **kwargs)

@@ -5,11 +5,13 @@
 
 import math
 import numbers
+import sys
 
 import klayout.db as kdb
+import numpy
 
-from . import draw
-from .tech import DEVICES, KIT, MODEL_PREFIX, kit_root, nm, rule
+from . import bins, draw
+from .tech import DEVICES, GRID, KIT, MODEL_PREFIX, kit_root, nm, rule
 
 DRAWN = ("nwell", "diff", "tap", "poly", "licon", "li", "mcon", "met1",
          "hvi", "nsdm", "psdm", "npc", "hvntm")
@@ -21,15 +23,29 @@ class DeviceError(ValueError):
     pass
 
 
+# float32(0.42) reads back as 0.41999998688697815, so a float of less
+# precision than a Python float is taken to the nearest grid point when
+# it lies within this relative error of it.
+SINGLE_TOLERANCE = 1e-6
+
+
 def _length(name, value):
     if isinstance(value, bool) or not isinstance(value, numbers.Real):
         raise DeviceError(f"{name} must be a number in um, not {value!r}")
     if not math.isfinite(value):
         raise DeviceError(f"{name} must be a finite number in um, not {value!r}")
+    number = float(value)
+
+    # float32 and other short floats
+    if isinstance(value, numpy.floating) and numpy.finfo(value.dtype).eps > sys.float_info.epsilon:
+        steps = round(number / GRID)
+        if abs(steps * GRID - number) <= SINGLE_TOLERANCE * abs(number):
+            return steps * nm(GRID)
+
     try:
-        return nm(float(value))
+        return nm(number)
     except ValueError as error:
-        raise DeviceError(f"{name} = {value} um: {error}") from None
+        raise DeviceError(f"{name} = {value!s} um: {error}") from None
 
 
 class Device:
@@ -41,6 +57,11 @@ class Device:
     left. With `split_drains` every drain stripe keeps its own pin (D0, D1,
     ...) at the height of the drain bus. Origin at the lower left corner of
     the diffusion.
+
+    `w` and `l` must lie inside the model bins of the kit, which are read
+    from its typical-corner model files. The device draws no body tap. Give
+    a wide device a tap strip on both sides, because with a single strip
+    Magic flagged the latch-up rules LU.2 and LU.3 at W = 20 um.
     """
 
     def __init__(self, name, w, l, fingers=1, kit=KIT, source_first=True, split_drains=False):
@@ -70,7 +91,31 @@ class Device:
             raise DeviceError(f"l = {l} um is below the minimum of {l_min} um for {name}")
         self.w = self.w_nm / 1000
         self.l = self.l_nm / 1000
+        self._check_bins()
         self._plan()
+
+    # ---- model bins ---------------------------------------------------
+
+    def _check_bins(self):
+        try:
+            model_bins = bins.device_bins(self.name, self.kit)
+        except ValueError as error:
+            raise DeviceError(f"no model bins for {self.name}: {error}") from None
+        limits = bins.extent(model_bins)
+        edge = bins.EDGE
+        for term, value, low, high in (("w", self.w, limits.w_min, limits.w_max),
+                                       ("l", self.l, limits.l_min, limits.l_max)):
+            if value > high + edge:
+                raise DeviceError(f"{term} = {value} um is above the largest model bin "
+                                  f"of {high:g} um for {self.name}")
+            if value < low - edge:
+                raise DeviceError(f"{term} = {value} um is below the smallest model bin "
+                                  f"of {low:g} um for {self.name}")
+        if not any(size.covers(self.w, self.l) for size in model_bins):
+            raise DeviceError(f"no model bin of {self.name} covers w = {self.w} um "
+                              f"and l = {self.l} um")
+
+    # ---- names --------------------------------------------------------
 
     @property
     def model(self):
