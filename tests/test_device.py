@@ -171,37 +171,72 @@ CARD = """\
 + level = 54.0
 """
 
+SUBCIRCUIT = """\
+.subckt  sky130_fd_pr__pfet_g5v0d10v5  d g s b  mult=1
+.param  l = 1 w = 1 nf = 1
+Msky130_fd_pr__pfet_g5v0d10v5  d g s b phv_model l = {{l}} w = {{w}} nf = {{nf}}
++ delvto = 0
 
-def limits(name):
-    return bins.extent(bins.device_bins(name))
+.model phv_model.1 pmos
++ level = 54 lmin = {lmin} lmax = 2.02E-5 wmin = 4.2E-7
++ wmax = 1.01E-3 version = 4.5
+.ends sky130_fd_pr__pfet_g5v0d10v5
+"""
+
+GOOD       = SUBCIRCUIT.format(lmin="5E-7")
+PFET_MODEL = "sky130_fd_pr__pfet_g5v0d10v5"
+
+
+def tightest(name):
+    """Tightest W and L limits over both model sets of the kit."""
+    sets = bins.model_sets(name)
+    return bins.Bin(max(each.limits("l")[0] for each in sets),
+                    min(each.limits("l")[1] for each in sets),
+                    max(each.limits("w")[0] for each in sets),
+                    min(each.limits("w")[1] for each in sets))
+
+
+def tightest_set(name, term):
+    return min(bins.model_sets(name), key=lambda each: each.limits(term)[1])
 
 
 @pytest.mark.parametrize("name", [PFET, NFET])
-def test_bin_units(name):
-    smallest = limits(name)
+@pytest.mark.parametrize("read", [bins.device_bins, bins.continuous_bins])
+def test_bin_units(name, read):
+    smallest = bins.extent(read(name))
     assert smallest.l_min == pytest.approx(rule("poly.13"))
     assert smallest.w_min == pytest.approx(DEVICES[name]["w_min"])
 
 
 @pytest.mark.parametrize("name", [PFET, NFET])
+def test_continuous_models_set_the_length(name):
+    assert tightest_set(name, "l").name == "continuous"
+    assert tightest(name).l_max < bins.extent(bins.device_bins(name)).l_max
+
+
+@pytest.mark.parametrize("name", [PFET, NFET])
 def test_largest_bin_accepted(name):
-    largest = limits(name)
+    largest = tightest(name)
     device = Device(name, w=largest.w_max, l=largest.l_max)
     assert (device.w, device.l) == (largest.w_max, largest.l_max)
 
 
 @pytest.mark.parametrize("name", [PFET, NFET])
-def test_above_largest_bin_refused(name):
-    largest = limits(name)
-    with pytest.raises(DeviceError, match=f"w = .* above the largest model bin of {largest.w_max:g} um"):
-        Device(name, w=round(largest.w_max + 0.005, 3), l=1.0)
-    with pytest.raises(DeviceError, match=f"l = .* above the largest model bin of {largest.l_max:g} um"):
-        Device(name, w=1.0, l=round(largest.l_max + 0.005, 3))
+@pytest.mark.parametrize("term", ["w", "l"])
+def test_above_largest_bin_refused(name, term):
+    limit = tightest_set(name, term)
+    high = limit.limits(term)[1]
+    size = dict(w=1.0, l=1.0)
+    size[term] = round(high + 0.005, 3)
+    message = (f"{term} = {size[term]} um is above the largest model bin of {high:g} um "
+               f"for {name} in the {limit.name} models ({limit.source})")
+    with pytest.raises(DeviceError, match=re.escape(message)):
+        Device(name, **size)
 
 
 @pytest.mark.parametrize("name", [PFET, NFET])
 def test_just_above_lower_limits_accepted(name):
-    smallest = limits(name)
+    smallest = tightest(name)
     w = round(smallest.w_min + 0.005, 3)
     l = round(smallest.l_min + 0.005, 3)
     device = Device(name, w=w, l=l)
@@ -210,11 +245,14 @@ def test_just_above_lower_limits_accepted(name):
 
 def test_bins_read_once():
     assert bins.device_bins(PFET) is bins.device_bins(PFET)
+    assert bins.continuous_bins(PFET) is bins.continuous_bins(PFET)
 
+
+# ---- discrete model file ---------------------------------------------
 
 def test_missing_model_file(tmp_path):
     with pytest.raises(bins.BinError, match="model file absent.pm3.spice is missing"):
-        bins.read(str(tmp_path / "absent.pm3.spice"), "sky130_fd_pr__pfet_g5v0d10v5")
+        bins.read(str(tmp_path / "absent.pm3.spice"), PFET_MODEL)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -229,7 +267,7 @@ def test_garbled_model_file(tmp_path, text, message):
     path = tmp_path / "garbled.pm3.spice"
     path.write_text(text)
     with pytest.raises(bins.BinError, match=re.escape(message)):
-        bins.read(str(path), "sky130_fd_pr__pfet_g5v0d10v5")
+        bins.read(str(path), PFET_MODEL)
 
 
 def test_model_file_of_another_device(tmp_path):
@@ -242,29 +280,111 @@ def test_model_file_of_another_device(tmp_path):
 def test_good_card_read(tmp_path):
     path = tmp_path / "good.pm3.spice"
     path.write_text(CARD.format(lmin="5e-07"))
-    (size,) = bins.read(str(path), "sky130_fd_pr__pfet_g5v0d10v5")
+    (size,) = bins.read(str(path), PFET_MODEL)
     assert (size.l_min, size.l_max, size.w_min, size.w_max) == (0.5, 100.0, 0.42, 100.0)
 
 
-def fake_kit(tmp_path, monkeypatch):
+# ---- continuous model file -------------------------------------------
+
+def test_missing_continuous_file(tmp_path):
+    with pytest.raises(bins.BinError, match="model file models_fet.spice is missing"):
+        bins.read_subcircuit(str(tmp_path / "models_fet.spice"), PFET_MODEL)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("garbled\n", "models_fet.spice holds no subcircuit sky130_fd_pr__pfet_g5v0d10v5"),
+    (GOOD + GOOD, "lines 1 and 10: subcircuit sky130_fd_pr__pfet_g5v0d10v5 is defined twice"),
+    (GOOD.replace(".ends sky130_fd_pr__pfet_g5v0d10v5\n", ""),
+     "line 1: subcircuit sky130_fd_pr__pfet_g5v0d10v5 has no .ends"),
+    (GOOD.replace(".model", ".subckt inner a b\n.model"),
+     "line 6: subcircuit sky130_fd_pr__pfet_g5v0d10v5 holds another subcircuit"),
+    (GOOD.replace("Msky130", "*Msky130"),
+     "line 1: subcircuit sky130_fd_pr__pfet_g5v0d10v5 holds no MOSFET"),
+    (GOOD.replace("d g s b phv_model", "d g"), "line 3: cannot read the model of Msky130"),
+    (GOOD.replace("+ delvto = 0", "M2 d g s b nhv_model"),
+     "the MOSFETs of subcircuit sky130_fd_pr__pfet_g5v0d10v5 name more than one model"),
+    (GOOD.replace("phv_model.1", "nhv_model.1"),
+     "holds no model cards of phv_model in subcircuit sky130_fd_pr__pfet_g5v0d10v5"),
+    (SUBCIRCUIT.format(lmin="{lmin}"), "line 7: cannot read lmin = {lmin}"),
+    (SUBCIRCUIT.format(lmin="0"), "line 7: lmin = 0 is not a length"),
+    (GOOD.replace("wmax = 1.01E-3", ""), "line 6: the card has no wmax"),
+])
+def test_garbled_continuous_file(tmp_path, text, message):
+    path = tmp_path / "models_fet.spice"
+    path.write_text(text)
+    with pytest.raises(bins.BinError, match=re.escape(message)):
+        bins.read_subcircuit(str(path), PFET_MODEL)
+
+
+def test_continuous_cards_of_each_device(tmp_path):
+    nfet = (GOOD.replace("pfet", "nfet").replace("phv_model", "nhv_model")
+            .replace("lmax = 2.02E-5", "lmax = 1.0E-5"))
+    decoy = GOOD.replace("pfet", "nfet").replace("phv_model", "nhvnative_model")
+    path = tmp_path / "models_fet.spice"
+    path.write_text(decoy.replace("_g5v0d10v5", "_05v0_nvt") + GOOD + nfet)
+    (pfet,) = bins.read_subcircuit(str(path), PFET_MODEL)
+    (nfet,) = bins.read_subcircuit(str(path), "sky130_fd_pr__nfet_g5v0d10v5")
+    assert (pfet.l_min, pfet.l_max, pfet.w_min, pfet.w_max) == (0.5, 20.2, 0.42, 1010.0)
+    assert (nfet.l_min, nfet.l_max) == (0.5, 10.0)
+
+
+# ---- refused kit files -----------------------------------------------
+
+def fake_kit(tmp_path, monkeypatch, discrete=True):
+    """A kit under tmp_path with a good discrete file of the pfet, or none."""
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     (tmp_path / KIT).mkdir()
-    return bins.model_file(PFET)
+    path = bins.model_file(PFET)
+    if discrete:
+        os.makedirs(os.path.dirname(path))
+        with open(path, "w") as handle:
+            handle.write(CARD.format(lmin="5e-07"))
+    return path, bins.continuous_file()
 
 
 def test_device_refused_without_model_file(tmp_path, monkeypatch):
-    fake_kit(tmp_path, monkeypatch)
+    fake_kit(tmp_path, monkeypatch, discrete=False)
     with pytest.raises(DeviceError, match="no model bins for pfet_g5v0d10v5: .* is missing"):
         Device(PFET, w=1.0, l=1.0)
 
 
 def test_device_refused_on_garbled_model_file(tmp_path, monkeypatch):
-    path = fake_kit(tmp_path, monkeypatch)
-    os.makedirs(os.path.dirname(path))
-    with open(path, "w") as handle:
+    discrete, _ = fake_kit(tmp_path, monkeypatch)
+    with open(discrete, "w") as handle:
         handle.write(CARD.format(lmin="half"))
     with pytest.raises(DeviceError, match="no model bins for pfet_g5v0d10v5: .* cannot read lmin"):
         Device(PFET, w=1.0, l=1.0)
+
+
+def test_device_refused_without_continuous_file(tmp_path, monkeypatch):
+    fake_kit(tmp_path, monkeypatch)
+    with pytest.raises(DeviceError, match="no model bins for pfet_g5v0d10v5: "
+                                          "model file models_fet.spice is missing"):
+        Device(PFET, w=1.0, l=1.0)
+
+
+def test_device_refused_on_garbled_continuous_file(tmp_path, monkeypatch):
+    _, continuous = fake_kit(tmp_path, monkeypatch)
+    os.makedirs(os.path.dirname(continuous))
+    with open(continuous, "w") as handle:
+        handle.write(SUBCIRCUIT.format(lmin="half"))
+    with pytest.raises(DeviceError, match="no model bins for pfet_g5v0d10v5: "
+                                          "models_fet.spice line 7: cannot read lmin"):
+        Device(PFET, w=1.0, l=1.0)
+
+
+def test_device_in_fake_kit_takes_the_tighter_set(tmp_path, monkeypatch):
+    _, continuous = fake_kit(tmp_path, monkeypatch)
+    os.makedirs(os.path.dirname(continuous))
+    with open(continuous, "w") as handle:
+        handle.write(GOOD)
+    assert Device(PFET, w=100.0, l=20.2).l == 20.2
+    with pytest.raises(DeviceError, match="l = 20.205 um is above the largest model bin of "
+                                          "20.2 um for pfet_g5v0d10v5 in the continuous models"):
+        Device(PFET, w=1.0, l=20.205)
+    with pytest.raises(DeviceError, match="w = 100.005 um is above the largest model bin of "
+                                          "100 um for pfet_g5v0d10v5 in the discrete models"):
+        Device(PFET, w=100.005, l=1.0)
 
 
 # ---- float32 sizes ---------------------------------------------------

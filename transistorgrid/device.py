@@ -58,10 +58,13 @@ class Device:
     ...) at the height of the drain bus. Origin at the lower left corner of
     the diffusion.
 
-    `w` and `l` must lie inside the model bins of the kit, which are read
-    from its typical-corner model files. The device draws no body tap. Give
-    a wide device a tap strip on both sides, because with a single strip
-    Magic flagged the latch-up rules LU.2 and LU.3 at W = 20 um.
+    `w` and `l` must lie inside the model bins of both model sets of the
+    kit: the discrete typical-corner files of libs.ref and the continuous
+    models of libs.tech/combined that the simulations load.
+
+    The device draws no body tap. Give a wide device a tap strip on both
+    sides, because with a single strip Magic flagged the latch-up rules
+    LU.2 and LU.3 at W = 20 um.
     """
 
     def __init__(self, name, w, l, fingers=1, kit=KIT, source_first=True, split_drains=False):
@@ -98,22 +101,31 @@ class Device:
 
     def _check_bins(self):
         try:
-            model_bins = bins.device_bins(self.name, self.kit)
+            sets = bins.model_sets(self.name, self.kit)
         except ValueError as error:
             raise DeviceError(f"no model bins for {self.name}: {error}") from None
-        limits = bins.extent(model_bins)
         edge = bins.EDGE
-        for term, value, low, high in (("w", self.w, limits.w_min, limits.w_max),
-                                       ("l", self.l, limits.l_min, limits.l_max)):
+
+        # tightest limits over the sets
+        for term, value in (("w", self.w), ("l", self.l)):
+            upper = min(sets, key=lambda each: each.limits(term)[1])
+            lower = max(sets, key=lambda each: each.limits(term)[0])
+            high  = upper.limits(term)[1]
+            low   = lower.limits(term)[0]
             if value > high + edge:
                 raise DeviceError(f"{term} = {value} um is above the largest model bin "
-                                  f"of {high:g} um for {self.name}")
+                                  f"of {high:g} um for {self.name} in the {upper.name} "
+                                  f"models ({upper.source})")
             if value < low - edge:
                 raise DeviceError(f"{term} = {value} um is below the smallest model bin "
-                                  f"of {low:g} um for {self.name}")
-        if not any(size.covers(self.w, self.l) for size in model_bins):
-            raise DeviceError(f"no model bin of {self.name} covers w = {self.w} um "
-                              f"and l = {self.l} um")
+                                  f"of {low:g} um for {self.name} in the {lower.name} "
+                                  f"models ({lower.source})")
+
+        # a bin of each set, since the bins may leave gaps
+        for each in sets:
+            if not any(size.covers(self.w, self.l) for size in each.bins):
+                raise DeviceError(f"no model bin of {self.name} in the {each.name} models "
+                                  f"({each.source}) covers w = {self.w} um and l = {self.l} um")
 
     # ---- names --------------------------------------------------------
 

@@ -39,7 +39,7 @@ unit = Device('pfet_g5v0d10v5', w=1.0, l=6.0, fingers=4)
 cell = unit.draw()
 ```
 
-`w` is the width of one finger and `l` the gate length, both in um on the 5 nm grid. Sources and drains alternate, source first. The terminals D, G, S and B are pin shapes with labels. An unknown device, a kit that is not installed, a size below the kit minimum or above its largest model bin, an off-grid value or a non-numeric value is refused with a `DeviceError`. The bins come from the model files of the kit under `PDK_ROOT`, and a missing or unreadable model file is refused too. A device draws no body tap, and a wide device needs a tap strip on both sides, because with a single strip Magic flagged the latch-up rules LU.2 and LU.3 at W = 20 um.
+`w` is the width of one finger and `l` the gate length, both in um on the 5 nm grid. Sources and drains alternate, source first. The terminals D, G, S and B are pin shapes with labels. An unknown device, a kit that is not installed, a size below the kit minimum or outside its model bins, an off-grid value or a non-numeric value is refused with a `DeviceError`. A size must lie inside the bins of both model sets under `PDK_ROOT`: the typical-corner files of `libs.ref/sky130_fd_pr/spice` and the continuous models of `libs.tech/combined/continuous/models_fet.spice`, which the simulations load and whose L bins stop at 20.2 um. The error names the limit and the model set it comes from, and a missing or unreadable model file of either set is refused too. A device draws no body tap, and a wide device needs a tap strip on both sides, because with a single strip Magic flagged the latch-up rules LU.2 and LU.3 at W = 20 um.
 
 The current-source array is placed as follows.
 
