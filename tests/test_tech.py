@@ -23,7 +23,7 @@ def test_thick_oxide_layers():
 
 def test_rules_on_grid():
     for name, value in tech.RULES.items():
-        if name in ("li.6", "m1.6"):
+        if name in ("li.6", "m1.6", "m2.6"):
             continue
         assert tech.nm(value) > 0, name
 

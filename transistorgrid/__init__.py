@@ -5,6 +5,8 @@
 
 from .device import Device, DeviceError
 from .array import ArrayError, CentroidArray, CentroidError
-from .rings import DummyRing
+from .rings import DummyRing, GuardRing
+from .router import RouteError, Router
 
-__all__ = ["ArrayError", "CentroidArray", "CentroidError", "Device", "DeviceError", "DummyRing"]
+__all__ = ["ArrayError", "CentroidArray", "CentroidError", "Device", "DeviceError", "DummyRing",
+           "GuardRing", "RouteError", "Router"]

@@ -30,6 +30,11 @@ SITE_NAMES = ("cs_quarter", "cs_dummy")
 # nsdm spacing is the widest rule between the outer shapes of two sites
 SITE_SPACE = 380
 
+# The well taps carry no current, so their contacts stand 2 um apart. Each
+# contact is a node of the rc extraction, and at the rule pitch the taps
+# made three quarters of the array's resistors.
+TAP_PITCH = 2000
+
 
 class ArrayError(ValueError):
     pass
@@ -100,12 +105,13 @@ class Site:
         # VDD strap beside the last stripes, clear of a drain there
         right = lower["S"].right
         strap = right + nm(rule("m1.2"))
-        draw.box(cell, "met1", strap, lower["S"].bottom, strap + 230, upper["S"].top)
+        self.strap = draw.box(cell, "met1", strap, lower["S"].bottom, strap + 230, upper["S"].top)
         for bus in (lower["S"], upper["S"]):
             draw.box(cell, "met1", right, bus.bottom, strap, bus.top)
 
         # drains by slot, dummies tied down to their source bus
         self.drains = {}
+        self.connections = []
         for row, pins in enumerate((lower, upper)):
             letters = self.pattern[2 * row:2 * row + 2]
             if self.shared[row]:
@@ -119,6 +125,8 @@ class Site:
                              pad.right, max(pad.top, source.top))
                 else:
                     self.drains.setdefault(letter, []).append(pad)
+                    if all(pad != seen for _, seen, _ in self.connections):
+                        self.connections.append((letter, pad, row))
 
         # gates of a dummy site on VDD
         if self.dummy:
@@ -128,7 +136,7 @@ class Site:
 
         # taps under both source buses
         length = lower_device.length
-        taps = [draw.tap_strip(cell, 0, length, bus.center().y)
+        taps = [draw.tap_strip(cell, 0, length, bus.center().y, pitch=TAP_PITCH)
                 for bus in (lower["S"], upper["S"])]
         width = lower_device.w_nm
         parts = [kdb.Box(0, 0, length, width), kdb.Box(0, shift - width, length, shift)]
@@ -154,14 +162,20 @@ class Site:
         self.cell = cell
         self.gate = gate
         self.source = lower["S"]
+        self.mirror_y = shift
+        self.content = self._content()
         return cell
 
-    def pitch(self):
-        """Site pitch (x, y) in nm: outer shapes apart by SITE_SPACE, wells merged."""
+    def _content(self):
         layout = self.cell.layout()
         content = kdb.Box()
         for name in ("diff", "tap", "poly", "licon", "li", "mcon", "met1", "nsdm", "psdm", "npc"):
             content += self.cell.bbox_per_layer(draw.layer_index(layout, name))
+        return content
+
+    def pitch(self):
+        """Site pitch (x, y) in nm: outer shapes apart by SITE_SPACE, wells merged."""
+        content = self.content
         return (snap(max(content.width() + SITE_SPACE, self.well.width())),
                 snap(max(content.height() + SITE_SPACE, self.well.height())))
 
@@ -292,6 +306,8 @@ class CentroidArray:
                              f"groups of {', '.join(map(str, wanted))} units in bit order")
         self.layout = None
         self.cell = None
+        self.guard = None
+        self.routed = None
 
     # ---- placement ----------------------------------------------------
 
@@ -371,6 +387,8 @@ class CentroidArray:
         self.layout = draw.new_layout()
         self.cell = self.layout.create_cell(self.name)
         self.sites = {}
+        self.guard = None
+        self.routed = None
         names = self.names()
         assignment = self.assignment()
         quarter = Site(self.unit, ("a",) * SLOTS)
@@ -420,14 +438,22 @@ class CentroidArray:
                 self.cell.shapes(label).insert(kdb.Text(letters[letter], kdb.Trans(centre.x, centre.y)))
         return instance
 
-    def draw_well(self):
-        """One nwell and hvi over every site, so the site wells merge."""
+    def content(self):
+        """Box of the drawn sites without their wells, in nm."""
+        outline = kdb.Box()
+        for instance in self.cell.each_inst():
+            outline += self.sites[instance.cell.name].content.transformed(instance.trans)
+        return outline
+
+    def draw_well(self, extent=None):
+        """One nwell and hvi over every site and `extent`, so the wells merge."""
         for name in ("nwell", "hvi"):
             self.cell.shapes(draw.layer_index(self.layout, name)).clear()
-        outline = kdb.Box()
+        outline = kdb.Box() if extent is None else kdb.Box(extent)
         for instance in self.cell.each_inst():
             site = self.sites[instance.cell.name]
             outline += site.well.transformed(instance.trans)
+        self.well = outline
         for name in ("nwell", "hvi"):
             draw.box(self.cell, name, outline.left, outline.bottom, outline.right, outline.top)
 

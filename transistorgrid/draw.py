@@ -63,9 +63,10 @@ def span(shapes):
 
 # ---- well taps -------------------------------------------------------
 
-def tap_strip(cell, x0, x1, yc, kind="n"):
+def tap_strip(cell, x0, x1, yc, kind="n", pitch=None):
     """Contacted tap strip centred on yc, with li and a met1 strap.
 
+    Contacts sit at the rule spacing, or `pitch` apart (nm) where given.
     Returns the met1 strap box.
     """
     contact = nm(rule("licon.1"))
@@ -76,15 +77,16 @@ def tap_strip(cell, x0, x1, yc, kind="n"):
     box(cell, implant, x0 - grow, tap.bottom - grow, x1 + grow, tap.top + grow)
 
     bottom = yc - contact // 2
-    cuts = cut_row(cell, "licon", x0, x1, bottom, contact,
-                   nm(rule("licon.2")), nm(rule("licon.7")))
+    space = nm(rule("licon.2")) if pitch is None else max(pitch - contact, nm(rule("licon.2")))
+    cuts = cut_row(cell, "licon", x0, x1, bottom, contact, space, nm(rule("licon.7")))
     strip = span(cuts)
     li_end = nm(rule("li.5"))
     box(cell, "li", strip.left - li_end, strip.bottom, strip.right + li_end, strip.top)
 
     mcon = nm(rule("ct.1"))
+    space = nm(rule("ct.2")) if pitch is None else max(pitch - mcon, nm(rule("ct.2")))
     vias = cut_row(cell, "mcon", strip.left - li_end, strip.right + li_end,
-                   yc - mcon // 2, mcon, nm(rule("ct.2")), 0)
+                   yc - mcon // 2, mcon, space, 0)
     vias_box = span(vias)
     end = nm(rule("m1.5"))
     return box(cell, "met1", min(x0, vias_box.left - end), vias_box.bottom - end,

@@ -1,11 +1,15 @@
 # ----------------------------------------------------------------------
 # rings.py
-# dummy ring around a centroid array
+# dummy and guard rings around a centroid array
 # ----------------------------------------------------------------------
 
 import numbers
 
+import klayout.db as kdb
+
+from . import draw
 from .array import ArrayError, SLOTS
+from .tech import nm, rule
 
 
 class DummyRing:
@@ -35,3 +39,105 @@ class DummyRing:
             array._put(column, row, [None] * SLOTS)
         array.ring = self.width
         array.draw_well()
+
+
+# ---- guard ring ------------------------------------------------------
+
+KINDS = {"ntap": ("nsdm", "VDD"), "ptap": ("psdm", "VSS")}
+RING_SPACE = 300     # routing area to the inner edge of the tap
+RING_TAP = 420       # tap width, one contact with its enclosures
+PTAP_SPACE = 1000    # nwell edge to a substrate ring
+CUT_PITCH  = 2000    # contacts along the ring, as in the site taps
+
+
+class GuardRing:
+    """A closed tap ring of tap, implant, licon, li, mcon and met1 around an array.
+
+    An ntap ring sits in the array nwell, which is grown to enclose it, and
+    is tied to VDD, so the cell ends at the nwell edge just outside the
+    ring. A ptap ring is the substrate ring of an NMOS block and sits
+    outside the nwell, labelled VSS.
+    """
+
+    def __init__(self, array, kind="ntap"):
+        if kind not in KINDS:
+            raise ArrayError(f"unknown guard ring kind {kind!r}: the kinds are "
+                             f"{', '.join(sorted(KINDS))}")
+        if getattr(array, "cell", None) is None:
+            raise ArrayError("place the array before adding its guard ring")
+        if array.guard is not None:
+            raise ArrayError("the array already has a guard ring")
+        if array.routed is not None:
+            raise ArrayError("add the guard ring before routing, so the pins reach past it")
+        from .router import routing_area
+
+        self.array = array
+        self.kind = kind
+        self.implant, self.net = KINDS[kind]
+        area = routing_area(array)
+        if kind == "ptap":
+            array.draw_well(area)
+            self.inner = array.well.enlarged(PTAP_SPACE, PTAP_SPACE)
+        else:
+            self.inner = area.enlarged(RING_SPACE, RING_SPACE)
+        self.outer = self.inner.enlarged(RING_TAP, RING_TAP)
+        half = RING_TAP // 2
+        self.centre = self.inner.enlarged(half, half)
+        self._draw()
+        if kind == "ntap":
+            grow = nm(rule("difftap.19"))
+            array.draw_well(self.outer.enlarged(grow, grow))
+        array.guard = self
+
+    def _ring(self, name, grow):
+        """Closed ring of the tap outline grown by `grow` on both edges."""
+        outer = self.outer.enlarged(grow, grow)
+        inner = self.inner.enlarged(-grow, -grow)
+        region = kdb.Region(outer) - kdb.Region(inner)
+        self.array.cell.shapes(draw.layer_index(self.array.layout, name)).insert(region)
+        return region
+
+    def _cuts(self, name, size, space, margin):
+        """Cuts along the centre line of the four sides, corners once."""
+        cell = self.array.cell
+        centre = self.centre
+        low = centre.bottom - size // 2
+        high = centre.top - size // 2
+        for y in (low, high):
+            draw.cut_row(cell, name, centre.left - size // 2, centre.right + size // 2, y, size, space, margin)
+        left = centre.left - size // 2
+        right = centre.right - size // 2
+        for x in (left, right):
+            draw.cut_row(cell, name, centre.bottom + size // 2 + space, centre.top - size // 2 - space,
+                         x, size, space, margin, vertical=True)
+
+    def _draw(self):
+        contact = nm(rule("licon.1"))
+        mcon = nm(rule("ct.1"))
+        self.tap = self._ring("tap", 0)
+        self._ring(self.implant, nm(rule("nsd.psd.5")))
+        self._cuts("licon", contact, CUT_PITCH - contact, nm(rule("licon.7")))
+        li_side = (RING_TAP - contact) // 2 - 40
+        self._ring("li", -li_side)
+        self._cuts("mcon", mcon, CUT_PITCH - mcon, 0)
+        m1_side = (RING_TAP - mcon) // 2 - nm(rule("m1.5"))
+        self.metal = self._ring("met1", -m1_side).bbox()
+        label = draw.layer_index(self.array.layout, "met1.label")
+        point = kdb.Point(self.centre.left, self.centre.center().y)
+        self.array.cell.shapes(label).insert(kdb.Text(self.net, kdb.Trans(point.x, point.y)))
+
+    def tie(self, rows=(), columns=()):
+        """Via stacks from the ring metal to met4 on the left, right and top sides."""
+        cell = self.array.cell
+        centre = self.centre
+        stacks = [(centre.left, y, True) for y in rows] + [(centre.right, y, True) for y in rows]
+        stacks += [(x, centre.top, False) for x in columns]
+        for x, y, vertical in stacks:
+            along = (0, 1) if vertical else (1, 0)
+            for name, size, offset in (("via", 150, 160), ("via2", 200, 200), ("via3", 200, 200)):
+                for sign in (-1, 1):
+                    cx, cy = x + sign * offset * along[0], y + sign * offset * along[1]
+                    draw.box(cell, name, cx - size // 2, cy - size // 2, cx + size // 2, cy + size // 2)
+            for name, across, length in (("met2", 160, 385), ("met3", 195, 395)):
+                half_x, half_y = (across, length) if vertical else (length, across)
+                draw.box(cell, name, x - half_x, y - half_y, x + half_x, y + half_y)

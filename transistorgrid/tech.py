@@ -32,6 +32,14 @@ LAYERS = {
     "met2":        (69, 20),
     "met2.label":  (69, 5),
     "met2.pin":    (69, 16),
+    "via2":        (69, 44),
+    "met3":        (70, 20),
+    "met3.label":  (70, 5),
+    "met3.pin":    (70, 16),
+    "via3":        (70, 44),
+    "met4":        (71, 20),
+    "met4.label":  (71, 5),
+    "met4.pin":    (71, 16),
     "hvi":         (75, 20),
     "nsdm":        (93, 44),
     "psdm":        (94, 20),
@@ -95,6 +103,24 @@ RULES = {
     "m2.2":         0.14,   # met2 spacing
     "m2.4":         0.055,  # met2 enclosure of via
     "m2.5":         0.085,  # met2 enclosure of via, one direction
+    "m2.6":         0.0676, # met2 area
+    "via2.1a":      0.20,   # via2 size
+    "via2.2":       0.20,   # via2 spacing
+    "via2.4":       0.04,   # met2 enclosure of via2
+    "via2.4a":      0.085,  # met2 enclosure of via2, one direction
+    "m3.1":         0.30,   # met3 width
+    "m3.2":         0.30,   # met3 spacing
+    "m3.3d":        0.40,   # met3 spacing beside metal wider than 3 um
+    "m3.4":         0.065,  # met3 enclosure of via2
+    "m3.6":         0.24,   # met3 area
+    "via3.1":       0.20,   # via3 size
+    "via3.2":       0.20,   # via3 spacing
+    "via3.4":       0.06,   # met3 enclosure of via3
+    "via3.5":       0.09,   # met3 enclosure of via3, one direction
+    "m4.1":         0.30,   # met4 width
+    "m4.2":         0.30,   # met4 spacing
+    "m4.3":         0.065,  # met4 enclosure of via3
+    "m4.5b":        0.40,   # met4 spacing beside metal wider than 3 um
 }
 
 # ---- thick-oxide devices ---------------------------------------------

@@ -10,7 +10,7 @@ import tomllib
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
 
-from transistorgrid import CentroidArray, Device         # noqa: E402
+from transistorgrid import CentroidArray, Device, GuardRing, Router  # noqa: E402
 from transistorgrid.array import Site, format_centroids  # noqa: E402
 from transistorgrid import draw                          # noqa: E402
 from transistorgrid.tech import nm, rule                 # noqa: E402
@@ -48,11 +48,13 @@ def cs_quarter(layout):
 # ---- dac10_array -----------------------------------------------------
 
 def dac10_array():
-    """63 thermometer branches in quarters and 4 binary bits in a dummy ring."""
+    """63 thermometer branches in quarters and 4 binary bits, ringed and routed."""
     array = CentroidArray(unit=unit(), groups=[16] * 63 + [1, 2, 4, 8], split=4,
                           grid=(16, 16), name="dac10_array")
     array.place()
     report = array.check_centroids()
+    GuardRing(array, kind="ntap")
+    Router(array).route()
     return array, report
 
 

@@ -1,0 +1,204 @@
+# ----------------------------------------------------------------------
+# test_router.py
+# guard ring, branch routing, VBP and VDD grid
+# ----------------------------------------------------------------------
+
+import klayout.db as kdb
+import pytest
+
+from transistorgrid import ArrayError, CentroidArray, Device, GuardRing, RouteError, Router
+from transistorgrid import draw, router
+
+PFET = "pfet_g5v0d10v5"
+DAC = [16] * 63 + [1, 2, 4, 8]
+SMALL = [16] * 3 + [1, 2, 4, 8]
+
+
+def unit():
+    return Device(PFET, w=1.005, l=6.03)
+
+
+def small():
+    return CentroidArray(unit=unit(), groups=SMALL, grid=(4, 4)).place()
+
+
+@pytest.fixture(scope="module")
+def dac():
+    array = CentroidArray(unit=unit(), groups=DAC, grid=(16, 16), name="dac10_array")
+    array.place()
+    GuardRing(array)
+    return array, Router(array).route()
+
+
+def region(array, name):
+    return kdb.Region(array.cell.begin_shapes_rec(draw.layer_index(array.layout, name))).merged()
+
+
+def labels(array, name):
+    index = draw.layer_index(array.layout, name)
+    return [(shape.text.string, shape.text.x, shape.text.y)
+            for shape in array.cell.shapes(index).each() if shape.is_text()]
+
+
+# ---- guard ring ------------------------------------------------------
+
+def test_guard_ring_closed_around_the_well(dac):
+    array, _ = dac
+    tap = kdb.Region(array.cell.shapes(draw.layer_index(array.layout, "tap"))).merged()
+    ring = [polygon for polygon in tap.each() if polygon.holes() == 1]
+    assert len(ring) == 1
+    hole = kdb.Polygon(list(ring[0].each_point_hole(0))).bbox()
+    inner = array.guard.inner
+    assert hole == inner
+    assert ring[0].bbox() == array.guard.outer
+    assert array.content().inside(inner)
+    assert router.routing_area(array).inside(inner)
+    well = region(array, "nwell")
+    assert well.count() == 1
+    assert array.guard.outer.inside(well.bbox())
+    for name in ("li", "met1"):
+        metal = kdb.Region(array.cell.shapes(draw.layer_index(array.layout, name))).merged()
+        assert any(polygon.holes() == 1 and polygon.bbox().inside(array.guard.outer)
+                   and array.content().inside(polygon.bbox()) for polygon in metal.each())
+
+
+def test_guard_ring_cuts_do_not_overlap(dac):
+    array, _ = dac
+    for name in ("licon", "mcon"):
+        cuts = kdb.Region(array.cell.shapes(draw.layer_index(array.layout, name)))
+        ring = cuts & kdb.Region(array.guard.outer) - kdb.Region(array.guard.inner)
+        assert ring.count() > 100
+        assert ring.merged().count() == ring.count()
+
+
+def test_cell_ends_at_the_ring_well(dac):
+    array, _ = dac
+    assert array.cell.bbox() == array.well
+
+
+def test_ptap_ring_outside_the_well():
+    array = small()
+    ring = GuardRing(array, kind="ptap")
+    assert array.well.inside(ring.inner)
+    implant = region(array, "psdm") & kdb.Region(ring.outer.enlarged(200, 200)) - kdb.Region(ring.inner)
+    assert not implant.is_empty()
+    assert ("VSS" in [text for text, _, _ in labels(array, "met1.label")])
+
+
+@pytest.mark.parametrize("kind", ["nokit", "pwell", None])
+def test_unknown_ring_kind_refused(kind):
+    with pytest.raises(ArrayError, match="unknown guard ring kind"):
+        GuardRing(small(), kind=kind)
+
+
+def test_ring_needs_placed_array():
+    array = CentroidArray(unit=unit(), groups=SMALL, grid=(4, 4))
+    with pytest.raises(ArrayError, match="place the array before adding its guard ring"):
+        GuardRing(array)
+
+
+def test_second_ring_and_ring_after_routing_refused():
+    array = small()
+    GuardRing(array)
+    with pytest.raises(ArrayError, match="already has a guard ring"):
+        GuardRing(array)
+    routed = small()
+    Router(routed).route()
+    with pytest.raises(ArrayError, match="before routing"):
+        GuardRing(routed)
+
+
+# ---- refused routing -------------------------------------------------
+
+def test_route_needs_placed_array():
+    array = CentroidArray(unit=unit(), groups=SMALL, grid=(4, 4))
+    with pytest.raises(RouteError, match="place the array before routing it"):
+        Router(array)
+
+
+def test_too_many_trunks_refused():
+    # a short unit leaves a site too narrow for the trunks of its column
+    narrow = Device(PFET, w=1.005, l=0.5)
+    array = CentroidArray(unit=narrow, groups=DAC, grid=(16, 16)).place()
+    with pytest.raises(RouteError, match=r"column \d+ needs \d+ trunks and its sites offer \d+ met3 lanes"):
+        Router(array)
+
+
+def test_routed_twice_refused():
+    array = small()
+    Router(array).route()
+    with pytest.raises(RouteError, match="routed already"):
+        Router(array)
+
+
+# ---- branch nets -----------------------------------------------------
+
+def test_every_branch_segment_one_width(dac):
+    array, routed = dac
+    assert sorted(routed.segments) == sorted(array.names())
+    for net, segments in routed.segments.items():
+        widths = {min(box.width(), box.height()) for _, box in segments}
+        assert widths == {router.WIDTH}, net
+
+
+def test_every_drain_has_two_cuts_each_level(dac):
+    array, routed = dac
+    cuts = {name: kdb.Region(array.cell.begin_shapes_rec(draw.layer_index(array.layout, name)))
+            for name in ("licon", "mcon", "via", "via2")}
+    drains = 0
+    for instance in array.cell.each_inst():
+        site = array.sites[instance.cell.name]
+        for letter, pad, level in site.connections:
+            drains += 1
+            strip = pad.transformed(instance.trans)
+            # the drain strip runs from the pad down into its row, or up
+            device = site.devices[level]
+            reach = device.w_nm + 400
+            column = kdb.Box(strip.left, strip.bottom - reach, strip.right, strip.top) if level == 0 \
+                else kdb.Box(strip.left, strip.bottom, strip.right, strip.top + reach)
+            for name in ("licon", "mcon"):
+                assert (cuts[name] & kdb.Region(column)).count() >= 2, (name, strip)
+    assert drains == len(routed.connections)
+    for connection in routed.connections:
+        for name in ("via", "via2"):
+            boxes = connection["cuts"][name]
+            assert len(boxes) >= 2
+            assert (cuts[name] & kdb.Region(boxes)).count() == len(boxes)
+
+
+def test_branch_pins_in_order_on_the_lower_edge(dac):
+    array, routed = dac
+    pins = [(text, x, y) for text, x, y in labels(array, "met3.label") if text.startswith("BR")]
+    assert sorted(text for text, _, _ in pins) == sorted(array.names())
+    edge = array.cell.bbox().bottom
+    assert all(y - edge < 500 for _, _, y in pins)
+    ordered = [text for text, _, _ in sorted(pins, key=lambda pin: pin[1])]
+    assert ordered == array.names()
+
+
+def test_vbp_one_pin_vdd_two_sides(dac):
+    array, _ = dac
+    vbp = [label for label in labels(array, "met3.label") if label[0] == "VBP"]
+    assert len(vbp) == 1
+    vdd = [x for text, x, _ in labels(array, "met4.label") if text == "VDD"]
+    box = array.cell.bbox()
+    assert len(vdd) == 2
+    assert min(vdd) < array.content().left and max(vdd) > array.content().right
+    assert min(vdd) > box.left and max(vdd) < box.right
+
+
+def test_branch_metal_over_the_well(dac):
+    array, routed = dac
+    well = region(array, "nwell")
+    for net, segments in routed.segments.items():
+        metal = kdb.Region([box for _, box in segments])
+        assert (metal - well).is_empty(), net
+
+
+def test_every_site_fed_from_the_grid(dac):
+    array, _ = dac
+    via3 = kdb.Region(array.cell.shapes(draw.layer_index(array.layout, "via3")))
+    grid = region(array, "met4")
+    assert grid.count() == 1
+    sites = sum(1 for _ in array.cell.each_inst())
+    assert (via3 & grid).count() >= 2 * sites

@@ -1,0 +1,362 @@
+# ----------------------------------------------------------------------
+# router.py
+# branch nets, VBP and VDD grid of an array
+# ----------------------------------------------------------------------
+
+import klayout.db as kdb
+
+from . import draw
+from .array import ArrayError
+
+# ---- wiring (nm) -----------------------------------------------------
+
+WIDTH  = 340    # every branch wire, met2 and met3
+LANE   = 640    # met3 lane pitch
+TRACK  = 700    # met2 track pitch in the channel
+GAP    = 600    # sites to first channel track
+MARGIN = 500    # outer wires to the edge of the routing area
+SPINE  = 700    # VBP spine centre left of the sites
+STRAP  = 1500   # half height of a met4 VDD row strap
+COLUMN = 600    # half width of a met4 VDD column strap
+
+# two cuts of each level: size, spacing, and the stub that holds them
+CUTS = {"via": (150, 170), "via2": (200, 200), "via3": (200, 200)}
+HALF = WIDTH // 2
+VIA_STUB = 320      # half length of a met2 stub over two via cuts
+VIA2_STUB = 385     # half length of a met2 stub under two via2 cuts
+PAD = 260           # met1 width under a via
+
+
+class RouteError(ArrayError):
+    pass
+
+
+def _box(cell, name, x0, y0, x1, y1):
+    return draw.box(cell, name, x0, y0, x1, y1)
+
+
+def _pair(cell, name, x, y, vertical=True):
+    """Two cuts centred on (x, y), stacked along y or side by side along x."""
+    size, space = CUTS[name]
+    offset = (size + space) // 2
+    boxes = []
+    for sign in (-1, 1):
+        cx, cy = (x, y + sign * offset) if vertical else (x + sign * offset, y)
+        boxes.append(_box(cell, name, cx - size // 2, cy - size // 2, cx + size // 2, cy + size // 2))
+    return boxes
+
+
+# ---- plan ------------------------------------------------------------
+
+class Plan:
+    """Lanes, bands and channel of a placed array, in nm of the top cell."""
+
+    def __init__(self, array):
+        if getattr(array, "cell", None) is None:
+            raise RouteError("place the array before routing it")
+        self.array = array
+        self.pitch = array.pitch
+        site = array.sites["cs_quarter"]
+        self.site = site
+        ring = array.ring
+        self.columns = range(-ring, array.side + ring)
+        self.rows = range(-ring, array.side + ring)
+        self.content = array.content()
+
+        # bands of the site: drain stacks, VBP line, VDD stack
+        device = site.devices[0]
+        self.lower = (device.w_nm // 20) * 10
+        self.upper = site.mirror_y - self.lower
+        self.vbp = site.gate.center().y
+        self.bus = site.source.center().y
+        strap = site.strap
+        # two via cuts on the bus corner, via2 and via3 pairs 400 apart above them
+        self.vdd_x = (strap.left - 340, strap.left - 20)
+        self.vdd_centre = (self.vdd_x[0] + self.vdd_x[1] + 150) // 2
+        self.vdd_pad = (self.vdd_centre - 395, self.vdd_centre + 395)
+        if self.lower + VIA2_STUB + 140 > site.gate.center().y - VIA_STUB or \
+                self.bus + 165 + 140 > self.lower - VIA2_STUB:
+            raise RouteError(f"a unit of W = {device.w} um leaves no room for the drain stacks "
+                             "between the source bus and the VBP line")
+
+        # met3 lanes of a column, clear of the VDD stacks on both sides
+        left = self.vdd_pad[1] - self.pitch[0] + 300 + HALF
+        right = self.vdd_pad[0] - 300 - HALF
+        self.slots = [left + LANE * index for index in range((right - left) // LANE + 1)]
+        next_left = left + self.pitch[0]
+        gap = []
+        x = self.slots[-1] + LANE
+        while x + LANE <= next_left:
+            gap.append(x)
+            x += LANE
+        self.gap_lanes = gap
+
+        # channel of one met2 track a group below the sites
+        count = len(array.groups)
+        self.channel_top = self.content.bottom - GAP
+        self.tracks = [self.channel_top - VIA2_STUB - index * TRACK for index in range(count)]
+        self.channel_bottom = self.tracks[-1] - VIA2_STUB
+        self.spine = self.content.left - SPINE
+        self.area = kdb.Box(self.spine - HALF - MARGIN, self.channel_bottom - MARGIN,
+                            self.content.right + MARGIN, self.content.top + MARGIN)
+
+    def lane(self, column, slot):
+        return column * self.pitch[0] + self.slots[slot]
+
+
+def routing_area(array):
+    """Box that the router fills, sites and channel, in nm."""
+    return Plan(array).area
+
+
+# ---- router ----------------------------------------------------------
+
+class Router:
+    """Branch nets to pins on the lower edge, VBP to every gate, VDD grid on met4.
+
+    Each drain connection rises through two via cuts to a met2 jog, which
+    meets the met3 trunk of its net in that column through two via2 cuts.
+    The trunks run down out of the sites into a channel of one met2 track a
+    group, and every track drops on met3 to its pin. Branch pins follow the
+    group order from left to right.
+    """
+
+    def __init__(self, array):
+        self.plan = Plan(array)
+        self.array = array
+        if array.routed:
+            raise RouteError("the array is routed already")
+        guard = array.guard
+        if guard is not None and not self.plan.area.inside(guard.inner):
+            raise RouteError("the guard ring does not enclose the routing area")
+        self.segments = {}
+        self.connections = []
+        self._assign()
+
+    # ---- assignment ---------------------------------------------------
+
+    def _drains(self):
+        """(net, column, row, site x of the drain, band y, pad) of every drain."""
+        plan = self.plan
+        found = []
+        for instance in self.array.cell.each_inst():
+            site = self.array.sites[instance.cell.name]
+            nets = instance.property(1).split()
+            letters = {}
+            for letter, net in zip(site.pattern, nets):
+                if net != "-":
+                    letters[letter] = net
+            column, row = self.array.site_index(instance.trans.disp)
+            for letter, pad, level in site.connections:
+                band = plan.lower if level == 0 else plan.upper
+                found.append((letters[letter], column, row, pad, band))
+        return found
+
+    def _assign(self):
+        plan = self.plan
+        names = self.array.names()
+        order = {net: index for index, net in enumerate(names)}
+        by_column = {}
+        self.drains = self._drains()
+        half = plan.pitch[0] // 2
+        for net, column, row, pad, band in self.drains:
+            by_column.setdefault(column, {}).setdefault(net, []).append(pad.center().x)
+
+        self.trunks = {}
+        for column, nets in sorted(by_column.items()):
+            if len(nets) > len(plan.slots):
+                raise RouteError(f"column {column} needs {len(nets)} trunks and its sites "
+                                 f"offer {len(plan.slots)} met3 lanes")
+            # drains on the left take the left lanes, drains on the right the right ones
+            def side(net):
+                mean = sum(nets[net]) / len(nets[net])
+                return -1 if mean < half / 2 else 1 if mean > 3 * half / 2 else 0
+            ranked = sorted(nets, key=lambda net: (side(net), order[net]))
+            left = [net for net in ranked if side(net) < 0]
+            right = [net for net in ranked if side(net) > 0]
+            middle = [net for net in ranked if side(net) == 0]
+            slots = list(range(len(plan.slots)))
+            chosen = {}
+            for index, net in enumerate(left):
+                chosen[net] = slots[index]
+            for index, net in enumerate(reversed(right)):
+                chosen[net] = slots[-1 - index]
+            free = [slot for slot in slots[len(left) + 1:len(slots) - len(right) - 1]]
+            if len(free) < len(middle):
+                raise RouteError(f"column {column} needs {len(nets)} trunks and its sites "
+                                 f"offer {len(plan.slots)} met3 lanes beside its split drains")
+            for index, net in enumerate(middle):
+                pick = 0 if len(middle) == 1 else round(index * (len(free) - 1) / (len(middle) - 1))
+                chosen[net] = free[pick] if len(middle) > 1 else free[len(free) // 2]
+            for net, slot in chosen.items():
+                self.trunks[(column, net)] = slot
+
+        used = {(column, slot) for (column, net), slot in self.trunks.items()}
+        lanes = []
+        for column in plan.columns:
+            for slot in range(len(plan.slots)):
+                if (column, slot) not in used:
+                    lanes.append(plan.lane(column, slot))
+            lanes += [column * plan.pitch[0] + x for x in plan.gap_lanes]
+        lanes.sort()
+        count = len(names)
+        if len(lanes) < count:
+            raise RouteError(f"{count} groups need as many pin lanes in the channel and "
+                             f"the grid offers {len(lanes)}")
+        picks = [round(index * (len(lanes) - 1) / (count - 1)) for index in range(count)] \
+            if count > 1 else [len(lanes) // 2]
+        self.pins = {net: lanes[pick] for net, pick in zip(names, picks)}
+
+    # ---- drawing ------------------------------------------------------
+
+    def _wire(self, net, name, x0, y0, x1, y1):
+        box = _box(self.cell, name, x0, y0, x1, y1)
+        self.segments.setdefault(net, []).append((name, box))
+        return box
+
+    def route(self):
+        array = self.array
+        if array.routed:
+            raise RouteError("the array is routed already")
+        self.cell = array.cell
+        plan = self.plan
+        if array.guard is None:
+            array.draw_well(plan.area)
+        self.edge = array.well.bottom
+
+        # the pins drawn here are the ports, so the site labels go
+        label = draw.layer_index(array.layout, "met1.label")
+        supplies = [shape for shape in self.cell.shapes(label).each()
+                    if shape.is_text() and shape.text.string in ("VDD", "VBP")]
+        for shape in supplies:
+            self.cell.shapes(label).erase(shape)
+        self._branches()
+        self._vbp()
+        self._vdd()
+        array.routed = self
+        return self
+
+    def _branches(self):
+        plan = self.plan
+        cell = self.cell
+        px, py = plan.pitch
+        tops = {}
+        for index, (net, column, row, pad, band) in enumerate(self.drains):
+            x0 = column * px
+            y = row * py + band
+            drain = x0 + pad.center().x
+            if pad.center().x > px // 2:
+                metal = (x0 + pad.right - PAD, x0 + pad.right)
+            else:
+                metal = (drain - PAD // 2, drain + PAD // 2)
+            drain = (metal[0] + metal[1]) // 2
+            _box(cell, "met1", metal[0], y - VIA_STUB, metal[1], y + VIA_STUB)
+            cuts = {"via": _pair(cell, "via", drain, y)}
+            self._wire(net, "met2", drain - HALF, y - VIA_STUB, drain + HALF, y + VIA_STUB)
+
+            trunk = plan.lane(column, self.trunks[(column, net)])
+            self._wire(net, "met2", min(drain, trunk) - HALF, y - HALF, max(drain, trunk) + HALF, y + HALF)
+            self._wire(net, "met2", trunk - HALF, y - VIA2_STUB, trunk + HALF, y + VIA2_STUB)
+            cuts["via2"] = _pair(cell, "via2", trunk, y)
+            key = (column, net)
+            tops[key] = max(tops.get(key, y), y)
+            self.connections.append({"net": net, "site": (column, row), "drain": drain,
+                                     "band": y, "trunk": trunk, "cuts": cuts})
+
+        # trunks down to the channel and one track a group
+        names = self.array.names()
+        track = dict(zip(names, plan.tracks))
+        reach = {net: [self.pins[net]] for net in names}
+        for (column, net), top in tops.items():
+            x = plan.lane(column, self.trunks[(column, net)])
+            bottom = track[net] - VIA2_STUB
+            self._wire(net, "met3", x - HALF, bottom, x + HALF, top + VIA2_STUB)
+            self._wire(net, "met2", x - HALF, track[net] - VIA2_STUB, x + HALF, track[net] + VIA2_STUB)
+            _pair(cell, "via2", x, track[net])
+            reach[net].append(x)
+        for net in names:
+            y = track[net]
+            self._wire(net, "met2", min(reach[net]) - HALF, y - HALF, max(reach[net]) + HALF, y + HALF)
+
+            # pin drop to the lower edge
+            x = self.pins[net]
+            self._wire(net, "met2", x - HALF, y - VIA2_STUB, x + HALF, y + VIA2_STUB)
+            _pair(cell, "via2", x, y)
+            self._wire(net, "met3", x - HALF, self.edge, x + HALF, y + VIA2_STUB)
+            draw.port(cell, "met3", kdb.Box(x - HALF, self.edge, x + HALF, self.edge + 500), net)
+
+    def _vbp(self):
+        """Gate stubs, one met2 line a row of active sites, a met3 spine to the pin."""
+        plan = self.plan
+        cell = self.cell
+        px, py = plan.pitch
+        gate = plan.site.gate
+        gate_x = (gate.left + gate.right) // 2
+        rows = {}
+        for instance in self.array.cell.each_inst():
+            if instance.cell.name == "cs_dummy":
+                continue
+            column, row = self.array.site_index(instance.trans.disp)
+            rows.setdefault(row, []).append(column)
+        top = None
+        for row, columns in sorted(rows.items()):
+            y = row * py + plan.vbp
+            for column in columns:
+                x = column * px + gate_x
+                _pair(cell, "via", x, y)
+                _box(cell, "met2", x - HALF, y - VIA_STUB, x + HALF, y + VIA_STUB)
+            right = max(columns) * px + gate_x + HALF
+            _box(cell, "met2", plan.spine - HALF, y - HALF, right, y + HALF)
+            _box(cell, "met2", plan.spine - HALF, y - VIA2_STUB, plan.spine + HALF, y + VIA2_STUB)
+            _pair(cell, "via2", plan.spine, y)
+            top = y
+        spine = kdb.Box(plan.spine - HALF, self.edge, plan.spine + HALF, top + VIA2_STUB)
+        _box(cell, "met3", spine.left, spine.bottom, spine.right, spine.top)
+        draw.port(cell, "met3", kdb.Box(spine.left, self.edge, spine.right, self.edge + 500), "VBP")
+
+    def _vdd(self):
+        """A via stack on every site's VDD strap under a met4 grid fed from both sides."""
+        plan = self.plan
+        cell = self.cell
+        px, py = plan.pitch
+        cut_x = plan.vdd_x
+        centre = plan.vdd_centre
+        pad = plan.vdd_pad
+        for instance in self.array.cell.each_inst():
+            x0, y0 = instance.trans.disp.x, instance.trans.disp.y
+            y = y0 + plan.bus
+            for x in cut_x:
+                _box(cell, "via", x0 + x, y - 75, x0 + x + 150, y + 75)
+            _box(cell, "met2", pad[0] + x0 + 10, y - 160, pad[1] + x0 - 10, y + 160)
+            for x in (x0 + centre - 200, x0 + centre + 200):
+                for name in ("via2", "via3"):
+                    _box(cell, name, x - 100, y - 100, x + 100, y + 100)
+            _box(cell, "met3", pad[0] + x0, y - 165, pad[1] + x0, y + 165)
+
+        guard = self.array.guard
+        reach = guard.centre.enlarged(300, 300) if guard is not None else plan.area
+        left, right, top = reach.left, reach.right, reach.top
+        columns = list(plan.columns)
+        rows = list(plan.rows)
+        bottom = rows[0] * py + plan.bus - STRAP
+
+        # grid: one strap a row, one a column gap, spines on both sides
+        metal = kdb.Region()
+        for row in rows:
+            y = row * py + plan.bus
+            metal.insert(kdb.Box(left, y - STRAP, right, y + STRAP))
+        for column in columns:
+            x = column * px + centre
+            metal.insert(kdb.Box(x - COLUMN, bottom, x + COLUMN, top))
+        spines = [kdb.Box(left, bottom, plan.content.left - 200, top),
+                  kdb.Box(plan.content.right + 200, bottom, right, top)]
+        for spine in spines:
+            metal.insert(spine)
+        metal.insert(kdb.Box(left, plan.content.top + 200, right, top))
+        layer = draw.layer_index(self.array.layout, "met4")
+        cell.shapes(layer).insert(metal.merged())
+        for spine in spines:
+            draw.port(cell, "met4", spine, "VDD")
+        if guard is not None:
+            guard.tie(rows=[row * py + plan.bus for row in rows],
+                      columns=[column * px + centre for column in columns])
