@@ -35,10 +35,11 @@ VSD        = 1.0
 # and ties it to 0 with 1 milliohm.
 GROUND     = ("0", "untied_substrate")
 PER_LINE   = 20
-# KLU, because the rc network of the VDD grid is dense after reduction and the
-# default solver took ten times as long. reltol is tightened because the 0.02 LSB
-# bar is 0.13 % of a branch and the default is 0.1 %.
-OPTIONS    = "klu reltol=1e-6 abstol=1e-15"
+# KLU, because the reduced rc network of the VDD grid is dense and the default
+# solver took ten times as long. reltol is tightened tenfold because the 0.02 LSB
+# bar is 0.13 % of a branch and the default is 0.1 %. At 1e-6 with abstol 1e-15
+# the fs corner ran for over 5 min against 34 s, and gave the same figure.
+OPTIONS    = "klu reltol=1e-5"
 
 NETS       = [f"BR{index}" for index in range(linearity.BRANCHES)]
 PINS       = ["VDD", "VBP"] + NETS

@@ -44,15 +44,21 @@ cell = unit.draw()
 The current-source array is placed as follows.
 
 ```python
-from transistorgrid import CentroidArray, Device
+from transistorgrid import CentroidArray, Device, GuardRing, Router
 
 unit = Device('pfet_g5v0d10v5', w=1.005, l=6.03)
 arr = CentroidArray(unit=unit, groups=[16]*63 + [1, 2, 4, 8], split=4, grid=(16, 16))
 arr.place().check_centroids()
+GuardRing(arr, kind='ntap')
+Router(arr).route()
 arr.write_gds('build/gds/dac10_array.gds')
 ```
 
 Each group of 16 units is split into four sites of 4 units at 90 degree rotations about the grid centre, and the binary groups share the four central sites. The groups are the branches in switching order, and their drain nets are labelled BR0 to BR66. `place()` surrounds the grid with a `DummyRing` of one site unless `dummy_ring=0` is given. `check_centroids()` returns the offset of every group from the grid centre and raises a `CentroidError` only with `strict=True`. `write_gds()` writes the placement report (`.place.json`) and then the GDS. A group list that does not fill the grid or is out of order (split groups first, then the bits in order), a group that cannot be split, a grid that is too small or not square, a group size that is not a whole number and a unit that is not a pfet are refused with an `ArrayError`.
+
+`GuardRing` closes a ring of tap, implant, licon, li and met1 around the array, leaving room for the routing inside it. An `ntap` ring sits in the array nwell and is tied to VDD, and the cell ends at the nwell just outside it. A `ptap` ring is the substrate ring of an NMOS block, drawn outside the nwell and labelled VSS. The contacts of the ring and of the site taps stand 2 um apart, because every contact is a node of the rc extraction. An unknown kind, an array that is not placed, a second ring or a ring added after routing is refused with an `ArrayError`.
+
+`Router(arr).route()` wires each drain through two via cuts to a met2 jog and two via2 cuts to a met3 trunk of its branch in that column. The trunks run down out of the sites into a channel of one met2 track a branch, and each track drops on met3 to its pin on the lower edge, BR0 to BR66 from left to right. Every branch wire is 0.34 um wide, and all of it lies over the array nwell. VBP reaches every active gate through a met2 line a row and a met3 spine to its pin at the lower left corner. Every site has a via stack from its VDD strap to a met4 grid of one strap a row and one a column gap, with spines and VDD pins on the left and right sides. An array that is not placed, a column whose drains need more trunks than its sites have lanes, too few pin lanes in the channel, or a second routing is refused with a `RouteError` that gives the counts.
 
 `python -m transistorgrid.gradient GDS` rebuilds every branch from the pfet gates and labelled drain nets of a GDS, refuses a GDS older than its placement report, another GDS than the one the report was written with, or one whose units, grid or centre disagree with it, and prints the worst INL under a linear gradient of 1 % across the grid at 12 angles (`gradient_inl_lsb`), and the same for a row-by-row fill of the same sites (`rowfill_inl_lsb`).
 
