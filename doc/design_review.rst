@@ -13,7 +13,8 @@ dac10 design review table
 The findings DR-1 to DR-8 come from the Design review of the dac10 plan,
 made before design work started. A second reading of the plan added
 the case of the off-switch gates (DR-9), which a simulation of one branch
-confirmed. Each finding is listed with its failing case, severity, fix and
+confirmed. DR-10 to DR-12 come from a later review of the plan as revised
+after the first step, and all three concern the CI time budget. Each finding is listed with its failing case, severity, fix and
 the test or run that covers it. Where the covering part is not built yet,
 the plan step that builds it is named, and the part stands in
 ``signoff/pending``.
@@ -82,8 +83,12 @@ the plan step that builds it is named, and the part stands in
        and ``tests/test_array.py`` swaps two instances to show it. The
        gradient command refuses a GDS older than its placement report,
        a missing or unreadable GDS, and a placement report that disagrees
-       with the drawn units (``tests/test_gradient.py``). The
-       missing-via fault follows with the router in step 4 (pending).
+       with the drawn units (``tests/test_gradient.py``). The router
+       draws two cuts on every via level of every drain connection
+       (``tests/test_router.py``), and the ``drain_cuts`` fault removes
+       all of them at one connection. Its build finishes and
+       ``lvs:dac10_array`` catches it (``signoff run
+       signoff/dac10.toml`` at commit 876d701).
    * - DR-6
      - No row used the carry figures, so signoff never ran the carry bench.
      - major
@@ -105,7 +110,9 @@ the plan step that builds it is named, and the part stands in
      - The router takes the branch nets to pins at the array edge, and the
        ``dac10`` build joins them to the switch cells.
      - ``sw_cell`` has its branch input BR as a met1 port. LVS of
-       ``dac10_array`` and ``dac10`` follows in steps 4 and 6 (pending).
+       ``dac10_array`` passes with its 67 branch pins on met3 at the
+       lower edge, in branch order (``signoff run signoff/dac10.toml`` at
+       commit 876d701). LVS of ``dac10`` follows in step 6 (pending).
    * - DR-9
      - With all branches on IOUTP every SWN gate is high. A bench with
        ideal DC gate sources leaves VDD ripple off them, but in use the
@@ -118,6 +125,39 @@ the plan step that builds it is named, and the part stands in
        with this path in it when the bench is built.
      - ``benches/offgate_ripple.sp`` (one branch at tt, run below). The
        ``psrr`` row with the gates on VDD (step 8, pending).
+   * - DR-10
+     - Stretch rows are measured in every run, so the ``fft`` and
+       ``glitch`` transients run on the extracted ``dac10`` in CI. The
+       39-minute projection had no line for them, and at a 10 ps step
+       they alone take 35 to 53 minutes.
+     - blocker
+     - Both decks are bounded by count (65 samples, 63 carries) at a
+       fixed 100 ps step, the ``fft`` figure is checked once outside CI
+       against a 10 ps step, and both have lines in the projection.
+     - CI time budget, projection section, redone in step 4 with the
+       measured rc slowdown. It is redone again in each step that adds a
+       bench, and the two benches follow in step 8 (pending).
+   * - DR-11
+     - Every fault is built and checked in a copy of the project, so the
+       short and drain-cut faults rerun LVS and the poly fault reruns
+       DRC. The stage was budgeted at 4 minutes.
+     - major
+     - Each fault counts as the check that it names, rerun on the patched
+       copy, and the layout faults are timed when they are added.
+     - CI time budget, fault lines: ``branch_short``, ``drain_cuts`` and
+       ``poly_space`` timed alone on 2 cores in step 4. The W-cut fault
+       is timed in step 7 (pending).
+   * - DR-12
+     - The ``full_scale`` row needs 45 operating points, 2.7 minutes at
+       7.3 s each before any rc slowdown, and the carry bench cannot
+       read the linearity bench's weights.
+     - minor
+     - The projection counts 45 operating points for ``dc`` and
+       67 + 126 sweep points a corner for ``carry``, whose deck measures
+       its own weights.
+     - CI time budget, projection section, at these sizes with the
+       measured rc slowdown. The ``dc`` and ``carry`` benches follow in
+       steps 6 and 7 (pending).
 
 2. Off-gate run
 ===============

@@ -61,6 +61,22 @@ def span(shapes):
     return total
 
 
+# ---- via pairs -------------------------------------------------------
+
+CUT_RULES = {"via": ("via.1a", "via.2"), "via2": ("via2.1a", "via2.2"), "via3": ("via3.1", "via3.2")}
+
+
+def cut_pair(cell, name, x, y, vertical=True):
+    """Two cuts of a via level centred on (x, y), along y or along x."""
+    size, space = (nm(rule(key)) for key in CUT_RULES[name])
+    offset = (size + space) // 2
+    boxes = []
+    for sign in (-1, 1):
+        cx, cy = (x, y + sign * offset) if vertical else (x + sign * offset, y)
+        boxes.append(box(cell, name, cx - size // 2, cy - size // 2, cx + size // 2, cy + size // 2))
+    return boxes
+
+
 # ---- well taps -------------------------------------------------------
 
 def tap_strip(cell, x0, x1, yc, kind="n", pitch=None):

@@ -133,11 +133,8 @@ class GuardRing:
         stacks = [(centre.left, y, True) for y in rows] + [(centre.right, y, True) for y in rows]
         stacks += [(x, centre.top, False) for x in columns]
         for x, y, vertical in stacks:
-            along = (0, 1) if vertical else (1, 0)
-            for name, size, offset in (("via", 150, 160), ("via2", 200, 200), ("via3", 200, 200)):
-                for sign in (-1, 1):
-                    cx, cy = x + sign * offset * along[0], y + sign * offset * along[1]
-                    draw.box(cell, name, cx - size // 2, cy - size // 2, cx + size // 2, cy + size // 2)
+            for name in ("via", "via2", "via3"):
+                draw.cut_pair(cell, name, x, y, vertical)
             for name, across, length in (("met2", 160, 385), ("met3", 195, 395)):
                 half_x, half_y = (across, length) if vertical else (length, across)
                 draw.box(cell, name, x - half_x, y - half_y, x + half_x, y + half_y)

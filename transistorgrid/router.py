@@ -19,31 +19,14 @@ SPINE  = 700    # VBP spine centre left of the sites
 STRAP  = 1500   # half height of a met4 VDD row strap
 COLUMN = 600    # half width of a met4 VDD column strap
 
-# two cuts of each level: size, spacing, and the stub that holds them
-CUTS = {"via": (150, 170), "via2": (200, 200), "via3": (200, 200)}
-HALF = WIDTH // 2
-VIA_STUB = 320      # half length of a met2 stub over two via cuts
-VIA2_STUB = 385     # half length of a met2 stub under two via2 cuts
-PAD = 260           # met1 width under a via
+HALF      = WIDTH // 2
+VIA_STUB  = 320   # half length of a met2 stub over two via cuts
+VIA2_STUB = 385   # half length of a met2 stub under two via2 cuts
+PAD       = 260   # met1 width under a via
 
 
 class RouteError(ArrayError):
     pass
-
-
-def _box(cell, name, x0, y0, x1, y1):
-    return draw.box(cell, name, x0, y0, x1, y1)
-
-
-def _pair(cell, name, x, y, vertical=True):
-    """Two cuts centred on (x, y), stacked along y or side by side along x."""
-    size, space = CUTS[name]
-    offset = (size + space) // 2
-    boxes = []
-    for sign in (-1, 1):
-        cx, cy = (x, y + sign * offset) if vertical else (x + sign * offset, y)
-        boxes.append(_box(cell, name, cx - size // 2, cy - size // 2, cx + size // 2, cy + size // 2))
-    return boxes
 
 
 # ---- plan ------------------------------------------------------------
@@ -70,9 +53,8 @@ class Plan:
         self.vbp = site.gate.center().y
         self.bus = site.source.center().y
         strap = site.strap
-        # two via cuts on the bus corner, via2 and via3 pairs 400 apart above them
-        self.vdd_x = (strap.left - 340, strap.left - 20)
-        self.vdd_centre = (self.vdd_x[0] + self.vdd_x[1] + 150) // 2
+        # via, via2 and via3 pairs stacked on the corner of bus and strap
+        self.vdd_centre = strap.left - 105
         self.vdd_pad = (self.vdd_centre - 395, self.vdd_centre + 395)
         if self.lower + VIA2_STUB + 140 > site.gate.center().y - VIA_STUB or \
                 self.bus + 165 + 140 > self.lower - VIA2_STUB:
@@ -210,7 +192,7 @@ class Router:
     # ---- drawing ------------------------------------------------------
 
     def _wire(self, net, name, x0, y0, x1, y1):
-        box = _box(self.cell, name, x0, y0, x1, y1)
+        box = draw.box(self.cell, name, x0, y0, x1, y1)
         self.segments.setdefault(net, []).append((name, box))
         return box
 
@@ -250,14 +232,14 @@ class Router:
             else:
                 metal = (drain - PAD // 2, drain + PAD // 2)
             drain = (metal[0] + metal[1]) // 2
-            _box(cell, "met1", metal[0], y - VIA_STUB, metal[1], y + VIA_STUB)
-            cuts = {"via": _pair(cell, "via", drain, y)}
+            draw.box(cell, "met1", metal[0], y - VIA_STUB, metal[1], y + VIA_STUB)
+            cuts = {"via": draw.cut_pair(cell, "via", drain, y)}
             self._wire(net, "met2", drain - HALF, y - VIA_STUB, drain + HALF, y + VIA_STUB)
 
             trunk = plan.lane(column, self.trunks[(column, net)])
             self._wire(net, "met2", min(drain, trunk) - HALF, y - HALF, max(drain, trunk) + HALF, y + HALF)
             self._wire(net, "met2", trunk - HALF, y - VIA2_STUB, trunk + HALF, y + VIA2_STUB)
-            cuts["via2"] = _pair(cell, "via2", trunk, y)
+            cuts["via2"] = draw.cut_pair(cell, "via2", trunk, y)
             key = (column, net)
             tops[key] = max(tops.get(key, y), y)
             self.connections.append({"net": net, "site": (column, row), "drain": drain,
@@ -272,7 +254,7 @@ class Router:
             bottom = track[net] - VIA2_STUB
             self._wire(net, "met3", x - HALF, bottom, x + HALF, top + VIA2_STUB)
             self._wire(net, "met2", x - HALF, track[net] - VIA2_STUB, x + HALF, track[net] + VIA2_STUB)
-            _pair(cell, "via2", x, track[net])
+            draw.cut_pair(cell, "via2", x, track[net])
             reach[net].append(x)
         for net in names:
             y = track[net]
@@ -281,7 +263,7 @@ class Router:
             # pin drop to the lower edge
             x = self.pins[net]
             self._wire(net, "met2", x - HALF, y - VIA2_STUB, x + HALF, y + VIA2_STUB)
-            _pair(cell, "via2", x, y)
+            draw.cut_pair(cell, "via2", x, y)
             self._wire(net, "met3", x - HALF, self.edge, x + HALF, y + VIA2_STUB)
             draw.port(cell, "met3", kdb.Box(x - HALF, self.edge, x + HALF, self.edge + 500), net)
 
@@ -303,15 +285,15 @@ class Router:
             y = row * py + plan.vbp
             for column in columns:
                 x = column * px + gate_x
-                _pair(cell, "via", x, y)
-                _box(cell, "met2", x - HALF, y - VIA_STUB, x + HALF, y + VIA_STUB)
+                draw.cut_pair(cell, "via", x, y)
+                draw.box(cell, "met2", x - HALF, y - VIA_STUB, x + HALF, y + VIA_STUB)
             right = max(columns) * px + gate_x + HALF
-            _box(cell, "met2", plan.spine - HALF, y - HALF, right, y + HALF)
-            _box(cell, "met2", plan.spine - HALF, y - VIA2_STUB, plan.spine + HALF, y + VIA2_STUB)
-            _pair(cell, "via2", plan.spine, y)
+            draw.box(cell, "met2", plan.spine - HALF, y - HALF, right, y + HALF)
+            draw.box(cell, "met2", plan.spine - HALF, y - VIA2_STUB, plan.spine + HALF, y + VIA2_STUB)
+            draw.cut_pair(cell, "via2", plan.spine, y)
             top = y
         spine = kdb.Box(plan.spine - HALF, self.edge, plan.spine + HALF, top + VIA2_STUB)
-        _box(cell, "met3", spine.left, spine.bottom, spine.right, spine.top)
+        draw.box(cell, "met3", spine.left, spine.bottom, spine.right, spine.top)
         draw.port(cell, "met3", kdb.Box(spine.left, self.edge, spine.right, self.edge + 500), "VBP")
 
     def _vdd(self):
@@ -319,19 +301,15 @@ class Router:
         plan = self.plan
         cell = self.cell
         px, py = plan.pitch
-        cut_x = plan.vdd_x
         centre = plan.vdd_centre
         pad = plan.vdd_pad
         for instance in self.array.cell.each_inst():
             x0, y0 = instance.trans.disp.x, instance.trans.disp.y
             y = y0 + plan.bus
-            for x in cut_x:
-                _box(cell, "via", x0 + x, y - 75, x0 + x + 150, y + 75)
-            _box(cell, "met2", pad[0] + x0 + 10, y - 160, pad[1] + x0 - 10, y + 160)
-            for x in (x0 + centre - 200, x0 + centre + 200):
-                for name in ("via2", "via3"):
-                    _box(cell, name, x - 100, y - 100, x + 100, y + 100)
-            _box(cell, "met3", pad[0] + x0, y - 165, pad[1] + x0, y + 165)
+            for name in ("via", "via2", "via3"):
+                draw.cut_pair(cell, name, x0 + centre, y, vertical=False)
+            draw.box(cell, "met2", pad[0] + x0 + 10, y - 160, pad[1] + x0 - 10, y + 160)
+            draw.box(cell, "met3", pad[0] + x0, y - 165, pad[1] + x0, y + 165)
 
         guard = self.array.guard
         reach = guard.centre.enlarged(300, 300) if guard is not None else plan.area
