@@ -154,41 +154,301 @@ The 0.175 s a point agrees with the 0.2 s of the plan. With ``VBC`` at 1.6
 V below VDD the units left saturation (VDS of 0.36 V against a VDSAT of
 0.52 V), so the bench of step 6 must set VBC with that margin in mind.
 
-4. Projection for the full dac10
-================================
+4. Routing step
+===============
 
-The projection below counts one ngspice thread a run and two runs at a
-time on 2 cores. The extracted netlist with ``parasitics = "rc"`` is not
-built yet, so its slowdown is an estimate of three times the schematic
-sweep (about 50 s a linearity run with the model load). This figure must
-be replaced by a measurement in step 4.
+The routing step added ``GuardRing``, ``Router`` and the VDD grid, so
+``dac10_array`` now passes LVS and is extracted with ``parasitics =
+"rc"``. It also added the ``weight`` bench, whose ``branch_weight`` row
+runs at the five corners, and the ``branch_short``, ``drain_cuts`` and
+``poly_space`` faults. The stages were timed on a clean clone of commit
+7f9a066, on a machine of 8 cores with every command pinned to cores 0 and
+1 (``taskset -c 0,1``) and run one at a time. The times are listed in the
+following table.
 
 .. list-table::
    :header-rows: 1
-   :widths: 75 15
+   :widths: 45 35 10
 
    * - Stage
-     - Minutes
-   * - Set-up, unit tests and layout builds (measured now)
-     - 1
-   * - DRC, LVS and rc extraction of ``dac10`` and ``dac10_array`` (plan)
-     - 15
-   * - ``linearity`` at 5 corners, nominal
-     - 2.1
-   * - ``linearity``, 30 mismatch samples at tt
-     - 12.5
-   * - ``dc`` at 5 corners, 9 supply and temperature points each
-     - 2
-   * - ``carry`` and ``psrr`` at 5 corners
-     - 2
-   * - ``gradient`` and ``rings`` commands (gradient measured, 0.2)
-     - 0.5
-   * - Faults: W-cut (``dnl_nominal`` at 5 corners) and the layout faults
-     - 4
-   * - Total on 2 cores
-     - 39
+     - Command
+     - Time (s)
+   * - Python set-up
+     - ``make build/venv/.done``
+     - 5.1
+   * - Unit tests (342 passed, 1 expected failure)
+     - ``make unit``
+     - 32.5
+   * - Layout build, two leaf cells and the routed ``dac10_array``
+     - ``make gds``
+     - 1.3
+   * - DRC of three cells
+     - ``signoff run signoff/dac10.toml --only drc``
+     - 7.6
+   * - LVS of three cells
+     - ``signoff run signoff/dac10.toml --only lvs``
+     - 8.9
+   * - Extraction of three cells, rc on ``dac10_array``
+     - ``signoff run signoff/dac10.toml --only pex``
+     - 24.5
+   * - Specification rows, ``gradient`` and ``weight`` at five corners
+     - ``signoff run signoff/dac10.toml --only spec``
+     - 160.7
+   * - Four faults, with the reference runs on the clean project
+     - ``signoff run signoff/dac10.toml --only faults``
+     - 198.8
+   * - Whole sign-off run
+     - ``signoff run signoff/dac10.toml``
+     - 138.9
+   * - ``weight`` at tt alone, after a fresh extraction
+     - ``signoff sim signoff/dac10.toml weight --corner tt``
+     - 50.9
+   * - ``.ci/run`` on a second clean clone, empty HOME
+     - ``bash .ci/run``
+     - 175.7
 
-The projection is 39 minutes against the 60-minute budget, so the plan's
-choice of one ``.dc`` sweep per sample holds. The extraction stage and the
-extracted-netlist slowdown are the two estimates with the largest spread,
-and both are measured again when the full ``dac10`` exists.
+The whole run and ``.ci/run`` both ended with ``SIGNOFF OPEN dac10 (not
+signed off): 5 passed; open: spec; not applicable: lef, rebuilt, goals``,
+and every failing row is listed in ``signoff/pending``. ``.ci/run``
+returned exit status 0. Inside the whole run, signoff reported 7 s for
+DRC, 13 s for LVS, 29 s for extraction, 106 s for the specification rows
+and 33 s for the faults.
+
+Run alone, ``--only faults`` first runs DRC, LVS and the specification
+rows on the unpatched project as the reference for the faults, and the
+reference run of the rows took 167 s of its 198.8 s. The whole run takes
+that reference from its own checks, which is why its four faults took
+only 33 s. The ``weight`` run at tt begins with an LVS and rc extraction
+of ``dac10_array`` by ``signoff sim``, which took 23 s by the file times
+of that run, and the bench itself took 27 s. By the file times of
+``.ci/run``, the bench took 24.5 s to 27.4 s a corner (sf was the
+slowest) and the ``gradient`` command 0.8 s a run.
+
+Each layout fault was also timed alone in the way that signoff runs it. A
+copy of the clean clone was patched with ``patch -p1``, rebuilt with
+``make gds`` and checked with ``signoff run signoff/dac10.toml --only
+lvs`` (or ``--only drc`` for ``poly_space``). The time of the copy itself
+was not measured. Every named item failed, and the results are listed in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 10 52
+
+   * - Fault
+     - Build (s)
+     - Check (s)
+     - Item that failed
+   * - ``branch_short``
+     - 1.2
+     - 7.4
+     - ``lvs:dac10_array``, ports BR0 and BR1 shorted
+   * - ``drain_cuts``
+     - 1.4
+     - 7.0
+     - ``lvs:dac10_array``, port BR64 open
+   * - ``poly_space``
+     - 1.2
+     - 7.2
+     - ``drc:sw_cell``, poly.2 in the KLayout and Magic decks (KLayout
+       also reports npc.2)
+
+5. rc slowdown of the routed array
+==================================
+
+``benches/array_timing.py`` runs the 67-point ``.dc`` sweep of the
+linearity bench on ``dac10_array`` twice, on its schematic and on the rc
+netlist of the sign-off run. Each sweep uses one ngspice thread, the KLU
+solver and the tt models, and its wall time includes the model load. The
+command ``taskset -c 0,1 build/venv/bin/python benches/array_timing.py``
+was run twice after the whole sign-off run on the clone of commit
+7f9a066, and its results are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 20
+
+   * - Figure
+     - First run
+     - Second run
+   * - 67-point sweep of the schematic
+     - 13.2 s
+     - 15.9 s
+   * - 67-point sweep of the rc netlist
+     - 27.9 s
+     - 30.3 s
+   * - rc slowdown
+     - 2.10
+     - 1.91
+
+Both runs gave the same currents, with BR0 at 15.903 uA on the rc netlist
+against 15.926 uA on the schematic at the first point. The rc netlist
+(``build/signoff/dac10/netlists/dac10_array.spice``) holds 62,752 wire
+resistors, 9,306 capacitors and 1,296 devices in 73,359 lines and 4.24
+MB. Two runs of the same command at commit 876d701, whose netlist has the
+same resistor count, gave 12.3 s and 18.0 s for the schematic and 32.1 s
+and 41.7 s for the rc netlist (slowdowns of 2.62 and 2.31). Over the four
+runs each sweep varied by up to half, which is taken as the variation of
+a shared machine.
+
+``signoff/dac10.toml`` selects KLU in its ``[spice]`` options because the
+reduced rc network of the VDD grid is dense. Before the taps were thinned,
+one operating point of the array took 6 min 10 s with the default solver
+against 36 s with KLU. The contact pitch of the taps was then raised to 2
+um, which cut the wire resistors from 232,212 to 62,752 and the
+extraction from 95 s to 29 s. These earlier figures come from runs on a
+machine of 8 cores that were not pinned.
+
+6. Projection for the full dac10
+================================
+
+The projection counts every line of the plan, section 9, in CPU minutes
+with one ngspice thread a run, and divides each by 2 because signoff runs
+two jobs at a time on 2 cores (its ``-j`` default is the number of cores
+that it may use). The set-up and unit tests run alone, so they are
+counted at their wall time. The lines follow design review DR-10 to
+DR-12. The stretch transients run in CI, each fault counts as the check
+that it names rerun on its patched copy, and ``dc`` and ``carry`` are
+counted at their full size.
+
+The measured extraction time and rc slowdown replace the two estimates of
+the earlier projection. The ``dac10`` top adds 67 switch cells and the
+bias, about 200 devices, to the 1,296 of the array, so the rc figures of
+the array are scaled by 1.2 for ``dac10``. That factor is an estimate
+until ``dac10`` is drawn. The figures that the lines are built from are
+listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 38
+
+   * - Figure
+     - Value
+     - Source
+   * - 67-point sweep of the rc ``dac10``
+     - 36.4 s
+     - slower rc sweep of section 5 (30.3 s) times 1.2, estimate
+   * - Operating point of the rc ``dac10``
+     - 32.9 s
+     - slowest ``weight`` corner in ``.ci/run`` (27.4 s) times 1.2,
+       estimate
+   * - rc slowdown of a transient
+     - 2.10
+     - larger slowdown of section 5, taken over from a ``.dc`` sweep,
+       estimate
+   * - 160 ns transient of the schematic core, 100 ps step
+     - 22.7 s
+     - the plan's figure
+   * - DRC, LVS and extraction of three cells, CPU time
+     - 45.3 s
+     - user and system time of a second run of the three ``--only``
+       commands on the same clone
+
+The ``weight`` bench solves its operating point at a reltol of 1e-5, so
+the operating-point figure errs on the safe side. The plan's 7.3 s for
+one op with the model load, times a slowdown of 2.10, would give 15.3 s.
+The lines of the projection are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 42 12 12 12
+
+   * - Stage
+     - Work counted
+     - Basis
+     - CPU (min)
+     - 2 cores (min)
+   * - Set-up, unit tests, layout builds
+     - the three commands of section 4
+     - measured
+     - 0.6
+     - 0.6
+   * - DRC, LVS, rc extraction of every cell
+     - three cells (45.3 s) and ``dac10`` at 1.2 times their time
+     - measured, ``dac10`` scaled
+     - 1.7
+     - 0.8
+   * - ``dc``
+     - 45 operating points (5 corners, 3 supplies, 3 temperatures) at
+       32.9 s
+     - scaled
+     - 24.7
+     - 12.3
+   * - ``linearity``
+     - 5 corners nominal and 30 samples at tt, one 67-point sweep each at
+       36.4 s
+     - scaled
+     - 21.2
+     - 10.6
+   * - ``carry``
+     - 5 x (67 + 126) sweep points at 0.54 s a point
+     - scaled
+     - 8.7
+     - 4.4
+   * - ``psrr``
+     - 5 corners, one AC point each, an operating point of 32.9 s
+     - scaled
+     - 2.7
+     - 1.4
+   * - ``fft`` (stretch, tt)
+     - 64 samples and one settling sample at 100 MS/s (650 ns), fixed
+       100 ps step, 22.7 s x 650 / 160 x 2.10
+     - plan, scaled
+     - 3.2
+     - 1.6
+   * - ``glitch`` (stretch, tt)
+     - 63 major carries at 10 ns each (630 ns), fixed 100 ps step,
+       22.7 s x 630 / 160 x 2.10
+     - plan, scaled
+     - 3.1
+     - 1.6
+   * - ``gradient``, ``rings``, ``headroom``
+     - five ``gradient`` runs at 0.8 s, ``rings`` taken as the same, 1
+       minute allowed for the headroom bench
+     - measured, allowance
+     - 1.1
+     - 0.6
+   * - ``weight`` (own row, outside the plan's table)
+     - 5 corners at 24.5 s to 27.4 s on the array
+     - measured
+     - 2.3
+     - 1.1
+   * - Faults in CI now
+     - ``rowfill_placer``, ``branch_short``, ``drain_cuts`` and
+       ``poly_space``, 33 s on 2 cores in the whole run, counted as 66
+       CPU seconds
+     - measured
+     - 1.1
+     - 0.5
+   * - Guard-ring fault
+     - rebuild and the ``rings`` command on the copy
+     - allowance
+     - 0.5
+     - 0.3
+   * - W-cut fault
+     - extraction of every cell (24.4 s of CPU time for the three cells
+       and 1.2 times that for ``dac10``) and ``dnl_nominal`` at 5 corners
+       (5 x 36.4 s)
+     - scaled
+     - 3.9
+     - 2.0
+   * - Total
+     -
+     -
+     - 74.8
+     - 37.8
+
+The projection is 37.8 minutes against the 60-minute budget. It stays
+under the 50 minutes at which the plan, section 9, turns to its levers,
+so no lever is needed and no row, corner, sample count or fault changes.
+The extraction of every cell, which the plan counted at 15 minutes, now
+counts 0.8 minutes, and the rc slowdown measures 1.91 to 2.10 against
+the estimate of 3. With the slowest runs of section 5 (41.7 s and a
+slowdown of 2.62 at commit 876d701), the total is 44.8 minutes, still
+under 50.
+
+The ``dc`` line is the largest because each of its 45 points is counted
+as a full run with the model load and an rc operating point. The factor
+of 1.2, the operating point, the transient slowdown and the two
+allowances remain estimates. They are measured on ``dac10`` as the top
+and its benches are built, and the whole run is timed again in step 7.
