@@ -12,7 +12,7 @@ ARRAYS      := dac10_array
 GDS         := $(CELLS:%=build/gds/%.gds) $(ARRAYS:%=build/gds/%.gds) $(ARRAYS:%=build/gds/%.place.json)
 LIBRARY     := $(wildcard transistorgrid/*.py)
 
-.PHONY: dac10 test unit gds sizing placement ci-budget clean
+.PHONY: dac10 test unit gds sizing placement array-report ci-budget clean
 
 # ---- main job --------------------------------------------------------
 
@@ -45,6 +45,9 @@ sizing: | $(VENV)/.done
 
 placement: build/gds/dac10_array.gds | $(VENV)/.done
 	$(PYTHON) benches/placement.py
+
+array-report: $(GDS) | $(VENV)/.done
+	$(PYTHON) benches/array_report.py --signoff "$(SIGNOFF)"
 
 ci-budget: | $(VENV)/.done
 	$(PYTHON) benches/core_timing.py
