@@ -81,6 +81,12 @@ class ReportError(ValueError):
     pass
 
 
+class RunFailure(ReportError):
+    def __init__(self, message, reason):
+        super().__init__(message)
+        self.reason = reason
+
+
 def fail(message):
     raise ReportError(message)
 
@@ -229,10 +235,21 @@ def run_corner(signoff, corner, folder):
     except FileNotFoundError:
         fail(f"{command[0]} is not on the PATH")
     if result.returncode != 0:
-        tail = (result.stdout + result.stderr).strip().splitlines()[-4:]
-        fail(f"signoff sim at {corner} failed with exit status {result.returncode}: "
-             + " / ".join(tail))
+        lines = (result.stdout + result.stderr).replace(f"{ROOT}/", "").strip().splitlines()
+        own = [line.split(": ", 1)[1] for line in lines if line.startswith(f"{BENCH} {corner}: ")]
+        reason = own[0] if own else (lines[-1] if lines else "no output")
+        reason = reason.split("; see ")[0]
+        raise RunFailure(f"signoff sim at {corner} failed with exit status "
+                         f"{result.returncode}: {reason}", reason)
     return parse_sim(result.stdout, corner)
+
+
+def solver_warnings(folder, corner):
+    log = folder / "spec" / BENCH / corner / "weight.log"
+    if not log.is_file():
+        return []
+    return [line.strip()[len("Warning: "):] for line in log.read_text().splitlines()
+            if line.strip().startswith("Warning: ")]
 
 
 def sim_command(corner):
@@ -688,7 +705,7 @@ def weights_section(c):
     limit = c["weight_row"]
     lines = heading("2. Branch weights")
     lines += paragraph(f"""
-        The weight bench holds every branch pin at VDD - {weight.VSD:g} V,
+        The weight bench holds every branch pin at VDD - {weight.VSD:.1f} V,
         biases the array from a reference of {weight.REFERENCE} units fed with
         {weight.IREF * 1e6:g} uA, and takes one operating point of the
         rc-extracted netlist. branch_dev_lsb is the largest deviation of a
@@ -698,6 +715,7 @@ def weights_section(c):
         bits against 1, 2, 4 and 8 LSB. vdd_drop_mv is the largest drop of any
         VDD piece below the VDD pin. The figures of every corner are listed in
         the following table, each from ``{sim_command('CORNER')}``.""")
+    failed = [name for name in names if "failure" in runs[name]]
     header = ["Figure"] + names
     conditions = [["Process"] + [corner["process"] for corner in corners],
                   ["VDD (V)"] + [f"{corner['vdd']:.1f}" for corner in corners],
@@ -711,20 +729,37 @@ def weights_section(c):
               ("branch_mean_ua", "branch_mean_ua (uA)", 3),
               ("array_current_ma", "array_current_ma (mA)", 4),
               ("vdd_drop_mv", "vdd_drop_mv (mV)", 4))
-    rows = conditions + [[label] + [f"{runs[name]['figures'][key]:.{digits}f}" for name in names]
+    rows = conditions + [[label] + ["run failed" if name in failed else
+                                    f"{runs[name]['figures'][key]:.{digits}f}" for name in names]
                          for key, label, digits in labels]
     rows.append([f"branch_weight row (at most {limit['max']:g} {limit['unit']})"]
-                + [runs[name]["rows"].get("branch_weight", "not printed") for name in names])
+                + ["run failed" if name in failed else
+                   runs[name]["rows"].get("branch_weight", "not printed") for name in names])
     width = 60 // len(names)
     lines += table(header, rows, [30] + [width] * len(names),
                    f"Branch weights ({COMMAND}, commit {made})")
+    for name in failed:
+        run = runs[name]
+        solver = ""
+        if run["warnings"]:
+            found = run["warnings"]
+            listed = ", ".join(found[:-1]) + " and " + found[-1] if len(found) > 1 else found[0]
+            solver = f" Its ngspice output holds the warnings {listed}."
+        lines += paragraph(f"""
+            The run at {name} gave no figures. signoff reported
+            ``{run['failure']}``.{solver} The figures of this corner are
+            therefore missing from this report, and ``{COMMAND}`` ended with a
+            failure.""")
     return lines
 
 
 def load_section(c):
     made, corners, runs = c["made"], c["corners"], c["runs"]
     groups = {}
+    failed = [corner["name"] for corner in corners if "failure" in runs[corner["name"]]]
     for corner in corners:
+        if corner["name"] in failed:
+            continue
         figures = runs[corner["name"]]["figures"]
         key = tuple(figures[name] for name in ("branch_cvss_sum_ff", "branch_cvss_max_ff",
                                                "vbp_cvss_ff"))
@@ -747,13 +782,16 @@ def load_section(c):
                     "Budget (fF)", "Share of budget"], rows, [24, 16, 16, 12, 12, 12],
                    f"Branch net capacitance to the substrate ({COMMAND}, commit {made})")
     totals = [key[0] for key in groups]
+    measured = "every corner" if not failed else "every corner that gave figures"
     if len(groups) == 1:
-        lines += paragraph("The figures are the same at every corner.")
+        lines += paragraph(f"The figures are the same at {measured}.")
     else:
         lines += paragraph(f"""
             The sum ranges from {min(totals):.4f} fF to {max(totals):.4f} fF over
-            the corners, {100 * max(totals) / CAP_BUDGET:.0f} % of the budget at
+            {measured}, {100 * max(totals) / CAP_BUDGET:.0f} % of the budget at
             most.""")
+    if failed:
+        lines += paragraph(f"The run at {', '.join(failed)} failed (section 2).")
     return lines
 
 
@@ -900,6 +938,9 @@ def source_section(c):
 def write_report(context):
     array, made = context["array"], context["made"]
     names = ", ".join(corner["name"] for corner in context["corners"])
+    failed = [name for name, run in context["runs"].items() if "failure" in run]
+    missing = f" The run at {', '.join(failed)} failed and gave no figures (section 2)." \
+        if failed else ""
     lines = [
         ".. ----------------------------------------------------------------------",
         ".. array.rst",
@@ -923,7 +964,7 @@ def write_report(context):
         each on its own extraction of the built GDS, and reads the ngspice output
         and the resistance extraction of the {NOMINAL} run. Every figure comes
         from ``{COMMAND}`` at commit {made}. The other benches, DRC, LVS and the
-        verdict of ``signoff run`` are not part of this report.""")
+        verdict of ``signoff run`` are not part of this report.{missing}""")
     for section in (array_section, weights_section, load_section, grid_section,
                     source_section):
         lines += section(context)
@@ -953,7 +994,15 @@ def measure(signoff):
     for corner in config["corners"]:
         name = corner["name"]
         print(f"array_report: {sim_command(name)}", flush=True)
-        figures, verdicts = run_corner(signoff, name, RUNS / name)
+        try:
+            figures, verdicts = run_corner(signoff, name, RUNS / name)
+        except ReportError as error:
+            if name == NOMINAL:
+                raise
+            print(f"array_report: {error}", file=sys.stderr, flush=True)
+            runs[name] = {"failure": getattr(error, "reason", str(error)),
+                          "warnings": solver_warnings(RUNS / name, name)}
+            continue
         runs[name] = {"figures": figures, "rows": verdicts}
 
     grid = grid_figures(array, gds, RUNS / NOMINAL, runs[NOMINAL]["figures"], tech)
@@ -978,6 +1027,11 @@ def main():
           f"(W = {grid['width']:.2f} um, rho = {grid['sheet']:g} ohm/sq), "
           f"ratio {grid['ratios']['n']:.3f} and {grid['ratios']['t']:.3f}")
     print(f"array_report: wrote {REPORT.relative_to(ROOT)}")
+    failed = [name for name, run in context["runs"].items() if "failure" in run]
+    if failed:
+        print(f"array_report: the run at {', '.join(failed)} failed, so the report lacks "
+              "its figures", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -206,6 +206,14 @@ def test_failed_run(tmp_path):
         report.run_corner(failing, "tt", tmp_path)
 
 
+def test_failure_reason(tmp_path):
+    script = ("import sys; print('weight tt: ngspice failed; see " + str(report.ROOT) +
+              "/build/weight.log'); sys.exit(1)")
+    with pytest.raises(report.RunFailure) as failure:
+        report.run_corner(f"{shlex.quote(sys.executable)} -c {shlex.quote(script)}", "tt", tmp_path)
+    assert failure.value.reason == "ngspice failed"
+
+
 def test_missing_tool(tmp_path):
     with pytest.raises(report.ReportError, match="no-such-signoff is not on the PATH"):
         report.run_corner("no-such-signoff", "tt", tmp_path)
