@@ -12,17 +12,18 @@ import re
 import shlex
 import subprocess
 import sys
-import textwrap
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
 import klayout.db as kdb                                  # noqa: E402
 
 from transistorgrid import draw, linearity, router        # noqa: E402
+from rst import heading, paragraph, table                 # noqa: E402
 
 
 def load(name, path):
@@ -640,24 +641,6 @@ def commit():
     changed = [line[3:] for line in git("status", "--porcelain").splitlines()
                if not line.startswith("??") and line[3:] != own]
     return head + (" plus uncommitted changes" if changed else "")
-
-
-def paragraph(text):
-    return textwrap.wrap(" ".join(text.split()), 72, break_on_hyphens=False,
-                         break_long_words=False) + [""]
-
-
-def heading(title):
-    return [title, "=" * len(title), ""]
-
-
-def table(header, rows, widths, title):
-    lines = [f".. list-table:: {title}", "   :header-rows: 1",
-             "   :widths: " + " ".join(map(str, widths)), ""]
-    for row in [header] + rows:
-        lines.append(f"   * - {row[0]}")
-        lines += [f"     - {cell}" for cell in row[1:]]
-    return lines + [""]
 
 
 def mv(volts, digits=4):

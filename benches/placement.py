@@ -10,18 +10,19 @@ import math
 import re
 import subprocess
 import sys
-import textwrap
 from fractions import Fraction
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
 import klayout.db as kdb                                  # noqa: E402
 import klayout.lay as lay                                 # noqa: E402
 import numpy as np                                        # noqa: E402
 
 from transistorgrid import gradient, linearity            # noqa: E402
+from rst import heading, paragraph, table                 # noqa: E402
 
 # ----------------------------------------------------------------------
 # settings
@@ -459,23 +460,6 @@ def commit():
 
 def lsb(value):
     return f"{value:.4f}" if abs(value) >= 1e-4 else f"{value:.1e}"
-
-
-def paragraph(text):
-    return textwrap.wrap(" ".join(text.split()), 72) + [""]
-
-
-def heading(title):
-    return [title, "=" * len(title), ""]
-
-
-def table(header, rows, widths, title):
-    lines = [f".. list-table:: {title}", "   :header-rows: 1",
-             "   :widths: " + " ".join(map(str, widths)), ""]
-    for row in [header] + rows:
-        lines.append(f"   * - {row[0]}")
-        lines += [f"     - {cell}" for cell in row[1:]]
-    return lines + [""]
 
 
 def slot_name(array, group):
