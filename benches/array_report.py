@@ -23,7 +23,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import klayout.db as kdb                                  # noqa: E402
 
 from transistorgrid import draw, linearity, router        # noqa: E402
-from rst import heading, paragraph, table                 # noqa: E402
+from rst import commit, heading, paragraph, table         # noqa: E402
 
 
 def load(name, path):
@@ -630,19 +630,6 @@ def grid_figures(array, gds, folder, figures, tech):
 # report
 # ----------------------------------------------------------------------
 
-def commit():
-    def git(*args):
-        result = subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True)
-        if result.returncode != 0:
-            fail(f"git {' '.join(args)} failed: {result.stderr.strip()}")
-        return result.stdout
-    head = git("rev-parse", "--short", "HEAD").strip()
-    own = str(REPORT.relative_to(ROOT))
-    changed = [line[3:] for line in git("status", "--porcelain").splitlines()
-               if not line.startswith("??") and line[3:] != own]
-    return head + (" plus uncommitted changes" if changed else "")
-
-
 def mv(volts, digits=4):
     return f"{volts * 1e3:.{digits}f}"
 
@@ -959,7 +946,7 @@ def write_report(context):
 # ----------------------------------------------------------------------
 
 def measure(signoff):
-    made = commit()
+    made = commit(ROOT, (REPORT,), fail)
     config = load_config()
     rows = {name: [spec for spec in config["specs"] if spec.get("name") == name]
             for name in ("branch_weight", "array_area")}

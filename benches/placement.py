@@ -22,7 +22,7 @@ import klayout.lay as lay                                 # noqa: E402
 import numpy as np                                        # noqa: E402
 
 from transistorgrid import gradient, linearity            # noqa: E402
-from rst import heading, paragraph, table                 # noqa: E402
+from rst import commit, heading, paragraph, table         # noqa: E402
 
 # ----------------------------------------------------------------------
 # settings
@@ -445,19 +445,6 @@ def check(array, centroids, bits, line, quadratic_result):
 # report
 # ----------------------------------------------------------------------
 
-def commit():
-    def git(*args):
-        result = subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True)
-        if result.returncode != 0:
-            fail(f"git {' '.join(args)} failed: {result.stderr.strip()}")
-        return result.stdout
-    head = git("rev-parse", "--short", "HEAD").strip()
-    own = {str(path.relative_to(ROOT)) for path in (REPORT, PICTURE)}
-    changed = [line[3:] for line in git("status", "--porcelain").splitlines()
-               if not line.startswith("??") and line[3:] not in own]
-    return head + (" plus uncommitted changes" if changed else "")
-
-
 def lsb(value):
     return f"{value:.4f}" if abs(value) >= 1e-4 else f"{value:.1e}"
 
@@ -750,7 +737,7 @@ def write_report(context):
 def main():
     parser = argparse.ArgumentParser(description="dac10 array placement map and gradient report")
     parser.parse_args()
-    made = commit()
+    made = commit(ROOT, (REPORT, PICTURE), fail)
 
     # array in memory, checked against the GDS
     array, centroids = load_array()
