@@ -9,9 +9,10 @@ import os
 
 import pytest
 
-from transistorgrid import CentroidArray, Device
+from transistorgrid import CentroidArray, Device, GuardRing, Router
 from transistorgrid import gradient
 from transistorgrid.array import placement_path
+from transistorgrid.extract import LayoutError
 
 PFET = "pfet_g5v0d10v5"
 DAC = [16] * 63 + [1, 2, 4, 8]
@@ -23,13 +24,21 @@ def later(path, seconds=10):
     os.utime(path, (stamp, stamp))
 
 
+def routed(router=Router):
+    array = CentroidArray(unit=Device(PFET, w=1.005, l=6.03), groups=DAC, grid=(16, 16),
+                          name="dac10_array")
+    array.place()
+    GuardRing(array)
+    router(array).route()
+    return array
+
+
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     folder = tmp_path_factory.mktemp("array")
-    array = CentroidArray(unit=Device(PFET, w=1.005, l=6.03), groups=DAC, grid=(16, 16),
-                          name="dac10_array")
+    array = routed()
     path = str(folder / "dac10_array.gds")
-    array.place().write_gds(path)
+    array.write_gds(path)
     return array, path, gradient.measure(path)
 
 
@@ -86,6 +95,15 @@ def test_stale_gds_refused(copy):
     assert gradient.main([copy]) == 1
 
 
+def test_gds_older_than_an_input_refused(copy, tmp_path):
+    source = tmp_path / "build.py"
+    source.write_text("\n")
+    later(str(source), 60)
+    with pytest.raises(LayoutError, match="older than its input"):
+        gradient.measure(copy, after=[str(source)])
+    assert gradient.main([copy, "--after", str(source)]) == 1
+
+
 def test_missing_gds_refused(copy):
     os.remove(copy)
     with pytest.raises(gradient.GradientError, match="no GDS"):
@@ -109,7 +127,7 @@ def test_garbled_gds_refused(copy):
     with open(copy, "rb") as handle:
         digest = hashlib.sha256(handle.read()).hexdigest()
     rewrite(copy, lambda report: report.update(gds_sha256=digest))
-    with pytest.raises(gradient.GradientError, match="not a readable GDS"):
+    with pytest.raises(LayoutError, match="not a readable GDS"):
         gradient.measure(copy)
 
 
@@ -287,7 +305,7 @@ def test_branches_refused(ends, message):
 
 
 def test_unlabelled_array_refused():
-    with pytest.raises(gradient.GradientError, match="no unit reaches a branch label"):
+    with pytest.raises(gradient.GradientError, match="no unit reaches a branch pin"):
         gradient.branches([device("VDD", None)], ["BR0"])
 
 
@@ -352,19 +370,61 @@ def test_gradient_spans_the_grid_at_45_degrees():
 # ---- site wiring -------------------------------------------------------
 
 def test_every_site_one_source_net(tmp_path):
-    # the well is not a wire here, so each site must join its rows in metal
+    # the well is not a wire here, so each site must join its rows in metal:
+    # a site holds one source net beside one net a drain letter
     array = CentroidArray(unit=Device(PFET, w=1.0, l=0.5), groups=[16] * 3 + [1, 2, 4, 8],
                           grid=(4, 4))
     path = str(tmp_path / "small.gds")
     array.place().write_gds(path)
     _, devices = gradient.extract(path)
-    sources = {}
+    nets = {}
     for device in devices:
         site = (round((device["x"] - array.pitch[0] / 2) / array.pitch[0]),
                 round((device["y"] - array.pitch[1] / 2) / array.pitch[1]))
-        # source and drain come out in either order
-        supply = device["drain_id"] if (device["source"] or "").startswith("BR") \
-            else device["source_id"]
-        sources.setdefault(site, set()).add(supply)
-    assert len(sources) == 6 * 6
-    assert all(len(ids) == 1 for ids in sources.values())
+        nets.setdefault(site, set()).update((device["source_id"], device["drain_id"]))
+    assert len(nets) == 6 * 6
+    for instance in array.cell.each_inst():
+        pattern = array.sites[instance.cell.name].pattern
+        site = array.site_index(instance.trans.disp)
+        assert len(nets[site]) == 1 + len(set(pattern) - {"x"}), (site, pattern)
+
+
+# ---- routed connectivity -----------------------------------------------
+
+def test_unrouted_array_refused(tmp_path):
+    # the drain pads carry met1 labels of their branch, which must not count
+    array = CentroidArray(unit=Device(PFET, w=1.005, l=6.03), groups=DAC, grid=(16, 16),
+                          name="dac10_array")
+    path = str(tmp_path / "dac10_array.gds")
+    array.place().write_gds(path)
+    with pytest.raises(gradient.GradientError, match="no unit reaches a branch pin"):
+        gradient.measure(path)
+
+
+class SwappedRouter(Router):
+    """Router that takes the drains of two quarter sites in one column to each other's branch."""
+
+    swapped = None
+
+    def _drains(self):
+        drains = super()._drains()
+        nets = {}
+        for net, column, row, _, _ in drains:
+            if column == 3:
+                nets.setdefault((column, row), set()).add(net)
+        quarters = [site for site, found in sorted(nets.items()) if len(found) == 1]
+        first = quarters[0]
+        second = next(site for site in quarters[1:] if nets[site] != nets[first])
+        swap = {first: nets[second].copy().pop(), second: nets[first].copy().pop()}
+        SwappedRouter.swapped = sorted(swap.values())
+        return [(swap.get((column, row), net), column, row, pad, band)
+                for net, column, row, pad, band in drains]
+
+
+def test_swapped_quarter_drains_named(tmp_path):
+    array = routed(SwappedRouter)
+    path = str(tmp_path / "dac10_array.gds")
+    array.write_gds(path)
+    names = "|".join(SwappedRouter.swapped)
+    with pytest.raises(gradient.GradientError, match=rf"^({names}): unit drawn at .* is not in the placement"):
+        gradient.measure(path)

@@ -10,113 +10,45 @@ import math
 import os
 import sys
 
-import klayout.db as kdb
 import numpy as np
 
 from . import linearity
 from .array import SLOTS, placement_path
-from .tech import layer
+from .extract import Extraction, LayoutError, newer
 
 GRADIENT = 0.01
 ANGLES = tuple(range(0, 180, 15))
 MATCH_NM = 1.0
 
 
-class GradientError(ValueError):
+class GradientError(LayoutError):
     pass
 
 
 # ---- units from the GDS ----------------------------------------------
 
-def _texts(layout, top, name):
-    """Labels of one layer in the top cell only, copied to a scratch layer."""
-    source = layout.layer(*layer(name))
-    scratch = layout.insert_layer(kdb.LayerInfo())
-    for shape in top.shapes(source).each():
-        if shape.is_text():
-            top.shapes(scratch).insert(shape.text)
-    return scratch
+def extract(gds, cell=None):
+    """Every pfet gate of a GDS with the nets at its terminals, named by its pins.
 
-
-def extract(gds):
-    """Every pfet gate of a GDS with the nets at its terminals.
-
-    Returns the top cell name and a list of dicts: x, y (gate centre, nm),
-    w, l (um), and the names and ids of the source, drain and gate nets,
-    named by the labels of the top cell.
+    Returns the cell name and a list of dicts: x, y (gate centre, nm),
+    w, l (um), and the names and ids of the source, drain and gate nets.
     """
-    if not os.path.isfile(gds):
-        raise GradientError(f"no GDS at {gds}")
-    layout = kdb.Layout()
-    try:
-        layout.read(gds)
-    except RuntimeError as error:
-        raise GradientError(f"{gds} is not a readable GDS: {error}") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise GradientError(f"{gds} has {len(tops)} top cells, not one")
-    top = tops[0]
-    labels = _texts(layout, top, "met1.label")
-    top.flatten(True)
-
-    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
-    shapes = {name: l2n.make_layer(layout.layer(*layer(name)), name)
-              for name in ("nwell", "diff", "tap", "poly", "licon", "li", "mcon", "met1",
-                           "psdm", "nsdm", "hvi")}
-    text = l2n.make_text_layer(labels, "labels")
-
-    active = shapes["diff"] & shapes["psdm"] & shapes["nwell"] & shapes["hvi"]
-    gate = active & shapes["poly"]
-    diffusion = active - gate
-    ntap = shapes["tap"] & shapes["nsdm"] & shapes["nwell"]
-    for name, region in (("gate", gate), ("pdiff", diffusion), ("ntap", ntap)):
-        l2n.register(region, name)
-
-    extractor = kdb.DeviceExtractorMOS4Transistor("PFET")
-    l2n.extract_devices(extractor, {"SD": diffusion, "G": gate, "P": shapes["poly"],
-                                    "W": shapes["nwell"]})
-    # the well is not joined to its taps, so a supply joined only through it stays apart
-    for region in (diffusion, shapes["poly"], shapes["licon"], shapes["li"], shapes["mcon"],
-                   shapes["met1"], ntap, shapes["nwell"]):
-        l2n.connect(region)
-    for lower, upper in ((diffusion, shapes["licon"]), (shapes["poly"], shapes["licon"]),
-                         (ntap, shapes["licon"]), (shapes["licon"], shapes["li"]),
-                         (shapes["li"], shapes["mcon"]), (shapes["mcon"], shapes["met1"])):
-        l2n.connect(lower, upper)
-    l2n.connect(shapes["met1"], text)
-    l2n.extract_netlist()
-
-    circuit = l2n.netlist().circuit_by_name(top.name)
-    if circuit is None:
-        raise GradientError(f"no netlist extracted for {top.name}")
-    devices = []
-    # the extractor puts each gate's abstract at the centre of the gate, in um
-    for device in circuit.each_device():
-        centre = device.trans.disp * 1000.0
-        names = {}
-        for key, index in (("source", kdb.DeviceClassMOS4Transistor.TERMINAL_S),
-                           ("drain", kdb.DeviceClassMOS4Transistor.TERMINAL_D),
-                           ("gate", kdb.DeviceClassMOS4Transistor.TERMINAL_G)):
-            net = device.net_for_terminal(index)
-            names[key] = net.name if net is not None and net.name else None
-            names[key + "_id"] = net.cluster_id if net is not None else None
-        devices.append({"x": centre.x, "y": centre.y, "w": device.parameter("W"),
-                        "l": device.parameter("L"), **names})
-    if not devices:
+    found = Extraction(gds, cell, needed=("nwell", "diff", "poly", "psdm", "hvi"))
+    if not found.devices:
         raise GradientError(f"{gds} holds no pfet gates")
-    return top.name, devices
+    return found.top.name, found.devices
 
 
 def branches(devices, nets):
     """Units of each branch net: [(x, y), ...] by net, from drawn drains.
 
-    A unit belongs to the net of `nets` that one of its source and drain
-    carries. A unit with source and drain on one net is a dummy. A unit
+    A unit belongs to the branch pin that its source or drain reaches
+    through the drawn wiring. A unit with source and drain on one net is a dummy. A unit
     with no branch net, or with one on both sides, is refused.
     """
     wanted = set(nets)
     if not any(device[end] in wanted for device in devices for end in ("source", "drain")):
-        raise GradientError("no unit reaches a branch label; the labels must be on met1 "
+        raise GradientError("no unit reaches a branch pin; the pins must be met3 labels "
                             "in the top cell")
     units = {net: [] for net in nets}
     for device in devices:
@@ -368,8 +300,9 @@ def row_fill(units, nets, placement):
 
 # ---- command ---------------------------------------------------------
 
-def measure(gds, placement_file=None, netlist=None, angles=ANGLES, strength=GRADIENT):
+def measure(gds, placement_file=None, netlist=None, angles=ANGLES, strength=GRADIENT, after=()):
     placement = read_placement(gds, placement_file)
+    newer(gds, after)
     nets = dac_order(placement)
     sizes = None if netlist is None else netlist_units(netlist, placement["cell"])
     top, devices = extract(gds)
@@ -395,10 +328,12 @@ def main(argv=None):
     parser.add_argument("gds")
     parser.add_argument("--placement", help="placement report (default: next to the GDS)")
     parser.add_argument("--netlist", help="extracted netlist that must hold the same devices")
+    parser.add_argument("--after", nargs="*", default=[],
+                        help="build inputs (files or folders) that the GDS must be newer than")
     args = parser.parse_args(argv)
     try:
-        figures = measure(args.gds, args.placement, args.netlist)
-    except (GradientError, linearity.LinearityError) as error:
+        figures = measure(args.gds, args.placement, args.netlist, after=args.after)
+    except (LayoutError, linearity.LinearityError) as error:
         print(f"gradient: {error}", file=sys.stderr)
         return 1
     print(f"units = {figures['units']}")

@@ -9,7 +9,7 @@ import klayout.db as kdb
 
 from . import draw
 from .array import ArrayError, SLOTS
-from .tech import nm, rule
+from .tech import DBU, GRID, nm, rule
 
 
 class DummyRing:
@@ -48,6 +48,13 @@ RING_SPACE = 300     # routing area to the inner edge of the tap
 RING_TAP = 420       # tap width, one contact with its enclosures
 PTAP_SPACE = 1000    # nwell edge to a substrate ring
 CUT_PITCH  = 2000    # contacts along the ring, as in the site taps
+
+
+def spread(start, end, pitch=CUT_PITCH):
+    """Places from start to end, both included, evenly at most `pitch` apart on the grid."""
+    count = max(1, -(-(end - start) // pitch))
+    step = round(GRID / DBU)
+    return [start + round((end - start) * index / count / step) * step for index in range(count + 1)]
 
 
 class GuardRing:
@@ -97,29 +104,26 @@ class GuardRing:
         self.array.cell.shapes(draw.layer_index(self.array.layout, name)).insert(region)
         return region
 
-    def _cuts(self, name, size, space, margin):
-        """Cuts along the centre line of the four sides, corners once."""
-        cell = self.array.cell
+    def _cuts(self, name, size):
+        """Cuts on the centre line, from corner to corner, at most CUT_PITCH apart."""
         centre = self.centre
-        low = centre.bottom - size // 2
-        high = centre.top - size // 2
-        for y in (low, high):
-            draw.cut_row(cell, name, centre.left - size // 2, centre.right + size // 2, y, size, space, margin)
-        left = centre.left - size // 2
-        right = centre.right - size // 2
-        for x in (left, right):
-            draw.cut_row(cell, name, centre.bottom + size // 2 + space, centre.top - size // 2 - space,
-                         x, size, space, margin, vertical=True)
+        half = size // 2
+        across = spread(centre.left, centre.right)
+        up = spread(centre.bottom, centre.top)
+        places = [(x, y) for x in across for y in (centre.bottom, centre.top)]
+        places += [(x, y) for y in up[1:-1] for x in (centre.left, centre.right)]
+        for x, y in places:
+            draw.box(self.array.cell, name, x - half, y - half, x + half, y + half)
 
     def _draw(self):
         contact = nm(rule("licon.1"))
         mcon = nm(rule("ct.1"))
         self.tap = self._ring("tap", 0)
         self._ring(self.implant, nm(rule("nsd.psd.5")))
-        self._cuts("licon", contact, CUT_PITCH - contact, nm(rule("licon.7")))
+        self._cuts("licon", contact)
         li_side = (RING_TAP - contact) // 2 - 40
         self._ring("li", -li_side)
-        self._cuts("mcon", mcon, CUT_PITCH - mcon, 0)
+        self._cuts("mcon", mcon)
         m1_side = (RING_TAP - mcon) // 2 - nm(rule("m1.5"))
         self.metal = self._ring("met1", -m1_side).bbox()
         label = draw.layer_index(self.array.layout, "met1.label")

@@ -1,0 +1,255 @@
+# ----------------------------------------------------------------------
+# rings_check.py
+# guard ring and dummy ring of a drawn array
+# ----------------------------------------------------------------------
+
+import argparse
+import math
+import sys
+
+import klayout.db as kdb
+
+from .array import SLOTS
+from .extract import Extraction, LayoutError, newer
+from .gradient import MATCH_NM, netlist_units, read_placement, same_devices
+from .tech import nm, rule
+
+SUPPLY = "VDD"
+CUT_GAP = 2000                       # nm, largest space between neighbouring ring contacts
+WELL_MARGIN = nm(rule("difftap.19"))  # nm, nwell past the outer edge of the ring
+NEEDED = ("nwell", "diff", "tap", "poly", "licon", "li", "mcon", "met1", "via", "met2",
+          "via2", "met3", "via3", "met4", "nsdm", "psdm", "hvi")
+
+
+class RingError(LayoutError):
+    pass
+
+
+# ---- closure ---------------------------------------------------------
+
+def enclosing(region, gates):
+    """The polygon of `region` with a hole that holds every gate, or None."""
+    for polygon in region.merged().each():
+        for hole in range(polygon.holes()):
+            inner = kdb.Region(kdb.Polygon(list(polygon.each_point_hole(hole))))
+            if gates.not_inside(inner).is_empty():
+                return polygon
+    return None
+
+
+def cut_ring(cuts, gates, gap=CUT_GAP):
+    """The cuts closed into a ring when each is grown by half the allowed gap."""
+    half = gap // 2
+    grown = kdb.Region([polygon.bbox().enlarged(half, half) for polygon in cuts.each()])
+    return enclosing(grown, gates)
+
+
+def inside_point(polygon):
+    """A point 1 nm inside a polygon, for probing its net."""
+    shrunk = kdb.Region(polygon).sized(-1)
+    if shrunk.is_empty():
+        return None
+    point = next(iter(shrunk.each())).each_point_hull().__next__()
+    return point.x, point.y
+
+
+# ---- guard ring ------------------------------------------------------
+
+def guard_ring(found, gap=CUT_GAP, margin=WELL_MARGIN):
+    """Reasons why no closed ntap ring on VDD surrounds the devices and their well.
+
+    The ring must close on tap, li and met1 around every gate, its licon
+    and mcon cuts must run all the way round with no two neighbours more
+    than `gap` apart, the tap must be an ntap in the nwell, the nwell may
+    reach at most `margin` past the outer edge of the ring, and the tap
+    must be on the net of the VDD pin through metal.
+    """
+    flat = found.flat
+    gates = flat["diff"] & flat["poly"]
+    count = gates.count()
+    reasons = []
+    rings = {}
+    for name in ("tap", "li", "met1"):
+        rings[name] = enclosing(flat[name], gates)
+        if rings[name] is None:
+            reasons.append(f"{name} does not close around the {count} gates")
+
+    for name, lower, upper in (("licon", "tap", "li"), ("mcon", "li", "met1")):
+        cuts = flat[name]
+        for side in (lower, upper):
+            if rings[side] is not None:
+                cuts = cuts & kdb.Region(rings[side])
+        if cut_ring(cuts, gates, gap) is None:
+            reasons.append(f"{name} cuts on the ring leave a gap of more than {gap / 1000:g} um "
+                           f"or do not run all the way round")
+
+    tap = rings["tap"]
+    if tap is not None:
+        body = kdb.Region(tap)
+        if not (body - flat["nsdm"]).is_empty() or not (body & flat["psdm"]).is_empty():
+            reasons.append("the ring tap is not wholly nsdm, so it is no ntap")
+        if not (body - flat["nwell"]).is_empty():
+            reasons.append("the ring tap is not wholly inside the nwell")
+        hull = kdb.Region(kdb.Polygon(list(tap.each_point_hull())))
+        outside = flat["nwell"] - hull.sized(margin)
+        if not outside.is_empty():
+            box = outside.bbox()
+            reasons.append(f"the nwell reaches more than {margin / 1000:g} um past the ring, "
+                           f"up to ({box.left / 1000:.3f}, {box.bottom / 1000:.3f}; "
+                           f"{box.right / 1000:.3f}, {box.top / 1000:.3f}) um")
+        point = inside_point(tap)
+        net = None if point is None else found.net_at(found.ntap, point)
+        if net != SUPPLY:
+            reasons.append(f"the ring tap is on {net or 'no net'}, not on the {SUPPLY} pin")
+    return reasons
+
+
+# ---- dummy ring ------------------------------------------------------
+
+def _site(point, origin, pitch):
+    return (math.floor((point[0] - origin[0]) / pitch[0]),
+            math.floor((point[1] - origin[1]) / pitch[1]))
+
+
+def _offsets(devices, site, origin, pitch):
+    corner = (origin[0] + site[0] * pitch[0], origin[1] + site[1] * pitch[1])
+    return sorted((round(device["x"] - corner[0]), round(device["y"] - corner[1]))
+                  for device in devices)
+
+
+def _same_slots(mine, theirs):
+    return len(mine) == len(theirs) and all(
+        abs(a[0] - b[0]) <= MATCH_NM and abs(a[1] - b[1]) <= MATCH_NM for a, b in zip(mine, theirs))
+
+
+def _unit(device):
+    return (round(device["w"] * 1000), round(device["l"] * 1000), device["size"])
+
+
+def _common(values, what):
+    counts = {}
+    for value in values:
+        counts[value] = counts.get(value, 0) + 1
+    if not counts:
+        raise RingError(f"no active {what} inside the grid")
+    return max(counts, key=lambda value: (counts[value], str(value)))
+
+
+def dummy_ring(found, placement):
+    """Reasons, site by site, why the outer ring of sites is not all dummies on VDD.
+
+    Every site of the ring one site outside the grid of the placement must
+    hold the gates of an active site, at the same places, of the unit's
+    W, L and drawn outline, with gate, source and drain on the VDD pin's
+    net. The unit and the slot places are those of the active sites.
+    """
+    columns, rows = placement["grid"]
+    pitch = placement["pitch"]
+    centre = placement["centre"]
+    origin = (centre[0] - columns * pitch[0] / 2, centre[1] - rows * pitch[1] / 2)
+
+    by_site = {}
+    for device in found.devices:
+        by_site.setdefault(_site((device["x"], device["y"]), origin, pitch), []).append(device)
+
+    # the grid of the report must be the drawn one
+    inner = [(column, row) for row in range(rows) for column in range(columns)]
+    short = [site for site in inner if len(by_site.get(site, [])) != SLOTS]
+    if short:
+        raise RingError(f"the placement grid does not fit the drawing: site {short[0]} "
+                        f"holds {len(by_site.get(short[0], []))} gates, not {SLOTS}")
+    drawn = {(round(device["x"]), round(device["y"])) for device in found.devices}
+    for net, points in placement["units"].items():
+        for point in points:
+            column, row = _site(point, origin, pitch)
+            if not (0 <= column < columns and 0 <= row < rows):
+                raise RingError(f"the placement grid does not fit the drawing: a unit of {net} "
+                                f"lies outside it")
+            near = {(round(point[0]) + dx, round(point[1]) + dy)
+                    for dx in (-1, 0, 1) for dy in (-1, 0, 1)}
+            if not near & drawn:
+                raise RingError(f"a unit of {net} in the placement at ({point[0] / 1000:.3f}, "
+                                f"{point[1] / 1000:.3f}) um has no gate drawn there")
+
+    active = [site for site in inner
+              if any({device["source"], device["drain"]} != {SUPPLY} for device in by_site[site])]
+    unit = _common((_unit(device) for site in active for device in by_site[site]), "unit")
+    slots = _common((tuple(_offsets(by_site[site], site, origin, pitch)) for site in active),
+                    "site")
+
+    ring = [(column, row) for row in range(-1, rows + 1) for column in range(-1, columns + 1)
+            if not (0 <= column < columns and 0 <= row < rows)]
+    reasons = []
+    for site in ring:
+        devices = by_site.get(site, [])
+        where = f"site ({site[0]}, {site[1]})"
+        if len(devices) != len(slots):
+            reasons.append(f"{where} holds {len(devices)} gates, not {len(slots)}")
+            continue
+        if not _same_slots(_offsets(devices, site, origin, pitch), list(slots)):
+            reasons.append(f"{where} has its gates away from the slots of an active site")
+        for device in devices:
+            spot = f"{where}, gate at ({device['x'] / 1000:.3f}, {device['y'] / 1000:.3f}) um"
+            if _unit(device) != unit:
+                w, l, size = _unit(device)
+                reasons.append(f"{spot} is W = {w / 1000:g} um, L = {l / 1000:g} um with an "
+                               f"outline of {size}, not the unit's W = {unit[0] / 1000:g} um, "
+                               f"L = {unit[1] / 1000:g} um and {unit[2]}")
+            for terminal in ("gate", "source", "drain"):
+                if device[terminal] != SUPPLY:
+                    reasons.append(f"{spot} has its {terminal} on {device[terminal] or 'no named net'}"
+                                   f", not {SUPPLY}")
+    return reasons
+
+
+# ---- command ---------------------------------------------------------
+
+def measure(gds, cell, placement_file=None, netlist=None, after=()):
+    """guard_ring_ok and dummy_ring_ok with the reasons for each 0."""
+    placement = read_placement(gds, placement_file)
+    newer(gds, after)
+    if placement["cell"] != cell:
+        raise RingError(f"the placement report is of {placement['cell']}, not {cell}")
+    sizes = None if netlist is None else netlist_units(netlist, cell)
+    found = Extraction(gds, cell, needed=NEEDED)
+    if not found.devices:
+        raise RingError(f"{gds}: {cell} holds no pfet gates")
+    if sizes is not None:
+        same_devices(found.devices, sizes)
+    if not any(text == SUPPLY for text, metal, _, _ in found.pins):
+        raise RingError(f"{gds}: {cell} has no {SUPPLY} pin on met3 or met4")
+    guard = guard_ring(found)
+    dummy = dummy_ring(found, placement)
+    return {"guard_ring_ok": int(not guard), "guard_reasons": guard,
+            "dummy_ring_ok": int(not dummy), "dummy_reasons": dummy,
+            "gates": len(found.devices)}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="guard ring and dummy ring of a drawn array")
+    parser.add_argument("gds")
+    parser.add_argument("--cell", required=True)
+    parser.add_argument("--placement", help="placement report (default: next to the GDS)")
+    parser.add_argument("--netlist", help="extracted netlist that must hold the same devices")
+    parser.add_argument("--after", nargs="*", default=[],
+                        help="build inputs (files or folders) that the GDS must be newer than")
+    args = parser.parse_args(argv)
+    try:
+        figures = measure(args.gds, args.cell, args.placement, args.netlist, args.after)
+    except LayoutError as error:
+        print(f"rings: {error}", file=sys.stderr)
+        return 1
+    print(f"gates = {figures['gates']}")
+    for name, reasons, good in (("guard ring", figures["guard_reasons"],
+                                 f"closed ntap ring on {SUPPLY} around every gate"),
+                                ("dummy ring", figures["dummy_reasons"],
+                                 f"every outer site a dummy with its terminals on {SUPPLY}")):
+        for reason in reasons or [good]:
+            print(f"{name}: {reason}")
+    print(f"guard_ring_ok = {figures['guard_ring_ok']}")
+    print(f"dummy_ring_ok = {figures['dummy_ring_ok']}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
