@@ -7,7 +7,7 @@ import klayout.db as kdb
 import pytest
 
 from transistorgrid import ArrayError, CentroidArray, Device, GuardRing, RouteError, Router
-from transistorgrid import draw, router
+from transistorgrid import draw, rings, router
 
 PFET = "pfet_g5v0d10v5"
 DAC = [16] * 63 + [1, 2, 4, 8]
@@ -69,6 +69,29 @@ def test_guard_ring_cuts_do_not_overlap(dac):
         ring = cuts & kdb.Region(array.guard.outer) - kdb.Region(array.guard.inner)
         assert ring.count() > 100
         assert ring.merged().count() == ring.count()
+
+
+@pytest.mark.parametrize("name", ["licon", "mcon"])
+def test_guard_ring_cuts_round_the_corners(dac, name):
+    # grown by half the space of two cuts a pitch apart, the cuts close into one ring
+    from transistorgrid import rings_check
+
+    array, _ = dac
+    cuts = kdb.Region(array.cell.shapes(draw.layer_index(array.layout, name)))
+    ring = cuts & kdb.Region(array.guard.outer) - kdb.Region(array.guard.inner)
+    gates = kdb.Region(array.content())
+    size = next(iter(ring.each())).bbox().width()
+    assert rings_check.cut_ring(ring, gates, gap=rings.CUT_PITCH - size) is not None
+    assert rings_check.cut_ring(ring, gates, gap=rings.CUT_PITCH - size - 400) is None
+
+
+@pytest.mark.parametrize("start, end, places", [
+    (0, 10000, [0, 2000, 4000, 6000, 8000, 10000]),
+    (0, 2005, [0, 1000, 2005]),
+    (-1000, 1000, [-1000, 1000]),
+])
+def test_spread_at_most_a_pitch(start, end, places):
+    assert rings.spread(start, end) == places
 
 
 def test_cell_ends_at_the_ring_well(dac):

@@ -104,11 +104,16 @@ class GuardRing:
         self.array.cell.shapes(draw.layer_index(self.array.layout, name)).insert(region)
         return region
 
-    def _cuts(self, name, size):
-        """Cuts on the centre line, from corner to corner, at most CUT_PITCH apart."""
+    def _cuts(self, name, size, inset):
+        """Cuts on the centre line, corner to corner, at most CUT_PITCH apart.
+
+        The corner cuts stand `inset` along the upper and lower sides, so the
+        metal above them reaches past their outer edge by its one-direction
+        enclosure.
+        """
         centre = self.centre
         half = size // 2
-        across = spread(centre.left, centre.right)
+        across = spread(centre.left + inset, centre.right - inset)
         up = spread(centre.bottom, centre.top)
         places = [(x, y) for x in across for y in (centre.bottom, centre.top)]
         places += [(x, y) for y in up[1:-1] for x in (centre.left, centre.right)]
@@ -118,13 +123,13 @@ class GuardRing:
     def _draw(self):
         contact = nm(rule("licon.1"))
         mcon = nm(rule("ct.1"))
+        li_side = (RING_TAP - contact) // 2 - 40
+        m1_side = (RING_TAP - mcon) // 2 - nm(rule("m1.5"))
         self.tap = self._ring("tap", 0)
         self._ring(self.implant, nm(rule("nsd.psd.5")))
-        self._cuts("licon", contact)
-        li_side = (RING_TAP - contact) // 2 - 40
+        self._cuts("licon", contact, nm(rule("li.5")) - (RING_TAP - 2 * li_side - contact) // 2)
         self._ring("li", -li_side)
-        self._cuts("mcon", mcon)
-        m1_side = (RING_TAP - mcon) // 2 - nm(rule("m1.5"))
+        self._cuts("mcon", mcon, nm(rule("m1.5")) - (RING_TAP - 2 * m1_side - mcon) // 2)
         self.metal = self._ring("met1", -m1_side).bbox()
         label = draw.layer_index(self.array.layout, "met1.label")
         point = kdb.Point(self.centre.left, self.centre.center().y)
