@@ -88,7 +88,15 @@ the plan step that builds it is named, and the part stands in
        (``tests/test_router.py``), and the ``drain_cuts`` fault removes
        all of them at one connection. Its build finishes and
        ``lvs:dac10_array`` catches it (``signoff run
-       signoff/dac10.toml`` at commit 876d701).
+       signoff/dac10.toml`` at commit 876d701). The gradient command
+       now names each unit by the branch pin that its drain reaches
+       through the routed metal, and a routed array whose two quarter
+       drains are swapped between two branches is refused with the
+       branch named. The ``rings`` command judges the guard ring and the
+       dummy ring on the same GDS, and the ``guard_ring`` fault, which
+       builds the array without its guard ring, is caught by
+       ``spec:guard_ring`` (``tests/test_rings_check.py``, and the
+       whole sign-off run of section 3).
    * - DR-6
      - No row used the carry figures, so signoff never ran the carry bench.
      - major

@@ -30,8 +30,9 @@ def crossing(tmp_path):
 
 def test_label_names_its_own_metal_only(tmp_path):
     found = Extraction(crossing(tmp_path), needed=())
-    assert found.net_at(found.shapes["met3"], (1000, 0)) == "BR0"
-    assert found.net_at(found.shapes["met4"], (5000, 4000)) == "VDD"
+    assert found.probe(found.shapes["met3"], (1000, 0))[1] == "BR0"
+    assert found.probe(found.shapes["met4"], (5000, 4000))[1] == "VDD"
+    assert [name for _, name in found.pin_nets("VDD")] == ["VDD"]
 
 
 def test_device_terminals_and_outline(tmp_path):

@@ -7,6 +7,7 @@ import hashlib
 import json
 import os
 
+import klayout.db as kdb
 import pytest
 
 from transistorgrid import CentroidArray, Device, GuardRing, Router
@@ -295,13 +296,19 @@ def test_branches_grouped_by_drain():
 
 
 @pytest.mark.parametrize("ends, message", [
-    (("VDD", None), "joins 0 branch nets"),
-    (("VDD", "VBP"), "joins 0 branch nets"),
+    (("VDD", None), "reaches no branch pin"),
+    (("VDD", "VBP"), "reaches no branch pin"),
     (("BR0", "BR1"), "joins 2 branch nets"),
 ])
 def test_branches_refused(ends, message):
     with pytest.raises(gradient.GradientError, match=message):
         gradient.branches([device("VDD", "BR0"), device(*ends)], ["BR0", "BR1"])
+
+
+def test_unconnected_unit_named_by_its_branch():
+    with pytest.raises(gradient.GradientError, match=r"^BR1: unit at \(0.000, 0.000\) um reaches no"):
+        gradient.branches([device("VDD", "BR0"), device("VDD", None)], ["BR0", "BR1"],
+                          {"BR1": [(0.4, -0.6)]})
 
 
 def test_unlabelled_array_refused():
@@ -428,3 +435,30 @@ def test_swapped_quarter_drains_named(tmp_path):
     names = "|".join(SwappedRouter.swapped)
     with pytest.raises(gradient.GradientError, match=rf"^({names}): unit drawn at .* is not in the placement"):
         gradient.measure(path)
+
+
+def test_open_drain_named_by_its_branch(tmp_path):
+    array = routed()
+    connection = array.routed.connections[0]
+    shapes = array.cell.shapes(array.layout.layer(68, 44))
+    cuts = kdb.Region(shapes) - kdb.Region(connection["cuts"]["via"])
+    shapes.clear()
+    shapes.insert(cuts)
+    path = str(tmp_path / "dac10_array.gds")
+    array.write_gds(path)
+    with pytest.raises(gradient.GradientError, match=rf"^{connection['net']}: unit at .* reaches no branch pin"):
+        gradient.measure(path)
+
+
+def test_ring_dummy_on_vbp_left_to_the_ring_check(tmp_path, built):
+    from test_rings_check import gate_on_vbp
+
+    array = CentroidArray(unit=Device(PFET, w=1.005, l=6.03), groups=DAC, grid=(16, 16),
+                          name="dac10_array")
+    array.place()
+    gate_on_vbp(array)
+    GuardRing(array)
+    Router(array).route()
+    path = str(tmp_path / "dac10_array.gds")
+    array.write_gds(path)
+    assert gradient.measure(path)["gradient_inl_lsb"] == built[2]["gradient_inl_lsb"]

@@ -85,12 +85,93 @@ def met1_gap(array):
     shapes.insert(metal)
 
 
+def cut(array, name, box):
+    shapes = array.cell.shapes(draw.layer_index(array.layout, name))
+    kept = kdb.Region(shapes) - kdb.Region(box)
+    shapes.clear()
+    shapes.insert(kept)
+
+
+def corner_contact(array):
+    centre = array.guard.centre
+    cut(array, "licon", kdb.Box(centre.left - 300, centre.bottom - 300,
+                                centre.left + 300, centre.bottom + 300))
+
+
+def met1_thread(array):
+    # the met1 ring cut from outside in, 5 nm left at its inner edge
+    guard = array.guard
+    x = guard.centre.center().x
+    band = kdb.Region(array.cell.shapes(draw.layer_index(array.layout, "met1"))) & \
+        kdb.Region(kdb.Box(x - 10, guard.inner.top, x + 10, guard.outer.top))
+    edge = band.bbox().bottom
+    cut(array, "met1", kdb.Box(x - 1000, edge + 5, x + 1000, guard.outer.top + 10))
+    left = kdb.Region(array.cell.shapes(draw.layer_index(array.layout, "met1"))) & \
+        kdb.Region(kdb.Box(x - 10, guard.inner.top, x + 10, guard.outer.top))
+    assert left.bbox().height() == 5
+
+
+def split_supply(array):
+    # the met4 grid cut between two columns, and the ring tied on its left side only
+    centre = array.guard.centre
+    x = 2 * array.pitch[0] - 100
+    cut(array, "met4", kdb.Box(x - 300, -10 ** 6, x + 300, 10 ** 6))
+    cut(array, "via3", kdb.Box(x, centre.top - 400, centre.right + 400, centre.top + 400))
+    cut(array, "via3", kdb.Box(centre.right - 400, centre.bottom - 400,
+                               centre.right + 400, centre.top + 400))
+
+
+def supply_on_vbp(array):
+    plan = array.routed.plan
+    y = plan.bus
+    draw.box(array.cell, "via3", plan.spine - 100, y - 100, plan.spine + 100, y + 100)
+
+
+def own_well(array):
+    # a frame cut out of the nwell just inside the ring
+    frame = kdb.Region(array.guard.inner.enlarged(-50, -50)) - \
+        kdb.Region(array.guard.inner.enlarged(-250, -250))
+    for name in ("nwell", "hvi"):
+        shapes = array.cell.shapes(draw.layer_index(array.layout, name))
+        kept = kdb.Region(shapes) - frame
+        shapes.clear()
+        shapes.insert(kept)
+
+
+def turned_dummy(array):
+    # a dummy site turned by 180 degrees about its own slot centre
+    site = array.sites["cs_dummy"]
+    mean = [sum(axis) // (2 * len(site.centres2)) for axis in zip(*site.centres2)]
+    old = instance_at(array, (4, 1))
+    disp = old.trans.disp
+    old.delete()
+    trans = kdb.Trans(2, False, disp.x + 2 * mean[0], disp.y + 2 * mean[1])
+    instance = array.cell.insert(kdb.CellInstArray(site.cell.cell_index(), trans))
+    instance.set_property(1, "- - - -")
+
+
+def active_on_ring(array):
+    old = instance_at(array, (-1, 1))
+    trans = old.trans
+    old.delete()
+    instance = array.cell.insert(kdb.CellInstArray(array.sites["cs_quarter"].cell.cell_index(),
+                                                   trans))
+    instance.set_property(1, "BR0 BR0 BR0 BR0")
+
+
 CASES = {
     "good": ({}, 1, 1),
     "met1_gap": ({"routed": met1_gap}, 0, 1),
+    "met1_thread": ({"routed": met1_thread}, 0, 1),
+    "corner_contact": ({"routed": corner_contact}, 0, 1),
     "ring_off_vdd": ({"ringed": untie}, 0, 1),
+    "ring_own_well": ({"routed": own_well}, 0, 1),
+    "split_supply": ({"routed": split_supply}, 0, 0),
+    "supply_on_vbp": ({"routed": supply_on_vbp}, 0, 0),
     "dummy_missing": ({"placed": drop_site}, 1, 0),
     "dummy_gate_on_vbp": ({"placed": gate_on_vbp}, 1, 0),
+    "dummy_turned": ({"routed": turned_dummy}, 1, 0),
+    "active_on_ring": ({"placed": active_on_ring}, 1, 0),
 }
 
 
@@ -123,7 +204,7 @@ def test_met1_gap_is_the_only_reason(cases):
 def test_untied_ring_named(cases):
     reasons = cases["ring_off_vdd"][1]["guard_reasons"]
     assert len(reasons) == 1
-    assert reasons[0].startswith("the ring tap is on unnamed net") and reasons[0].endswith(
+    assert reasons[0].startswith("the ring tap is on an unnamed net") and reasons[0].endswith(
         "not on the VDD pin")
 
 
@@ -136,6 +217,40 @@ def test_vbp_gates_named(cases):
     assert len(reasons) == 4
     assert all(reason.startswith("site (-1, 1), gate at") and
                reason.endswith("has its gate on VBP, not VDD") for reason in reasons)
+
+
+@pytest.mark.parametrize("name, figure, text", [
+    ("met1_thread", "guard", "met1 does not close around the 144 gates"),
+    ("corner_contact", "guard", "licon cuts on the ring leave a gap"),
+    ("ring_own_well", "guard", "the ring tap is not wholly inside the nwell of the gates"),
+    ("split_supply", "guard", "the 2 VDD pins lie on 2 separate nets"),
+    ("split_supply", "dummy", "the 2 VDD pins lie on 2 separate nets"),
+    ("supply_on_vbp", "guard", "the VDD pins share their net with the pins VBP"),
+    ("dummy_turned", "dummy", "site (4, 1) differs from an active site on"),
+    ("active_on_ring", "dummy", "site (-1, 1), gate at"),
+])
+def test_case_reasons(cases, name, figure, text):
+    reasons = cases[name][1][figure + "_reasons"]
+    assert any(reason.startswith(text) for reason in reasons), reasons
+
+
+def test_active_unit_on_ring_named(cases):
+    reasons = cases["active_on_ring"][1]["dummy_reasons"]
+    assert any("has its drain on BR0" in reason or "has its source on BR0" in reason
+               for reason in reasons), reasons
+
+
+def test_supply_label_off_metal_refused(tmp_path):
+    def away(array):
+        shapes = array.cell.shapes(draw.layer_index(array.layout, "met4.label"))
+        texts = [shape.text for shape in shapes.each() if shape.is_text()]
+        shapes.clear()
+        for text in texts:
+            shapes.insert(text.moved(0, 10 ** 6))
+
+    path = draw_case(tmp_path, routed=away)
+    with pytest.raises(LayoutError, match="the label VDD at .* lies on no met4"):
+        rings_check.measure(path, CELL)
 
 
 def test_command_prints_figures(cases, capsys):
@@ -280,13 +395,17 @@ class Drawn:
         self.ntap = None
         self.net = net
 
-    def net_at(self, region, point):
-        return self.net
+    def probe(self, region, point):
+        return None if self.net is None else (NETS[self.net], self.net)
+
+
+NETS = {"VDD": 1, "VBP": 2, "BR0": 3, "BR1": 4, "BR3": 5, None: None}
+ON_VDD = {NETS["VDD"]}
 
 
 @pytest.mark.parametrize("margin, good", [(330, True), (335, False)])
 def test_well_margin_either_side_of_limit(margin, good):
-    reasons = rings_check.guard_ring(Drawn(margin=margin))
+    reasons = rings_check.guard_ring(Drawn(margin=margin), ON_VDD)
     assert (reasons == []) is good, reasons
 
 
@@ -296,13 +415,13 @@ def test_well_margin_either_side_of_limit(margin, good):
     ({"psdm": True}, "the ring tap is not wholly nsdm, so it is no ntap"),
 ])
 def test_hand_ring_faults(change, reason):
-    assert rings_check.guard_ring(Drawn(**change)) == [reason]
+    assert rings_check.guard_ring(Drawn(**change), ON_VDD) == [reason]
 
 
 def test_ring_outside_the_well_named():
     drawn = Drawn()
     drawn.flat["nwell"] = kdb.Region(kdb.Box(-5000, -5000, 5000, 5000))
-    assert rings_check.guard_ring(drawn) == ["the ring tap is not wholly inside the nwell"]
+    assert rings_check.guard_ring(drawn, ON_VDD) == ["the ring tap is not wholly inside the nwell of the gates"]
 
 
 # ---- dummy sites by hand -------------------------------------------------
@@ -314,7 +433,9 @@ SLOTS = [(2000, 1000), (7000, 1000), (2000, 4000), (7000, 4000)]
 def fake_devices(site, gate="VDD", drain="VDD", size=(6030, 1005), slots=SLOTS, l=6.03):
     column, row = site
     return [{"x": column * PITCH[0] + x, "y": row * PITCH[1] + y, "w": 1.005, "l": l,
-             "size": size, "gate": gate, "source": "VDD", "drain": drain} for x, y in slots]
+             "size": size, "gate": gate, "source": "VDD", "drain": drain,
+             "gate_id": NETS[gate], "source_id": NETS["VDD"], "drain_id": NETS[drain]}
+            for x, y in slots]
 
 
 class Found:
@@ -327,6 +448,7 @@ class Found:
                 kind.update((changes or {}).get((column, row), {}))
                 devices += fake_devices((column, row), **kind)
         self.devices = devices
+        self.flat = {name: kdb.Region() for name in rings_check.SITE_LAYERS}
 
 
 # the centre of the report is the mean of the inner gates
@@ -336,13 +458,13 @@ PLACED = {"grid": (2, 2), "pitch": PITCH, "centre": (9500, 5000),
 
 
 def test_fake_ring_good():
-    assert rings_check.dummy_ring(Found(), PLACED) == []
+    assert rings_check.dummy_ring(Found(), PLACED, ON_VDD) == []
 
 
 def test_fake_unit_off_the_drawing_refused():
-    moved = dict(PLACED, units={"BR0": [(2500.0, 1000.0)]})
+    moved = dict(PLACED, units={"BR0": [(9500.0, 5000.0)]})
     with pytest.raises(rings_check.RingError, match="BR0 in the placement at .* has no gate"):
-        rings_check.dummy_ring(Found(), moved)
+        rings_check.dummy_ring(Found(), moved, ON_VDD)
 
 
 @pytest.mark.parametrize("change, text", [
@@ -352,7 +474,7 @@ def test_fake_unit_off_the_drawing_refused():
     ({"slots": [(2000, 1000), (7000, 1000), (2000, 4000), (7000, 4300)]}, "away from the slots"),
 ])
 def test_fake_ring_faults_named(change, text):
-    reasons = rings_check.dummy_ring(Found({(2, 0): change}), PLACED)
+    reasons = rings_check.dummy_ring(Found({(2, 0): change}), PLACED, ON_VDD)
     assert reasons and all(reason.startswith("site (2, 0)") for reason in reasons)
     assert any(text in reason for reason in reasons), reasons
 

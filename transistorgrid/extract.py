@@ -17,7 +17,7 @@ class LayoutError(ValueError):
 # ---- connectivity ----------------------------------------------------
 
 DRAWN = ("nwell", "diff", "tap", "poly", "licon", "li", "mcon", "met1", "via", "met2",
-         "via2", "met3", "via3", "met4", "psdm", "nsdm", "hvi")
+         "via2", "met3", "via3", "met4", "psdm", "nsdm", "hvi", "npc")
 STACK = (("licon", "li"), ("li", "mcon"), ("mcon", "met1"), ("met1", "via"), ("via", "met2"),
          ("met2", "via2"), ("via2", "met3"), ("met3", "via3"), ("via3", "met4"))
 PINS = (("met3", "met3.label"), ("met4", "met4.label"))
@@ -25,7 +25,11 @@ BUCKET = 100   # nm, gate outlines looked up by centre
 
 
 def newer(gds, inputs):
-    """Refuse a GDS older than any input; a folder stands for the files in it."""
+    """Refuse a GDS older than any input; a folder stands for the files directly in it.
+
+    Subfolders are left out on purpose, because __pycache__ is rewritten
+    whenever the library is imported.
+    """
     if not gds or not os.path.isfile(gds):
         raise LayoutError(f"no GDS at {gds}")
     stamp = os.path.getmtime(gds)
@@ -96,6 +100,10 @@ class Extraction:
                 raise LayoutError(f"{gds}: layer {name} of {top.name} holds nothing")
             self.flat[name] = region
         self._netlist()
+        for text, metal, x, y in self.pins:
+            if self.probe(self.shapes[metal], (x, y)) is None:
+                raise LayoutError(f"{gds}: the label {text} at ({x / 1000:.3f}, {y / 1000:.3f}) um "
+                                  f"lies on no {metal}")
 
     def _netlist(self):
         layout, top = self.layout, self.top
@@ -155,12 +163,17 @@ class Extraction:
             record["size"] = _outline(outlines, centre.x, centre.y)
             self.devices.append(record)
 
-    def net_at(self, region, point):
-        """Name of the net of `region` at a point in nm, None where it is unnamed."""
+    def probe(self, region, point):
+        """(id, name) of the net of `region` at a point in nm, or None off the region."""
         net = self.l2n.probe_net(region, kdb.DPoint(point[0] / 1000.0, point[1] / 1000.0))
         if net is None:
             return None
-        return net.name or f"unnamed net {net.cluster_id}"
+        return net.cluster_id, net.name or None
+
+    def pin_nets(self, text):
+        """(id, name) of the net under every label `text` of the cell, on its metal."""
+        return [self.probe(self.shapes[metal], (x, y))
+                for name, metal, x, y in self.pins if name == text]
 
 
 def _outline(outlines, x, y):

@@ -39,24 +39,42 @@ def extract(gds, cell=None):
     return found.top.name, found.devices
 
 
-def branches(devices, nets):
+def branches(devices, nets, placed=None):
     """Units of each branch net: [(x, y), ...] by net, from drawn drains.
 
     A unit belongs to the branch pin that its source or drain reaches
-    through the drawn wiring. A unit with source and drain on one net is a dummy. A unit
-    with no branch net, or with one on both sides, is refused.
+    through the drawn wiring. A unit with source and drain on one net is
+    a dummy. A unit with no branch net, or with one on both sides, is
+    refused, named by the branch that `placed` ({net: [(x, y), ...]})
+    gives it where it is known.
     """
     wanted = set(nets)
     if not any(device[end] in wanted for device in devices for end in ("source", "drain")):
         raise GradientError("no unit reaches a branch pin; the pins must be met3 labels "
                             "in the top cell")
+    owners = {}
+    for net, points in (placed or {}).items():
+        for x, y in points:
+            owners[(round(x), round(y))] = net
+
+    def owner(device):
+        for dx in (-1, 0, 1):
+            for dy in (-1, 0, 1):
+                net = owners.get((round(device["x"]) + dx, round(device["y"]) + dy))
+                if net:
+                    return net + ": "
+        return ""
+
     units = {net: [] for net in nets}
     for device in devices:
         ends = (device["source"], device["drain"])
         if device["source_id"] is not None and device["source_id"] == device["drain_id"]:
             continue
         found = [name for name in ends if name in wanted]
-        where = f"unit at ({device['x'] / 1000:.3f}, {device['y'] / 1000:.3f}) um"
+        where = f"{owner(device)}unit at ({device['x'] / 1000:.3f}, {device['y'] / 1000:.3f}) um"
+        if not found:
+            raise GradientError(f"{where} reaches no branch pin "
+                                f"(source {ends[0]}, drain {ends[1]})")
         if len(found) != 1:
             raise GradientError(f"{where} joins {len(found)} branch nets "
                                 f"(source {ends[0]}, drain {ends[1]})")
@@ -222,19 +240,24 @@ def sites_of(points, placement):
 
 
 def same_grid(slots, placement):
-    """The report's grid, pitch and centre must be those of the drawn unit slots."""
+    """The report's grid, pitch and centre must be those of the drawn unit slots.
+
+    Gates outside the grid are left to the ring check and, where they
+    reach a branch, to the branch check.
+    """
     columns, rows = placement["grid"]
-    if len(slots) != columns * rows * SLOTS:
-        raise GradientError(f"{len(slots)} active unit slots drawn, and a {columns} x {rows} "
-                            f"grid holds {columns * rows * SLOTS}")
+    inside = [slot for slot, (row, column) in zip(slots, sites_of(slots, placement))
+              if 0 <= row < rows and 0 <= column < columns]
+    if len(inside) != columns * rows * SLOTS:
+        raise GradientError(f"{len(inside)} active unit slots drawn inside the grid of the "
+                            f"placement report, and a {columns} x {rows} grid holds "
+                            f"{columns * rows * SLOTS}")
     count = {}
-    for row, column in sites_of(slots, placement):
-        if not (0 <= row < rows and 0 <= column < columns):
-            raise GradientError("an active unit lies outside the grid of the placement report")
-        count[(row, column)] = count.get((row, column), 0) + 1
+    for key in sites_of(inside, placement):
+        count[key] = count.get(key, 0) + 1
     if set(count.values()) != {SLOTS}:
         raise GradientError(f"the active units do not fall {SLOTS} to a site of the reported pitch")
-    mean = np.mean(np.asarray(slots, dtype=float), axis=0)
+    mean = np.mean(np.asarray(inside, dtype=float), axis=0)
     if not np.all(np.abs(mean - np.asarray(placement["centre"])) <= MATCH_NM):
         raise GradientError(f"the drawn grid centre ({mean[0] / 1000:.3f}, {mean[1] / 1000:.3f}) um "
                             f"is not the reported one")
@@ -310,7 +333,7 @@ def measure(gds, placement_file=None, netlist=None, angles=ANGLES, strength=GRAD
         raise GradientError(f"the GDS top cell is {top}, and the placement is of {placement['cell']}")
     if sizes is not None:
         same_devices(devices, sizes)
-    units = branches(devices, nets)
+    units = branches(devices, nets, placement["units"])
     agree(units, placement)
     same_grid(active_slots(devices), placement)
     columns, rows = placement["grid"]

@@ -9,16 +9,21 @@ import sys
 
 import klayout.db as kdb
 
-from .array import SLOTS
 from .extract import Extraction, LayoutError, newer
 from .gradient import MATCH_NM, netlist_units, read_placement, same_devices
 from .tech import nm, rule
 
 SUPPLY = "VDD"
-CUT_GAP = 2000                       # nm, largest space between neighbouring ring contacts
+CUT_GAP = 2000                        # nm, largest space between neighbouring ring contacts
 WELL_MARGIN = nm(rule("difftap.19"))  # nm, nwell past the outer edge of the ring
 NEEDED = ("nwell", "diff", "tap", "poly", "licon", "li", "mcon", "met1", "via", "met2",
           "via2", "met3", "via3", "met4", "nsdm", "psdm", "hvi")
+SITE_LAYERS = ("diff", "tap", "poly", "licon", "li", "nsdm", "psdm", "npc")
+REASONS_SHOWN = 20
+
+# the ring on each layer, its least width, and the cuts that join it to the next
+RING_LAYERS = {"tap": "difftap.1", "li": "li.1", "met1": "m1.1"}
+RING_CUTS = (("licon", "tap", "li"), ("mcon", "li", "met1"))
 
 
 class RingError(LayoutError):
@@ -37,10 +42,28 @@ def enclosing(region, gates):
     return None
 
 
-def cut_ring(cuts, gates, gap=CUT_GAP):
-    """The cuts closed into a ring when each is grown by half the allowed gap."""
+def solid_ring(region, gates, width):
+    """The closed ring of `region` that holds every gate, where it is `width` wide or more.
+
+    The layer is shrunk by just under half its least width first, so a
+    ring that narrows to a thread anywhere does not count as closed.
+    """
+    shrink = width // 2 - 5
+    if enclosing(region.merged().sized(-shrink), gates) is None:
+        return None
+    return enclosing(region, gates)
+
+
+def cut_ring(cuts, gates, gap=CUT_GAP, band=None):
+    """The cuts closed into a ring when each is grown by half the allowed gap.
+
+    The grown cuts are clipped to `band`, the ring that they sit on, so two
+    cuts beside an empty corner do not meet across it.
+    """
     half = gap // 2
     grown = kdb.Region([polygon.bbox().enlarged(half, half) for polygon in cuts.each()])
+    if band is not None:
+        grown &= band
     return enclosing(grown, gates)
 
 
@@ -49,37 +72,57 @@ def inside_point(polygon):
     shrunk = kdb.Region(polygon).sized(-1)
     if shrunk.is_empty():
         return None
-    point = next(iter(shrunk.each())).each_point_hull().__next__()
+    point = next(next(iter(shrunk.each())).each_point_hull())
     return point.x, point.y
+
+
+# ---- supply ----------------------------------------------------------
+
+def supply(found):
+    """Net ids under the VDD pins, and what is wrong with that supply."""
+    nets = found.pin_nets(SUPPLY)
+    if not nets:
+        raise RingError(f"{found.gds}: {found.top.name} has no {SUPPLY} pin on met3 or met4")
+    ids = {net_id for net_id, _ in nets}
+    problems = []
+    if len(ids) > 1:
+        problems.append(f"the {len(nets)} {SUPPLY} pins lie on {len(ids)} separate nets")
+    others = sorted({part for _, name in nets for part in (name or "").split(",")} - {SUPPLY, ""})
+    if others:
+        problems.append(f"the {SUPPLY} pins share their net with the pins {', '.join(others)}")
+    return ids, problems
 
 
 # ---- guard ring ------------------------------------------------------
 
-def guard_ring(found, gap=CUT_GAP, margin=WELL_MARGIN):
+def guard_ring(found, supply_ids, gap=CUT_GAP, margin=WELL_MARGIN):
     """Reasons why no closed ntap ring on VDD surrounds the devices and their well.
 
-    The ring must close on tap, li and met1 around every gate, its licon
-    and mcon cuts must run all the way round with no two neighbours more
-    than `gap` apart, the tap must be an ntap in the nwell, the nwell may
-    reach at most `margin` past the outer edge of the ring, and the tap
-    must be on the net of the VDD pin through metal.
+    The ring must close on tap, li and met1 around every gate at no less
+    than each layer's least width, its licon and mcon cuts must run all
+    the way round with no two neighbours more than `gap` apart, the tap
+    must be an ntap in the nwell of the gates, the nwell may reach at most
+    `margin` past the outer edge of the ring, and the tap must be on the
+    net of the VDD pins through metal.
     """
     flat = found.flat
     gates = flat["diff"] & flat["poly"]
     count = gates.count()
     reasons = []
     rings = {}
-    for name in ("tap", "li", "met1"):
-        rings[name] = enclosing(flat[name], gates)
+    for name, width in RING_LAYERS.items():
+        rings[name] = solid_ring(flat[name], gates, nm(rule(width)))
         if rings[name] is None:
             reasons.append(f"{name} does not close around the {count} gates")
 
-    for name, lower, upper in (("licon", "tap", "li"), ("mcon", "li", "met1")):
-        cuts = flat[name]
+    for name, lower, upper in RING_CUTS:
+        band = None
         for side in (lower, upper):
             if rings[side] is not None:
-                cuts = cuts & kdb.Region(rings[side])
-        if cut_ring(cuts, gates, gap) is None:
+                ring = kdb.Region(rings[side])
+                band = ring if band is None else band & ring
+        cuts = flat[name] if band is None else flat[name] & band
+        if cut_ring(cuts, gates, gap, band) is None:
             reasons.append(f"{name} cuts on the ring leave a gap of more than {gap / 1000:g} um "
                            f"or do not run all the way round")
 
@@ -88,8 +131,9 @@ def guard_ring(found, gap=CUT_GAP, margin=WELL_MARGIN):
         body = kdb.Region(tap)
         if not (body - flat["nsdm"]).is_empty() or not (body & flat["psdm"]).is_empty():
             reasons.append("the ring tap is not wholly nsdm, so it is no ntap")
-        if not (body - flat["nwell"]).is_empty():
-            reasons.append("the ring tap is not wholly inside the nwell")
+        well = flat["nwell"].merged().interacting(gates)
+        if not (body - well).is_empty():
+            reasons.append("the ring tap is not wholly inside the nwell of the gates")
         hull = kdb.Region(kdb.Polygon(list(tap.each_point_hull())))
         outside = flat["nwell"] - hull.sized(margin)
         if not outside.is_empty():
@@ -98,9 +142,10 @@ def guard_ring(found, gap=CUT_GAP, margin=WELL_MARGIN):
                            f"up to ({box.left / 1000:.3f}, {box.bottom / 1000:.3f}; "
                            f"{box.right / 1000:.3f}, {box.top / 1000:.3f}) um")
         point = inside_point(tap)
-        net = None if point is None else found.net_at(found.ntap, point)
-        if net != SUPPLY:
-            reasons.append(f"the ring tap is on {net or 'no net'}, not on the {SUPPLY} pin")
+        net = None if point is None else found.probe(found.ntap, point)
+        if net is None or net[0] not in supply_ids:
+            name = "no net" if net is None else net[1] or "an unnamed net"
+            reasons.append(f"the ring tap is on {name}, not on the {SUPPLY} pin")
     return reasons
 
 
@@ -111,8 +156,12 @@ def _site(point, origin, pitch):
             math.floor((point[1] - origin[1]) / pitch[1]))
 
 
+def _corner(site, origin, pitch):
+    return (origin[0] + site[0] * pitch[0], origin[1] + site[1] * pitch[1])
+
+
 def _offsets(devices, site, origin, pitch):
-    corner = (origin[0] + site[0] * pitch[0], origin[1] + site[1] * pitch[1])
+    corner = _corner(site, origin, pitch)
     return sorted((round(device["x"] - corner[0]), round(device["y"] - corner[1]))
                   for device in devices)
 
@@ -135,50 +184,87 @@ def _common(values, what):
     return max(counts, key=lambda value: (counts[value], str(value)))
 
 
-def dummy_ring(found, placement):
-    """Reasons, site by site, why the outer ring of sites is not all dummies on VDD.
+def site_shapes(flat, sites, origin, pitch):
+    """Device layers of each site, moved to the site corner, by layer name.
 
-    Every site of the ring one site outside the grid of the placement must
-    hold the gates of an active site, at the same places, of the unit's
-    W, L and drawn outline, with gate, source and drain on the VDD pin's
-    net. The unit and the slot places are those of the active sites.
+    A shape belongs to the site that holds the centre of its box.
     """
-    columns, rows = placement["grid"]
+    wanted = set(sites)
+    found = {site: {name: [] for name in SITE_LAYERS} for site in wanted}
+    for name in SITE_LAYERS:
+        for polygon in flat[name].each():
+            centre = polygon.bbox().center()
+            site = _site((centre.x, centre.y), origin, pitch)
+            if site in wanted:
+                found[site][name].append(polygon)
+    shapes = {}
+    for site, layers in found.items():
+        corner = _corner(site, origin, pitch)
+        move = kdb.Trans(-round(corner[0]), -round(corner[1]))
+        shapes[site] = {name: tuple(sorted(str(polygon) for polygon in
+                                           kdb.Region(polygons).merged().transformed(move).each()))
+                        for name, polygons in layers.items()}
+    return shapes
+
+
+def _check_report(found, placement, origin):
+    """The report's grid must be the drawn one: its units drawn, its centre theirs."""
     pitch = placement["pitch"]
-    centre = placement["centre"]
-    origin = (centre[0] - columns * pitch[0] / 2, centre[1] - rows * pitch[1] / 2)
-
-    by_site = {}
-    for device in found.devices:
-        by_site.setdefault(_site((device["x"], device["y"]), origin, pitch), []).append(device)
-
-    # the grid of the report must be the drawn one
-    inner = [(column, row) for row in range(rows) for column in range(columns)]
-    short = [site for site in inner if len(by_site.get(site, [])) != SLOTS]
-    if short:
-        raise RingError(f"the placement grid does not fit the drawing: site {short[0]} "
-                        f"holds {len(by_site.get(short[0], []))} gates, not {SLOTS}")
+    points = [point for units in placement["units"].values() for point in units]
+    if not points:
+        raise RingError("the placement report holds no units")
+    mean = [sum(axis) / len(points) for axis in zip(*points)]
+    for axis in (0, 1):
+        if abs(mean[axis] - placement["centre"][axis]) > pitch[axis] / 4:
+            raise RingError(f"the placement grid does not fit the drawing: its centre is "
+                            f"{abs(mean[axis] - placement['centre'][axis]) / 1000:.3f} um "
+                            f"from the mean of its units")
     drawn = {(round(device["x"]), round(device["y"])) for device in found.devices}
-    for net, points in placement["units"].items():
-        for point in points:
-            column, row = _site(point, origin, pitch)
-            if not (0 <= column < columns and 0 <= row < rows):
-                raise RingError(f"the placement grid does not fit the drawing: a unit of {net} "
-                                f"lies outside it")
+    for net, units in placement["units"].items():
+        for point in units:
             near = {(round(point[0]) + dx, round(point[1]) + dy)
                     for dx in (-1, 0, 1) for dy in (-1, 0, 1)}
             if not near & drawn:
                 raise RingError(f"a unit of {net} in the placement at ({point[0] / 1000:.3f}, "
                                 f"{point[1] / 1000:.3f}) um has no gate drawn there")
 
-    active = [site for site in inner
-              if any({device["source"], device["drain"]} != {SUPPLY} for device in by_site[site])]
+
+def dummy_ring(found, placement, supply_ids):
+    """Reasons, site by site, why the outer ring of sites is not all dummies on VDD.
+
+    Every site of the ring one site outside the grid of the placement must
+    hold the gates of an active site at the same places, of the unit's W,
+    L and outline, with gate, source and drain on the net of the VDD pins,
+    and must match an active site on every device layer, which also
+    fixes its orientation. The unit and the reference site are those of
+    most active sites.
+    """
+    columns, rows = placement["grid"]
+    pitch = placement["pitch"]
+    centre = placement["centre"]
+    origin = (centre[0] - columns * pitch[0] / 2, centre[1] - rows * pitch[1] / 2)
+    _check_report(found, placement, origin)
+
+    by_site = {}
+    for device in found.devices:
+        by_site.setdefault(_site((device["x"], device["y"]), origin, pitch), []).append(device)
+
+    def on_supply(device, terminal):
+        return device[terminal + "_id"] in supply_ids
+
+    inner = [(column, row) for row in range(rows) for column in range(columns)]
+    active = [site for site in inner if any(
+        not (on_supply(device, "source") and on_supply(device, "drain"))
+        for device in by_site.get(site, []))]
     unit = _common((_unit(device) for site in active for device in by_site[site]), "unit")
     slots = _common((tuple(_offsets(by_site[site], site, origin, pitch)) for site in active),
                     "site")
 
     ring = [(column, row) for row in range(-1, rows + 1) for column in range(-1, columns + 1)
             if not (0 <= column < columns and 0 <= row < rows)]
+    shapes = site_shapes(found.flat, active + ring, origin, pitch)
+    reference = _common((tuple(shapes[site].items()) for site in active), "site")
+
     reasons = []
     for site in ring:
         devices = by_site.get(site, [])
@@ -186,6 +272,9 @@ def dummy_ring(found, placement):
         if len(devices) != len(slots):
             reasons.append(f"{where} holds {len(devices)} gates, not {len(slots)}")
             continue
+        differ = [name for name, drawn in reference if shapes[site][name] != drawn]
+        if differ:
+            reasons.append(f"{where} differs from an active site on {', '.join(differ)}")
         if not _same_slots(_offsets(devices, site, origin, pitch), list(slots)):
             reasons.append(f"{where} has its gates away from the slots of an active site")
         for device in devices:
@@ -196,9 +285,9 @@ def dummy_ring(found, placement):
                                f"outline of {size}, not the unit's W = {unit[0] / 1000:g} um, "
                                f"L = {unit[1] / 1000:g} um and {unit[2]}")
             for terminal in ("gate", "source", "drain"):
-                if device[terminal] != SUPPLY:
-                    reasons.append(f"{spot} has its {terminal} on {device[terminal] or 'no named net'}"
-                                   f", not {SUPPLY}")
+                if not on_supply(device, terminal):
+                    reasons.append(f"{spot} has its {terminal} on "
+                                   f"{device[terminal] or 'an unnamed net'}, not {SUPPLY}")
     return reasons
 
 
@@ -216,10 +305,9 @@ def measure(gds, cell, placement_file=None, netlist=None, after=()):
         raise RingError(f"{gds}: {cell} holds no pfet gates")
     if sizes is not None:
         same_devices(found.devices, sizes)
-    if not any(text == SUPPLY for text, metal, _, _ in found.pins):
-        raise RingError(f"{gds}: {cell} has no {SUPPLY} pin on met3 or met4")
-    guard = guard_ring(found)
-    dummy = dummy_ring(found, placement)
+    ids, problems = supply(found)
+    guard = problems + guard_ring(found, ids)
+    dummy = problems + dummy_ring(found, placement, ids)
     return {"guard_ring_ok": int(not guard), "guard_reasons": guard,
             "dummy_ring_ok": int(not dummy), "dummy_reasons": dummy,
             "gates": len(found.devices)}
@@ -232,7 +320,8 @@ def main(argv=None):
     parser.add_argument("--placement", help="placement report (default: next to the GDS)")
     parser.add_argument("--netlist", help="extracted netlist that must hold the same devices")
     parser.add_argument("--after", nargs="*", default=[],
-                        help="build inputs (files or folders) that the GDS must be newer than")
+                        help="build inputs that the GDS must be newer than; a folder stands "
+                             "for the files directly in it")
     args = parser.parse_args(argv)
     try:
         figures = measure(args.gds, args.cell, args.placement, args.netlist, args.after)
@@ -244,8 +333,10 @@ def main(argv=None):
                                  f"closed ntap ring on {SUPPLY} around every gate"),
                                 ("dummy ring", figures["dummy_reasons"],
                                  f"every outer site a dummy with its terminals on {SUPPLY}")):
-        for reason in reasons or [good]:
+        for reason in (reasons or [good])[:REASONS_SHOWN]:
             print(f"{name}: {reason}")
+        if len(reasons) > REASONS_SHOWN:
+            print(f"{name}: {len(reasons) - REASONS_SHOWN} more reasons")
     print(f"guard_ring_ok = {figures['guard_ring_ok']}")
     print(f"dummy_ring_ok = {figures['dummy_ring_ok']}")
     return 0

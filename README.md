@@ -56,11 +56,13 @@ arr.write_gds('build/gds/dac10_array.gds')
 
 Each group of 16 units is split into four sites of 4 units at 90 degree rotations about the grid centre, and the binary groups share the four central sites. The groups are the branches in switching order, and their drain nets are labelled BR0 to BR66. `place()` surrounds the grid with a `DummyRing` of one site unless `dummy_ring=0` is given. `check_centroids()` returns the offset of every group from the grid centre and raises a `CentroidError` only with `strict=True`. `write_gds()` writes the placement report (`.place.json`) and then the GDS. A group list that does not fill the grid or is out of order (split groups first, then the bits in order), a group that cannot be split, a grid that is too small or not square, a group size that is not a whole number and a unit that is not a pfet are refused with an `ArrayError`.
 
-`GuardRing` closes a ring of tap, implant, licon, li and met1 around the array, leaving room for the routing inside it. An `ntap` ring sits in the array nwell and is tied to VDD, and the cell ends at the nwell just outside it. A `ptap` ring is the substrate ring of an NMOS block, drawn outside the nwell and labelled VSS. The contacts of the ring and of the site taps stand 2 um apart, because every contact is a node of the rc extraction. An unknown kind, an array that is not placed, a second ring or a ring added after routing is refused with an `ArrayError`.
+`GuardRing` closes a ring of tap, implant, licon, li and met1 around the array, leaving room for the routing inside it. An `ntap` ring sits in the array nwell and is tied to VDD, and the cell ends at the nwell just outside it. A `ptap` ring is the substrate ring of an NMOS block, drawn outside the nwell and labelled VSS. The contacts of the ring and of the site taps stand at most 2 um apart, because every contact is a node of the rc extraction. The ring contacts run evenly from corner to corner, and the corner contacts of the upper and lower sides stand 40 nm in, so that the li reaches its li.5 enclosure past them. An unknown kind, an array that is not placed, a second ring or a ring added after routing is refused with an `ArrayError`.
 
 `Router(arr).route()` wires each drain through two via cuts to a met2 jog and two via2 cuts to a met3 trunk of its branch in that column. The trunks run down out of the sites into a channel of one met2 track a branch, and each track drops on met3 to its pin on the lower edge, BR0 to BR66 from left to right. Every branch wire is 0.34 um wide, and all of it lies over the array nwell. VBP reaches every active gate through a met2 line a row and a met3 spine to its pin at the lower left corner. Every site has a via stack from its VDD strap to a met4 grid of one strap a row and one a column gap, with spines and VDD pins on the left and right sides. An array that is not placed, a column whose drains need more trunks than its sites have lanes, too few pin lanes in the channel, or a second routing is refused with a `RouteError` that gives the counts.
 
-`python -m transistorgrid.gradient GDS` rebuilds every branch from the pfet gates and labelled drain nets of a GDS, refuses a GDS older than its placement report, another GDS than the one the report was written with, or one whose units, grid or centre disagree with it, and prints the worst INL under a linear gradient of 1 % across the grid at 12 angles (`gradient_inl_lsb`), and the same for a row-by-row fill of the same sites (`rowfill_inl_lsb`).
+`python -m transistorgrid.gradient GDS` extracts the pfet gates of a GDS and the nets at their terminals through every contact and metal up to met4, named by the met3 and met4 pins of the top cell. It rebuilds every branch from the units whose drains reach its pin BR0 to BR66, so the met1 labels on the drain pads do not count. It refuses a GDS older than its placement report, another GDS than the one the report was written with, a branch whose units are not the placement's (the error names the branch), and a report whose units, grid or centre disagree with the drawing. It prints the worst INL under a linear gradient of 1 % across the grid at 12 angles (`gradient_inl_lsb`), and the same for a row-by-row fill of the same sites (`rowfill_inl_lsb`).
+
+`python -m transistorgrid.rings_check GDS --cell NAME` judges the two rings of a drawn array from the same extraction and prints `guard_ring_ok` and `dummy_ring_ok`, each 1 or 0, with the reason for every 0. The VDD net is the one net under the VDD pins, so pins on separate nets, or a VDD net that also carries another pin, give 0 for both. The guard ring passes when its tap, li and met1 each close around every gate at no less than the layer's least width, its licon and mcon cuts run all the way round the ring with no two neighbours more than 2 um apart, the tap is wholly nsdm inside the nwell of the gates, the nwell reaches at most 0.33 um (difftap.19) past the ring, and the tap reaches the VDD net through metal. The well is not taken as a wire. The dummy ring passes when every site of the ring one site outside the grid holds the gates of an active site, at the same places and of the same W, L and outline, with gate, source and drain on the VDD net, and matches an active site on diff, tap, poly, licon, li, nsdm, psdm and npc, which also fixes its orientation. A missing, unreadable or stale GDS, a missing cell, a needed layer that holds nothing, a pin label that lies on no metal of its own, or a placement report that does not fit the drawing is an error with exit status 1. Both commands take `--after FILE ...`, the build inputs that the GDS must be newer than (a folder stands for the files directly in it, because `__pycache__` is rewritten on every import), and `--netlist`, an extracted netlist that must hold the same devices.
 
 The unit size comes from `transistorgrid.sizing`, which fits the Pelgrom coefficients to Monte Carlo runs of single devices and finds the largest unit spread at which the 30-sample yield rows pass with a probability of 0.99. `transistorgrid.linearity` gives the INL and DNL of the 6+4 DAC from its 67 branch weights.
 
