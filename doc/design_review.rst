@@ -95,8 +95,8 @@ the plan step that builds it is named, and the part stands in
        branch named. The ``rings`` command judges the guard ring and the
        dummy ring on the same GDS, and the ``guard_ring`` fault, which
        builds the array without its guard ring, is caught by
-       ``spec:guard_ring`` (``tests/test_rings_check.py``, and the
-       whole sign-off run of section 3).
+       ``spec:guard_ring`` (``tests/test_rings_check.py``, section 3
+       below, and the ring check step of the CI time budget).
    * - DR-6
      - No row used the carry figures, so signoff never ran the carry bench.
      - major
@@ -193,3 +193,122 @@ off switch (4.61 fF intrinsic plus 0.83 fF source overlap). Scaled to the
 whole core the path reads 2.19 uA per volt, 0.214 % of full scale per
 volt. A hand calculation with the whole 6.28 fF gate gives 0.236 %, within
 11 % of the run.
+
+3. Ring check findings
+======================
+
+The ring check and the gradient command on routed connectivity were
+probed with small drawn cases (a 4 x 4 array with its rings, and the
+dac10 array), by a look for failing cases that got only the requirements
+of the two commands. Three findings came from the first runs of the check
+itself. Each finding is listed with its failing case, severity, fix and
+covering test, and every case now stands in ``tests/test_rings_check.py``,
+``tests/test_gradient.py``, ``tests/test_extract.py`` or
+``tests/test_router.py``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RC-1
+     - ``GuardRing`` centred its contacts on each side, so the vertical
+       rows began up to 2.61 um from the corner contacts of a 4 x 4
+       array.
+     - minor
+     - The contacts run evenly from corner to corner at most 2 um apart.
+       The first layout with a corner contact broke li.5 in both DRC
+       decks, so the corner contacts of the upper and lower sides stand
+       40 nm in.
+     - ``test_guard_ring_cuts_round_the_corners``,
+       ``test_spread_at_most_a_pitch``, and ``drc:dac10_array`` in the
+       whole sign-off run.
+   * - RC-2
+     - One text layer carried the met3 and met4 labels, so the VDD label
+       on the left met4 spine also named the VBP met3 spine under it, and
+       the array without its guard ring read as VDD shorted to VBP.
+     - major
+     - Each metal gets its own label layer.
+     - ``test_label_names_its_own_metal_only``
+   * - RC-3
+     - The ``rings`` command gave no value in ``signoff run``, because
+       it never read ``$SIGNOFF_NETLIST``.
+     - major
+     - The command takes ``--netlist`` and refuses a GDS whose devices
+       are not those of the extracted netlist, as the gradient command
+       does.
+     - The ``rings`` bench in ``signoff/dac10.toml``.
+   * - RC-4
+     - A missing corner licon or mcon passed, because the grown cuts
+       beside the corner met across the inside of the ring.
+     - major
+     - The grown cuts are clipped to the ring that they sit on.
+     - case ``corner_contact``
+   * - RC-5
+     - VDD was matched by name, so a met4 grid split in two, or a ring
+       on a second net with its own VDD label, passed.
+     - major
+     - The VDD net is the net under the VDD pins, compared by identity.
+       Pins on separate nets, or a VDD net that carries another pin,
+       give 0 for both rings.
+     - cases ``split_supply`` and ``supply_on_vbp``
+   * - RC-6
+     - A dummy site turned by 180 degrees or mirrored left to right
+       passed, because its gate outlines and slot places are unchanged.
+     - major
+     - Every ring site must match an active site on diff, tap, poly,
+       licon, li, nsdm, psdm and npc.
+     - case ``dummy_turned``
+   * - RC-7
+     - A ring cut down to a 5 nm thread on one side passed.
+     - minor
+     - Each ring layer is shrunk by just under half its least width
+       before the closure test.
+     - case ``met1_thread``
+   * - RC-8
+     - An active site on the dummy ring stopped the check with an error
+       about the placement grid instead of a 0.
+     - minor
+     - The report is checked against the drawing by its own units and
+       centre, and an active unit on the ring is a reason for 0.
+     - case ``active_on_ring``
+   * - RC-9
+     - A gradient error for an open drain, a lost pin label or a cut
+       track named a place, not the branch.
+     - minor
+     - The unit is named by its branch in the placement.
+     - ``test_open_drain_named_by_its_branch``,
+       ``test_unconnected_unit_named_by_its_branch``
+   * - RC-10
+     - A ring dummy with its gate on VBP stopped the gradient command
+       with a count of 1028 active slots.
+     - minor
+     - The grid check counts only the gates inside the grid, and the
+       ring is left to the ring check.
+     - ``test_ring_dummy_on_vbp_left_to_the_ring_check``
+   * - RC-11
+     - VDD labels moved off their metal gave 0 and 0 with 240 reasons.
+     - minor
+     - A pin label that lies on no metal of its own is an error.
+     - ``test_supply_label_off_metal_refused``
+   * - RC-12
+     - A ring in an nwell of its own, cut from the well of the gates,
+       passed.
+     - minor
+     - The ring tap must lie wholly inside the nwell that holds the
+       gates.
+     - case ``ring_own_well``
+   * - RC-13
+     - ``--after`` with a folder reads only the files directly in it, so
+       a folder of folders accepts a stale GDS.
+     - minor
+     - No fix. A walk would take in ``__pycache__``, which is rewritten
+       whenever the library is imported, and refuse every fresh GDS.
+       The sign-off names the library folder, which has no other
+       subfolder, and the rule is stated in the command help and the
+       README.
+     - ``test_newer_than_files_and_folders``
