@@ -298,8 +298,63 @@ against 36 s with KLU. The contact pitch of the taps was then raised to 2
 um, which cut the wire resistors from 232,212 to 62,752 and the
 extraction from 95 s to 29 s. These earlier figures come from runs on a
 machine of 8 cores that were not pinned.
+6. Ring check step
+==================
 
-6. Projection for the full dac10
+The ring check step added the ``rings`` command, moved the ``gradient``
+command onto the routed connectivity of the GDS, and added the
+``guard_ring`` fault. The stages were timed on a clean clone of commit
+283fb7a, on a machine of 8 cores with every command pinned to cores 0 and
+1 (``taskset -c 0,1``) and run one at a time. The times are listed in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 35 10
+
+   * - Stage
+     - Command
+     - Time (s)
+   * - Unit tests (450 passed, 1 expected failure)
+     - ``make unit``
+     - 58
+   * - One run of the ``rings`` command on ``dac10_array``
+     - ``python -m transistorgrid.rings_check build/gds/dac10_array.gds --cell dac10_array``
+     - 1.6 to 1.7
+   * - One run of the ``gradient`` command on ``dac10_array``
+     - ``python -m transistorgrid.gradient build/gds/dac10_array.gds``
+     - 1.1 to 1.3
+   * - Guard-ring fault, rebuild of the patched copy
+     - ``make gds``
+     - 1.3
+   * - Guard-ring fault, one ``rings`` run on the patched copy
+     - ``python -m transistorgrid.rings_check ...``
+     - 4.9
+   * - Whole sign-off run
+     - ``signoff run signoff/dac10.toml``
+     - 197
+   * - ``.ci/run`` on the clean clone, empty HOME
+     - ``bash .ci/run``
+     - 295
+
+Both the whole run and ``.ci/run`` ended with ``SIGNOFF OPEN dac10 (not
+signed off): 5 passed; open: spec; not applicable: lef, rebuilt, goals``.
+Inside the whole run, signoff reported 15 s for DRC, 9 s for LVS, 26 s
+for extraction, 130 s for the specification rows and 66 s for the five
+faults. signoff still runs each command once at each of the five corners,
+so the ``rings`` and ``gradient`` rows took about 9 s and 4 s of wall
+time by the file times of their runs. The guard-ring fault took 48 s in
+the whole run, of which 21 s were the extraction of the patched
+``dac10_array`` that the command's ``$SIGNOFF_NETLIST`` needs and the rest
+five ``rings`` runs one at a time. A ring check of the broken ring takes
+longer than one of the good ring, because every met1 polygon with a hole
+is tried as the ring before the check gives up.
+
+The unit tests grew from 32.5 s to 58 s, mostly from the drawn cases of
+the ring check and the routed arrays of the gradient tests.
+
+
+7. Projection for the full dac10
 ================================
 
 The projection counts every line of the plan, section 9, in CPU minutes
@@ -359,10 +414,10 @@ The lines of the projection are listed in the following table.
      - CPU (min)
      - 2 cores (min)
    * - Set-up, unit tests, layout builds
-     - the three commands of section 4
+     - set-up and layout builds of section 4, unit tests of section 6
      - measured
-     - 0.6
-     - 0.6
+     - 1.1
+     - 1.1
    * - DRC, LVS, rc extraction of every cell
      - three cells (45.3 s) and ``dac10`` at 1.2 times their time
      - measured, ``dac10`` scaled
@@ -403,10 +458,10 @@ The lines of the projection are listed in the following table.
      - 3.1
      - 1.6
    * - ``gradient``, ``rings``, ``headroom``
-     - five ``gradient`` runs at 0.8 s, ``rings`` taken as the same, 1
-       minute allowed for the headroom bench
+     - five ``gradient`` runs at 1.2 s and five ``rings`` runs at 1.7 s
+       (section 6), 1 minute allowed for the headroom bench
      - measured, allowance
-     - 1.1
+     - 1.2
      - 0.6
    * - ``weight`` (own row, outside the plan's table)
      - 5 corners at 24.5 s to 27.4 s on the array
@@ -414,17 +469,12 @@ The lines of the projection are listed in the following table.
      - 2.3
      - 1.1
    * - Faults in CI now
-     - ``rowfill_placer``, ``branch_short``, ``drain_cuts`` and
-       ``poly_space``, 33 s on 2 cores in the whole run, counted as 66
-       CPU seconds
+     - ``guard_ring``, ``rowfill_placer``, ``branch_short``,
+       ``drain_cuts`` and ``poly_space``, 66 s on 2 cores in the whole
+       run of section 6, counted as 132 CPU seconds
      - measured
+     - 2.2
      - 1.1
-     - 0.5
-   * - Guard-ring fault
-     - rebuild and the ``rings`` command on the copy
-     - allowance
-     - 0.5
-     - 0.3
    * - W-cut fault
      - extraction of every cell (24.4 s of CPU time for the three cells
        and 1.2 times that for ``dac10``) and ``dnl_nominal`` at 5 corners
@@ -435,20 +485,21 @@ The lines of the projection are listed in the following table.
    * - Total
      -
      -
-     - 74.8
-     - 37.8
+     - 76.0
+     - 38.6
 
-The projection is 37.8 minutes against the 60-minute budget. It stays
+The projection is 38.6 minutes against the 60-minute budget, after the
+ring check step replaced the guard-ring allowance with measurements. It stays
 under the 50 minutes at which the plan, section 9, turns to its levers,
 so no lever is needed and no row, corner, sample count or fault changes.
 The extraction of every cell, which the plan counted at 15 minutes, now
 counts 0.8 minutes, and the rc slowdown measures 1.91 to 2.10 against
 the estimate of 3. With the slowest runs of section 5 (41.7 s and a
-slowdown of 2.62 at commit 876d701), the total is 44.8 minutes, still
+slowdown of 2.62 at commit 876d701), the total is 45.6 minutes, still
 under 50.
 
 The ``dc`` line is the largest because each of its 45 points is counted
 as a full run with the model load and an rc operating point. The factor
-of 1.2, the operating point, the transient slowdown and the two
-allowances remain estimates. They are measured on ``dac10`` as the top
+of 1.2, the operating point, the transient slowdown and the headroom
+allowance remain estimates. They are measured on ``dac10`` as the top
 and its benches are built, and the whole run is timed again in step 7.
