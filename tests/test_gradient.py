@@ -15,14 +15,12 @@ from transistorgrid import gradient
 from transistorgrid.array import placement_path
 from transistorgrid.extract import LayoutError
 
+from gds_files import copy_gds, later
+
 PFET = "pfet_g5v0d10v5"
 DAC = [16] * 63 + [1, 2, 4, 8]
 NETS = [f"BR{index}" for index in range(67)]
 
-
-def later(path, seconds=10):
-    stamp = os.path.getmtime(path) + seconds
-    os.utime(path, (stamp, stamp))
 
 
 def routed(router=Router):
@@ -48,12 +46,7 @@ def copy(built, tmp_path):
     """A fresh copy of the built GDS and its placement, in write order."""
     _, path, _ = built
     target = str(tmp_path / "dac10_array.gds")
-    with open(placement_path(path)) as source, open(placement_path(target), "w") as sink:
-        sink.write(source.read())
-    with open(path, "rb") as source, open(target, "wb") as sink:
-        sink.write(source.read())
-    later(target)
-    return target
+    return copy_gds(path, target)
 
 
 # ---- built array against hand figures ----------------------------------

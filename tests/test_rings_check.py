@@ -14,6 +14,8 @@ from transistorgrid import draw, rings_check
 from transistorgrid.array import Site, placement_path
 from transistorgrid.extract import LayoutError
 
+from gds_files import copy_gds, later
+
 PFET = "pfet_g5v0d10v5"
 SMALL = [16] * 3 + [1, 2, 4, 8]
 CELL = "ring_case"
@@ -22,10 +24,6 @@ CELL = "ring_case"
 def unit():
     return Device(PFET, w=1.005, l=6.03)
 
-
-def later(path, seconds=10):
-    stamp = os.path.getmtime(path) + seconds
-    os.utime(path, (stamp, stamp))
 
 
 # ---- drawn cases -----------------------------------------------------
@@ -268,12 +266,7 @@ def copy(cases, tmp_path):
     """A fresh copy of the good case, placement report first."""
     path, _ = cases["good"]
     target = str(tmp_path / (CELL + ".gds"))
-    with open(placement_path(path)) as source, open(placement_path(target), "w") as sink:
-        sink.write(source.read())
-    with open(path, "rb") as source, open(target, "wb") as sink:
-        sink.write(source.read())
-    later(target)
-    return target
+    return copy_gds(path, target)
 
 
 def test_stale_gds_refused(copy, capsys):
