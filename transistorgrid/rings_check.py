@@ -207,7 +207,7 @@ def site_shapes(flat, sites, origin, pitch):
     return shapes
 
 
-def _check_report(found, placement, origin):
+def _check_report(found, placement):
     """The report's grid must be the drawn one: its units drawn, its centre theirs."""
     pitch = placement["pitch"]
     points = [point for units in placement["units"].values() for point in units]
@@ -243,7 +243,7 @@ def dummy_ring(found, placement, supply_ids):
     pitch = placement["pitch"]
     centre = placement["centre"]
     origin = (centre[0] - columns * pitch[0] / 2, centre[1] - rows * pitch[1] / 2)
-    _check_report(found, placement, origin)
+    _check_report(found, placement)
 
     by_site = {}
     for device in found.devices:
