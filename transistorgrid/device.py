@@ -29,11 +29,11 @@ class DeviceError(ValueError):
 SINGLE_TOLERANCE = 1e-6
 
 
-def _length(name, value):
+def _length(name, value, refuse=DeviceError):
     if isinstance(value, bool) or not isinstance(value, numbers.Real):
-        raise DeviceError(f"{name} must be a number in um, not {value!r}")
+        raise refuse(f"{name} must be a number in um, not {value!r}")
     if not math.isfinite(value):
-        raise DeviceError(f"{name} must be a finite number in um, not {value!r}")
+        raise refuse(f"{name} must be a finite number in um, not {value!r}")
     number = float(value)
 
     # float32 and other short floats
@@ -45,7 +45,7 @@ def _length(name, value):
     try:
         return nm(number)
     except ValueError as error:
-        raise DeviceError(f"{name} = {value!s} um: {error}") from None
+        raise refuse(f"{name} = {value!s} um: {error}") from None
 
 
 class Device:

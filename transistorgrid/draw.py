@@ -79,6 +79,11 @@ def cut_pair(cell, name, x, y, vertical=True):
 
 # ---- well taps -------------------------------------------------------
 
+def tap_height():
+    """Height of a tap strip, one contact with its enclosures."""
+    return 2 * (nm(rule("licon.1")) // 2 + nm(rule("licon.7")) + 5)
+
+
 def tap_strip(cell, x0, x1, yc, kind="n", pitch=None):
     """Contacted tap strip centred on yc, with li and a met1 strap.
 
@@ -86,7 +91,7 @@ def tap_strip(cell, x0, x1, yc, kind="n", pitch=None):
     Returns the met1 strap box.
     """
     contact = nm(rule("licon.1"))
-    tap_half = contact // 2 + nm(rule("licon.7")) + 5
+    tap_half = tap_height() // 2
     implant = "nsdm" if kind == "n" else "psdm"
     tap = box(cell, "tap", x0, yc - tap_half, x1, yc + tap_half)
     grow = nm(rule("nsd.psd.5"))

@@ -20,6 +20,7 @@ LAYERS = {
     "diff":        (65, 20),
     "tap":         (65, 44),
     "poly":        (66, 20),
+    "poly.res":    (66, 13),
     "licon":       (66, 44),
     "li":          (67, 20),
     "li.label":    (67, 5),
@@ -41,6 +42,7 @@ LAYERS = {
     "met4.label":  (71, 5),
     "met4.pin":    (71, 16),
     "hvi":         (75, 20),
+    "urpm":        (79, 20),
     "nsdm":        (93, 44),
     "psdm":        (94, 20),
     "npc":         (95, 20),
@@ -73,9 +75,14 @@ RULES = {
     "poly.4":       0.075,  # field poly to diff spacing
     "poly.7":       0.25,   # diff extension past gate
     "poly.8":       0.13,   # gate endcap past diff
+    "poly.9":       0.48,   # poly resistor to poly or diff spacing
+    "P+ poly.1a":   0.35,   # uhrpoly width in any direction, as Magic names it
     "poly.13":      0.50,   # gate length inside hvi
     "licon.1":      0.17,   # contact size
+    "licon.1b":     0.19,   # poly resistor contact width
+    "licon.1c":     2.0,    # poly resistor contact length
     "licon.2":      0.17,   # contact spacing
+    "licon.2c":     0.51,   # poly resistor contact spacing, long edges
     "licon.5a":     0.04,   # diff enclosure of contact
     "licon.5c":     0.06,   # diff enclosure of contact, one direction
     "licon.7":      0.12,   # tap enclosure of contact, one direction
@@ -84,6 +91,11 @@ RULES = {
     "licon.9":      0.235,  # poly contact to p+ diff spacing
     "licon.11":     0.055,  # diff contact to gate spacing
     "licon.15":     0.10,   # npc enclosure of poly contact
+    "urpm.1a":      1.27,   # urpm width
+    "rpm.3":        0.20,   # rpm and urpm enclosure of poly resistor
+    "rpm.4":        0.11,   # psdm enclosure of poly resistor
+    "rpm.5":        0.095,  # npc enclosure of poly resistor
+    "rpm.6":        0.20,   # rpm and urpm to nsdm spacing
     "li.1":         0.17,   # li width
     "li.3":         0.17,   # li spacing
     "li.5":         0.08,   # li enclosure of contact, one direction
