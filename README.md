@@ -64,6 +64,17 @@ Each group of 16 units is split into four sites of 4 units at 90 degree rotation
 
 `python -m transistorgrid.rings_check GDS --cell NAME` judges the two rings of a drawn array from the same extraction and prints `guard_ring_ok` and `dummy_ring_ok`, each 1 or 0, with the reason for every 0. The VDD net is the one net under the VDD pins, so pins on separate nets, or a VDD net that also carries another pin, give 0 for both. The guard ring passes when its tap, li and met1 each close around every gate at no less than the layer's least width, its licon and mcon cuts run all the way round the ring with no two neighbours more than 2 um apart, the tap is wholly nsdm inside the nwell of the gates, the nwell reaches at most 0.33 um (difftap.19) past the ring, and the tap reaches the VDD net through metal. The well is not taken as a wire. The dummy ring passes when every site of the ring one site outside the grid holds the gates of an active site, at the same places and of the same W, L and outline, with gate, source and drain on the VDD net, and matches an active site on diff, tap, poly, licon, li, nsdm, psdm and npc, which also fixes its orientation. A missing, unreadable or stale GDS, a missing cell, a needed layer that holds nothing, a pin label that lies on no metal of its own, or a placement report that does not fit the drawing is an error with exit status 1. Both commands take `--after FILE ...`, the build inputs that the GDS must be newer than (a folder stands for the files directly in it, because `__pycache__` is rewritten on every import), and `--netlist`, an extracted netlist that must hold the same devices.
 
+A precision poly resistor for the bias is drawn as follows.
+
+```python
+from transistorgrid import PolyResistor
+
+bias = PolyResistor(w=0.35, l=27.0, segments=10)
+cell = bias.draw()
+```
+
+It is the kit's `sky130_fd_pr__res_xhigh_po` of 2 kohm/sq, drawn as `segments` straight bodies of `w` by `l` um that stand 0.48 um apart (poly.9) and are joined alternately at their top and bottom heads by li, so that Magic extracts `segments` resistors in series. `l` is the length of the poly.res marker between the contact slots of the two heads, which is the l that Magic extracts and the schematic gives. A and B are met1 pins on the two free heads. With `well=True`, the default, the resistor lies in an nwell under hvi, which keeps the HV nwell rules of the thick-oxide devices beside it, and an ntap strip above the top heads ties the well to the met1 pin W, the third terminal of every segment. `place(target, x, y)` copies it flat and returns the pin boxes. `resistance()` gives the A to B figure from the kit model's equations, 1.989 Mohm for the example, and `spice_lines(name, a, b, body)` gives the schematic, one `sky130_fd_pr__res_xhigh_po_0p35` with its `l=` for each segment. The example is 8.88 um by 32.635 um. A width for which the kit has no subcircuit (0.35, 0.69, 1.41, 2.85 and 5.73 um), an `l` off the grid or below 0.51 um, a segment count that is not a whole number of 1 or more, and an unknown kind are refused with a `ResistorError`. The kit's own shortest l of 0.50 um is refused because Magic flags its body as narrower than 0.35 um (P+ poly.1a).
+
 The unit size comes from `transistorgrid.sizing`, which fits the Pelgrom coefficients to Monte Carlo runs of single devices and finds the largest unit spread at which the 30-sample yield rows pass with a probability of 0.99. `transistorgrid.linearity` gives the INL and DNL of the 6+4 DAC from its 67 branch weights.
 
 ## 4. Layout of the repository
