@@ -5,8 +5,9 @@
 
 from .device import Device, DeviceError
 from .array import ArrayError, CentroidArray, CentroidError
+from .mirror import Mirror, MirrorError
 from .rings import DummyRing, GuardRing
 from .router import RouteError, Router
 
 __all__ = ["ArrayError", "CentroidArray", "CentroidError", "Device", "DeviceError", "DummyRing",
-           "GuardRing", "RouteError", "Router"]
+           "GuardRing", "Mirror", "MirrorError", "RouteError", "Router"]

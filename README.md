@@ -64,6 +64,17 @@ Each group of 16 units is split into four sites of 4 units at 90 degree rotation
 
 `python -m transistorgrid.rings_check GDS --cell NAME` judges the two rings of a drawn array from the same extraction and prints `guard_ring_ok` and `dummy_ring_ok`, each 1 or 0, with the reason for every 0. The VDD net is the one net under the VDD pins, so pins on separate nets, or a VDD net that also carries another pin, give 0 for both. The guard ring passes when its tap, li and met1 each close around every gate at no less than the layer's least width, its licon and mcon cuts run all the way round the ring with no two neighbours more than 2 um apart, the tap is wholly nsdm inside the nwell of the gates, the nwell reaches at most 0.33 um (difftap.19) past the ring, and the tap reaches the VDD net through metal. The well is not taken as a wire. The dummy ring passes when every site of the ring one site outside the grid holds the gates of an active site, at the same places and of the same W, L and outline, with gate, source and drain on the VDD net, and matches an active site on diff, tap, poly, licon, li, nsdm, psdm and npc, which also fixes its orientation. A missing, unreadable or stale GDS, a missing cell, a needed layer that holds nothing, a pin label that lies on no metal of its own, or a placement report that does not fit the drawing is an error with exit status 1. Both commands take `--after FILE ...`, the build inputs that the GDS must be newer than (a folder stands for the files directly in it, because `__pycache__` is rewritten on every import), and `--netlist`, an extracted netlist that must hold the same devices.
 
+A current mirror is drawn as follows.
+
+```python
+from transistorgrid import Device, Mirror
+
+mirror = Mirror(unit=Device('pfet_g5v0d10v5', w=1.005, l=6.03), ratio=(16, 8), rows=2, diode=0)
+cell = mirror.draw()
+```
+
+Side k of the mirror gets `ratio[k]` units, each a copy of the unit's W, L and fingers, drawn source first in its own diffusion and all in one orientation. The gates join on G, the sources on S and the drains of side k on Dk. `diode=k` joins the drains of side k to G, and the cell then has no Dk port, because LVS fails two ports on one net. With `interdigitate` (the default) the two halves of a row mirror each other, so each side's centroid is as central as its count allows: (1, 4) gives B B A B B. `rows` folds the units into that many rows, the upper ones reversed so that they put back what a lower row leaves off centre. `common_centroid=True` draws the rows in pairs, each upper row the point mirror of a lower one; a ratio with an odd entry is then doubled, so (1, 2) draws 2 and 4 units. Every row has a dummy at both ends with gate, drain and source on S, and a tap strip on S along both long sides: ntap in one nwell for a pfet, ptap on the substrate for an nfet, so the body is S. The wiring is met1 and met2 with two cuts at every via. The pins are met1, S on a spine at the left and G and the drains on trunks at the right, and the lower left corner of the cell is its origin. `place(target, x, y)` copies the shapes flat, without labels, and returns the pin boxes in the target. `units` lists (side, row, x) for every unit, with side None for a dummy, and `centroids()` gives each side's offset from the centre of the grid of units. A ratio entry that is not a whole number of 1 or more, fewer than two sides, a unit that is not a `Device`, a diode that names no side, fewer than one row or more rows than units, an odd number of rows above one for a common centroid, and a unit too narrow for two contacts in a drain stripe (w below 0.63 um) are refused with a `MirrorError`.
+
 The unit size comes from `transistorgrid.sizing`, which fits the Pelgrom coefficients to Monte Carlo runs of single devices and finds the largest unit spread at which the 30-sample yield rows pass with a probability of 0.99. `transistorgrid.linearity` gives the INL and DNL of the 6+4 DAC from its 67 branch weights.
 
 ## 4. Layout of the repository
