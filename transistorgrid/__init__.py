@@ -5,9 +5,11 @@
 
 from .device import Device, DeviceError
 from .array import ArrayError, CentroidArray, CentroidError
+from .mirror import Mirror, MirrorError
 from .resistor import PolyResistor, ResistorError
 from .rings import DummyRing, GuardRing
 from .router import RouteError, Router
 
 __all__ = ["ArrayError", "CentroidArray", "CentroidError", "Device", "DeviceError", "DummyRing",
-           "GuardRing", "PolyResistor", "ResistorError", "RouteError", "Router"]
+           "GuardRing", "Mirror", "MirrorError", "PolyResistor", "ResistorError", "RouteError",
+           "Router"]

@@ -75,6 +75,17 @@ cell = bias.draw()
 
 It is the kit's `sky130_fd_pr__res_xhigh_po` of 2 kohm/sq, drawn as `segments` straight bodies of `w` by `l` um that stand 0.48 um apart (poly.9) and are joined alternately at their top and bottom heads by li, so that Magic extracts `segments` resistors in series. `l` is the length of the poly.res marker between the contact slots of the two heads, which is the l that Magic extracts and the schematic gives. A and B are met1 pins on the two free heads. With `well=True`, the default, the resistor lies in an nwell under hvi, which keeps the HV nwell rules of the thick-oxide devices beside it, and an ntap strip above the top heads ties the well to the met1 pin W, the third terminal of every segment. `place(target, x, y)` copies it flat and returns the pin boxes. `resistance()` gives the A to B figure from the kit model's equations, 1.989 Mohm for the example, and `spice_lines(name, a, b, body)` gives the schematic, one `sky130_fd_pr__res_xhigh_po_0p35` with its `l=` for each segment. The example is 8.88 um by 32.635 um. A width for which the kit has no subcircuit (0.35, 0.69, 1.41, 2.85 and 5.73 um), an `l` off the grid or below 0.51 um, a segment count that is not a whole number of 1 or more, and an unknown kind are refused with a `ResistorError`. The kit's own shortest l of 0.50 um is refused because Magic flags its body as narrower than 0.35 um (P+ poly.1a).
 
+A current mirror is drawn as follows.
+
+```python
+from transistorgrid import Device, Mirror
+
+mirror = Mirror(unit=Device('pfet_g5v0d10v5', w=1.005, l=6.03), ratio=(16, 8), rows=2, diode=0)
+cell = mirror.draw()
+```
+
+Side k of the mirror gets `ratio[k]` units, each a copy of the unit's W, L and fingers, drawn source first in its own diffusion and all in one orientation. The gates join on G, the sources on S and the drains of side k on Dk. `diode=k` joins the drains of side k to G, and the cell then has no Dk port, because LVS fails two ports on one net. With `interdigitate` (the default) the two halves of a row mirror each other, so each side's centroid is as central as its count allows: (1, 4) gives B B A B B. `rows` folds the units into that many rows, the upper ones reversed so that they put back what a lower row leaves off centre. `common_centroid=True` draws the rows in pairs, each upper row the point mirror of a lower one; a ratio with an odd entry is then doubled, so (1, 2) draws 2 and 4 units. Every row has a dummy at both ends with gate, drain and source on S, and a tap strip on S along both long sides: ntap in one nwell for a pfet, ptap on the substrate for an nfet, so the body is S. The wiring is met1 and met2 with two cuts at every via. The pins are met1, S on a spine at the left and G and the drains on trunks at the right, and the lower left corner of the cell is its origin. `place(target, x, y)` copies the shapes flat, without labels, and returns the pin boxes in the target. `units` lists (side, row, x) for every unit, with side None for a dummy, and `centroids()` gives each side's offset from the centre of the grid of units. A ratio entry that is not a whole number of 1 or more, fewer than two sides, a unit that is not a `Device`, a diode that names no side, fewer than one row or more rows than units, an odd number of rows above one for a common centroid, and a unit too narrow for two contacts in a drain stripe (w below 0.63 um) are refused with a `MirrorError`.
+
 The unit size comes from `transistorgrid.sizing`, which fits the Pelgrom coefficients to Monte Carlo runs of single devices and finds the largest unit spread at which the 30-sample yield rows pass with a probability of 0.99. `transistorgrid.linearity` gives the INL and DNL of the 6+4 DAC from its 67 branch weights.
 
 ## 4. Layout of the repository
