@@ -304,3 +304,30 @@ def test_narrow_unit_refused():
                                                     "takes two cuts a level, from w = 0.63 um")):
         Mirror(Device(PFET, w=0.625, l=1.0), ratio=(1, 4))
     assert Mirror(Device(PFET, w=0.63, l=1.0), ratio=(1, 4)).device.w == 0.63
+
+
+# ---- line pitch ------------------------------------------------------
+
+def met2_lines(mirror):
+    cell = mirror.draw()
+    region = kdb.Region(cell.shapes(draw.layer_index(cell.layout(), "met2"))).merged()
+    return sorted(box.bbox().center().y for box in region.each())
+
+
+def test_line_pitch_spreads_the_lines():
+    unit = Device(PFET, w=1.005, l=6.03)
+    narrow = met2_lines(Mirror(unit=unit, ratio=(2, 2), diode=0))
+    wide = met2_lines(Mirror(unit=unit, ratio=(2, 2), diode=0, line_pitch=1.5))
+    assert narrow[-1] - narrow[-2] == 420
+    assert wide[-1] - wide[-2] == 1500
+
+
+@pytest.mark.parametrize("pitch, message", [
+    (0.415, "below"),
+    (0.4201, "grid"),
+    ("1", "not a number"),
+    (True, "not a number"),
+])
+def test_refused_line_pitch(pitch, message):
+    with pytest.raises(MirrorError, match=message):
+        Mirror(unit=Device(PFET, w=1.005, l=6.03), ratio=(2, 2), line_pitch=pitch)

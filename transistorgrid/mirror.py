@@ -141,14 +141,16 @@ class Mirror:
     lower rows then hold half of each side, and a ratio with an odd
     entry is doubled first: (1, 2) draws 2 and 4 units. `diode=k` joins
     the drains of side k to G, and Dk is then no port, because two ports
-    on one net fail LVS.
+    on one net fail LVS. `line_pitch` (um) sets the pitch of the met2
+    lines of G and the drains, which run the length of every row; a wider
+    pitch lowers the capacitance between them.
 
     The cell's lower left corner is its origin. Pins are met1: S on the
     spine at the left, G and the drains on the trunks at the right.
     """
 
     def __init__(self, unit=None, ratio=(16, 8), interdigitate=True, diode=0, rows=1,
-                 common_centroid=False, name=None):
+                 common_centroid=False, name=None, line_pitch=LINE_PITCH / 1000):
         if not isinstance(unit, Device):
             raise MirrorError(f"unit must be a Device, not {unit!r}")
         self.ratio = _ratio(ratio)
@@ -160,6 +162,15 @@ class Mirror:
                                   "or None for no diode")
             diode = int(diode)
         self.diode = diode
+        try:
+            if isinstance(line_pitch, bool) or not isinstance(line_pitch, numbers.Real):
+                raise ValueError("it is not a number")
+            self.line_pitch = nm(line_pitch)
+        except ValueError as error:
+            raise MirrorError(f"line_pitch={line_pitch!r} um: {error}") from None
+        if self.line_pitch < LINE_PITCH:
+            raise MirrorError(f"line_pitch={line_pitch!r} um is below the {LINE_PITCH / 1000:g} um "
+                              "of two met2 lines at their spacing")
         self.interdigitate = bool(interdigitate)
         self.common_centroid = bool(common_centroid)
 
@@ -248,7 +259,8 @@ class Mirror:
         pad = device.pins["G"][1]
         self.gate_pad = kdb.Box(pad.right - VIA_PAD, pad.bottom, pad.right, pad.top)
         self.gate_y = pad.center().y
-        self.lines = [device.drain_bus[1] + HALF + k * LINE_PITCH for k in range(len(self.counts))]
+        self.lines = [device.drain_bus[1] + HALF + k * self.line_pitch
+                      for k in range(len(self.counts))]
         strap_half = nm(rule("ct.1")) // 2 + nm(rule("m1.5"))
         top_tap = self.lines[-1] + HALF + nm(rule("m1.2")) + strap_half
         self.row_pitch = top_tap + TAP_DROP
