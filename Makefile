@@ -7,12 +7,12 @@ BASE_PYTHON ?= $(or $(PYTHON_EXE),python3)
 VENV        := build/venv
 PYTHON      := $(VENV)/bin/python
 SIGNOFF     ?= signoff
-CELLS       := cs_quarter sw_cell
+CELLS       := cs_quarter sw_cell dac10_bias
 ARRAYS      := dac10_array
 GDS         := $(CELLS:%=build/gds/%.gds) $(ARRAYS:%=build/gds/%.gds) $(ARRAYS:%=build/gds/%.place.json)
 LIBRARY     := $(wildcard transistorgrid/*.py)
 
-.PHONY: dac10 test unit gds sizing placement array-report ci-budget clean
+.PHONY: dac10 test unit gds sizing placement array-report bias-report ci-budget clean
 
 # ---- main job --------------------------------------------------------
 
@@ -48,6 +48,9 @@ placement: build/gds/dac10_array.gds | $(VENV)/.done
 
 array-report: $(GDS) | $(VENV)/.done
 	$(PYTHON) benches/array_report.py --signoff "$(SIGNOFF)"
+
+bias-report: $(GDS) | $(VENV)/.done
+	$(PYTHON) benches/bias_report.py --signoff "$(SIGNOFF)"
 
 ci-budget: | $(VENV)/.done
 	$(PYTHON) benches/core_timing.py

@@ -26,7 +26,7 @@ def schematic(name):
         words = line.split()
         if words[:2] == [".subckt", name]:
             ports = words[2:]
-        elif words and words[0].upper().startswith("XM"):
+        elif words and words[0].upper().startswith("X") and "fet_g5v0d10v5" in line:
             values = dict(re.findall(r"(\w+)=([\d.]+)", line))
             sizes.append((float(values["W"]), float(values["L"])))
     return ports, sizes
@@ -39,8 +39,10 @@ def drawn(name):
     poly = kdb.Region(cell.begin_shapes_rec(draw.layer_index(layout, "poly")))
     gates = [(g.bbox().height() / 1000, g.bbox().width() / 1000)
              for g in (diff & poly).merged().each()]
-    index = draw.layer_index(layout, "met1.label")
-    texts = [s.text.string for s in cell.shapes(index).each() if s.is_text()]
+    texts = []
+    for metal in ("met1", "met2", "met3", "met4"):
+        index = draw.layer_index(layout, metal + ".label")
+        texts += [s.text.string for s in cell.shapes(index).each() if s.is_text()]
     return gates, texts
 
 
@@ -51,9 +53,14 @@ def test_ports_labelled_on_metal(name):
     assert sorted(texts) == sorted(ports)
 
 
+# end dummies of the mirrors, which LVS drops as shorted devices
+DUMMIES = {"dac10_bias": [(build.UNIT_W, build.UNIT_L)] * 4 + [(build.SINK_W, build.SINK_L)] * 4}
+
+
 @pytest.mark.parametrize("name", sorted(build.CELLS))
 def test_total_gate_area(name):
     _, sizes = schematic(name)
+    sizes = sizes + DUMMIES.get(name, [])
     gates, _ = drawn(name)
     assert sum(w * l for w, l in gates) == pytest.approx(sum(w * l for w, l in sizes))
     assert {l for _, l in gates} == {l for _, l in sizes}
