@@ -13,7 +13,7 @@ Both commands do their own set-up on a fresh machine.
 | `make dac10` | builds the GDS of every cell and runs DRC, LVS and extraction through `signoff` |
 | `make test` | runs the unit tests, builds every layout from source and runs the whole sign-off |
 
-The layouts are written to `build/gds/`, and the sign-off logs and `report.json` to `build/signoff/dac10/`. `make sizing` reruns the mismatch study that sets the M1 unit and rewrites `doc/sizing.rst` and `designs/dac10/unit.toml`. It takes about two minutes and is not part of CI. `make placement` rewrites `doc/placement.rst` and its picture, the gradient study of the array placement. `make array-report` runs the `weight` bench on the rc-extracted array at every corner and rewrites `doc/array.rst`, the report on branch weights, branch-net loads and the VDD grid. It takes about five minutes and is not part of CI.
+The layouts are written to `build/gds/`, and the sign-off logs and `report.json` to `build/signoff/dac10/`. `make sizing` reruns the mismatch study that sets the M1 unit and rewrites `doc/sizing.rst` and `designs/dac10/unit.toml`. It takes about two minutes and is not part of CI. `make placement` rewrites `doc/placement.rst` and its picture, the gradient study of the array placement. `make array-report` runs the `weight` bench on the rc-extracted array at every corner and rewrites `doc/array.rst`, the report on branch weights, branch-net loads and the VDD grid. It takes about five minutes and is not part of CI. `make bias-report` runs the `headroom` and `startup` benches on the rc-extracted bias at every corner and rewrites `doc/bias.rst`, the report on saturation margins, supply tracking and start-up of `dac10_bias`. It takes about a minute and is not part of CI.
 
 ## 2. Tools
 
@@ -84,9 +84,11 @@ mirror = Mirror(unit=Device('pfet_g5v0d10v5', w=1.005, l=6.03), ratio=(16, 8), r
 cell = mirror.draw()
 ```
 
-Side k of the mirror gets `ratio[k]` units, each a copy of the unit's W, L and fingers, drawn source first in its own diffusion and all in one orientation. The gates join on G, the sources on S and the drains of side k on Dk. `diode=k` joins the drains of side k to G, and the cell then has no Dk port, because LVS fails two ports on one net. With `interdigitate` (the default) the two halves of a row mirror each other, so each side's centroid is as central as its count allows: (1, 4) gives B B A B B. `rows` folds the units into that many rows, the upper ones reversed so that they put back what a lower row leaves off centre. `common_centroid=True` draws the rows in pairs, each upper row the point mirror of a lower one; a ratio with an odd entry is then doubled, so (1, 2) draws 2 and 4 units. Every row has a dummy at both ends with gate, drain and source on S, and a tap strip on S along both long sides: ntap in one nwell for a pfet, ptap on the substrate for an nfet, so the body is S. The wiring is met1 and met2 with two cuts at every via. The pins are met1, S on a spine at the left and G and the drains on trunks at the right, and the lower left corner of the cell is its origin. `place(target, x, y)` copies the shapes flat, without labels, and returns the pin boxes in the target. `units` lists (side, row, x) for every unit, with side None for a dummy, and `centroids()` gives each side's offset from the centre of the grid of units. A ratio entry that is not a whole number of 1 or more, fewer than two sides, a unit that is not a `Device`, a diode that names no side, fewer than one row or more rows than units, an odd number of rows above one for a common centroid, and a unit too narrow for two contacts in a drain stripe (w below 0.63 um) are refused with a `MirrorError`.
+Side k of the mirror gets `ratio[k]` units, each a copy of the unit's W, L and fingers, drawn source first in its own diffusion and all in one orientation. The gates join on G, the sources on S and the drains of side k on Dk. `diode=k` joins the drains of side k to G, and the cell then has no Dk port, because LVS fails two ports on one net. With `interdigitate` (the default) the two halves of a row mirror each other, so each side's centroid is as central as its count allows: (1, 4) gives B B A B B. `rows` folds the units into that many rows, the upper ones reversed so that they put back what a lower row leaves off centre. `common_centroid=True` draws the rows in pairs, each upper row the point mirror of a lower one; a ratio with an odd entry is then doubled, so (1, 2) draws 2 and 4 units. Every row has a dummy at both ends with gate, drain and source on S, and a tap strip on S along both long sides: ntap in one nwell for a pfet, ptap on the substrate for an nfet, so the body is S. The wiring is met1 and met2 with two cuts at every via. The met2 lines of G and the drains run the length of every row at a pitch of 0.42 um, or of `line_pitch` um where the capacitance between them matters (the bias uses 1.5 um, because a drain net that follows VSS must not pick up the ripple of a gate net that follows VDD). The pins are met1, S on a spine at the left and G and the drains on trunks at the right, and the lower left corner of the cell is its origin. `place(target, x, y)` copies the shapes flat, without labels, and returns the pin boxes in the target. `units` lists (side, row, x) for every unit, with side None for a dummy, and `centroids()` gives each side's offset from the centre of the grid of units. A ratio entry that is not a whole number of 1 or more, fewer than two sides, a unit that is not a `Device`, a diode that names no side, fewer than one row or more rows than units, an odd number of rows above one for a common centroid, and a unit too narrow for two contacts in a drain stripe (w below 0.63 um) are refused with a `MirrorError`.
 
 The unit size comes from `transistorgrid.sizing`, which fits the Pelgrom coefficients to Monte Carlo runs of single devices and finds the largest unit spread at which the 30-sample yield rows pass with a probability of 0.99. `transistorgrid.linearity` gives the INL and DNL of the 6+4 DAC from its 67 branch weights.
+
+The bias cell `dac10_bias` is drawn in `designs/dac10/build.py` from these primitives: a `Mirror` of M1 units (16 for the IREF diode, 8 for the source of the VBC stack), an nfet `Mirror` that sinks the stack current, a `PolyResistor` of 2 Mohm from IREF to VBP, the two stack devices and MOS capacitors that decouple VBP and VBC to VDD. Its nets reach a channel of met3 trunks on the left, where VBC, VBP and IREF are labelled, and VDD a met1 spine on the right. The `headroom` bench runs one thermometer branch from it and prints the smallest saturation margin of M1, the cascode and the on switch from replica devices at the node voltages of the extracted block (`benches/headroom.py`), and the `startup` bench ramps VDD from 0 V and prints when VBP, VBC and the branch current settle within 1 % (`benches/startup.py`). Both post scripts fail on a missing or garbled ngspice output.
 
 ## 4. Layout of the repository
 
@@ -98,5 +100,5 @@ The folders are listed in the following table.
 | `designs/dac10/` | layout build script, SPICE schematics of the cells and the unit size |
 | `benches/` | ngspice decks and studies |
 | `signoff/` | `dac10.toml`, the locked `dac10.limits.toml` and `pending` |
-| `doc/` | design review table, CI time budget, unit sizing report, placement study and array report |
+| `doc/` | design review table, CI time budget, unit sizing report, placement study, array report and bias report |
 | `tests/` | unit tests, with `cases/`, `fixtures/` and `faults/` |
