@@ -293,11 +293,14 @@ def write_report(context):
         f"branch_margin row asks at least {MARGIN:g} V at every corner, at 3.0 and 3.6 V and at "
         "-40 and 125 C. The bias_current row asks at most 50 uA besides IREF.")
     out += paragraph(f"The margins are given in the following table ({context['headroom_command']}).")
-    rows = []
+    rows, seen = [], set()
     for key in sorted(runs["headroom"], key=lambda k: (CORNERS.index(k[0]), k[1] is not None,
                                                      k[1] or 0, k[2] or 0)):
         figures = runs["headroom"][key]
         corner, temp, vdd = point_name(key, corners)
+        if (corner, temp, vdd) in seen:
+            continue
+        seen.add((corner, temp, vdd))
         rows.append([corner, f"{temp:g}", f"{vdd:.1f}", f"{figures['margin_m1_v']:.3f}",
                      f"{figures['margin_m2_v']:.3f}", f"{figures['margin_m3_v']:.3f}",
                      label(smallest_device(figures)), f"{figures['x_v']:.3f}",

@@ -354,7 +354,66 @@ The unit tests grew from 32.5 s to 58 s, mostly from the drawn cases of
 the ring check and the routed arrays of the gradient tests.
 
 
-7. Projection for the full dac10
+7. Bias step
+============
+
+The bias step added ``dac10_bias`` to DRC, LVS and rc extraction, the
+``headroom`` bench with its rows ``branch_margin`` (5 corners, each at 3.0
+and 3.6 V and at -40 and 125 C) and ``bias_current`` (the own point of each
+corner), and the ``startup`` bench with its row ``bias_start`` at ss and
+ff. The stages were timed on a clean clone of commit 443fec2, on a machine
+of 8 cores with every command pinned to cores 0 and 1 (``taskset -c
+0,1``) and run one at a time, while other simulations shared the remaining
+cores. The times are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 35 10
+
+   * - Stage
+     - Command
+     - Time (s)
+   * - Unit tests (581 passed, 1 expected failure)
+     - ``make unit``
+     - 72
+   * - ``headroom``, 25 points with the extraction of three cells
+     - ``signoff sim signoff/dac10.toml headroom``
+     - 61
+   * - One ``headroom`` run (operating point and two AC points)
+     - run folder file times
+     - 3.4 to 6.3
+   * - ``startup``, 2 corners with the extraction of three cells
+     - ``signoff sim signoff/dac10.toml startup``
+     - 49
+   * - One ``startup`` run (1,500 fixed steps of the rc bias and branch)
+     - run folder file times
+     - 40.8 to 42.3
+   * - Whole sign-off run
+     - ``signoff run signoff/dac10.toml``
+     - 319
+   * - ``.ci/run`` on the clean clone, empty HOME
+     - ``bash .ci/run``
+     - 460
+
+The whole run ended with ``SIGNOFF OPEN dac10 (not signed off): 5 passed;
+open: spec; not applicable: lef, rebuilt, goals``, with 9 of 17 rows met.
+Inside it signoff reported 11 s for DRC, 18 s for LVS, 36 s for
+extraction, 232 s for the specification rows and 86 s for the five
+faults. The rows took 102 s more than in section 6, of which the 25
+``headroom`` runs account for 101 CPU seconds and the two ``startup``
+runs for 83. The five faults took 86 s against 66 s, with no fault
+added, so part of the growth is the load of the other cores. The 25
+``headroom`` points are the 20 crossings of ``branch_margin`` and the own
+points of the five corners. The own points of ss and ff are also
+crossings, and signoff runs them twice, once for each row.
+
+The ``startup`` run is the dearest of the step. The extracted bias holds
+about 16,700 resistors, and its 150 us at a fixed 100 ns step take about
+41 s a corner. The row runs at ss and ff only, and ``make bias-report``
+runs the other three corners outside CI.
+
+
+8. Projection for the full dac10
 ================================
 
 The projection counts every line of the plan, section 9, in CPU minutes
@@ -414,15 +473,17 @@ The lines of the projection are listed in the following table.
      - CPU (min)
      - 2 cores (min)
    * - Set-up, unit tests, layout builds
-     - set-up and layout builds of section 4, unit tests of section 6
+     - set-up and layout builds of section 4, unit tests of section 7
      - measured
-     - 1.1
-     - 1.1
+     - 1.4
+     - 1.4
    * - DRC, LVS, rc extraction of every cell
-     - three cells (45.3 s) and ``dac10`` at 1.2 times their time
+     - four cells, 65 s on 2 cores in the whole run of section 7
+       (130 CPU seconds), and ``dac10`` at 1.2 times the three cells of
+       section 4 (45.3 s)
      - measured, ``dac10`` scaled
-     - 1.7
-     - 0.8
+     - 3.1
+     - 1.5
    * - ``dc``
      - 45 operating points (5 corners, 3 supplies, 3 temperatures) at
        32.9 s
@@ -459,10 +520,15 @@ The lines of the projection are listed in the following table.
      - 1.6
    * - ``gradient``, ``rings``, ``headroom``
      - five ``gradient`` runs at 1.2 s and five ``rings`` runs at 1.7 s
-       (section 6), 1 minute allowed for the headroom bench
-     - measured, allowance
-     - 1.2
-     - 0.6
+       (section 6), 25 ``headroom`` runs, 101 s in all (section 7)
+     - measured
+     - 1.9
+     - 1.0
+   * - ``startup`` (own row, outside the plan's table)
+     - 2 corners at 40.8 s to 42.3 s (section 7)
+     - measured
+     - 1.4
+     - 0.7
    * - ``weight`` (own row, outside the plan's table)
      - 5 corners at 24.5 s to 27.4 s on the array
      - measured
@@ -470,11 +536,11 @@ The lines of the projection are listed in the following table.
      - 1.1
    * - Faults in CI now
      - ``guard_ring``, ``rowfill_placer``, ``branch_short``,
-       ``drain_cuts`` and ``poly_space``, 66 s on 2 cores in the whole
-       run of section 6, counted as 132 CPU seconds
+       ``drain_cuts`` and ``poly_space``, 86 s on 2 cores in the whole
+       run of section 7, counted as 172 CPU seconds
      - measured
-     - 2.2
-     - 1.1
+     - 2.9
+     - 1.4
    * - W-cut fault
      - extraction of every cell (24.4 s of CPU time for the three cells
        and 1.2 times that for ``dac10``) and ``dnl_nominal`` at 5 corners
@@ -485,21 +551,21 @@ The lines of the projection are listed in the following table.
    * - Total
      -
      -
-     - 76.0
-     - 38.6
+     - 80.5
+     - 41.0
 
-The projection is 38.6 minutes against the 60-minute budget, after the
-ring check step replaced the guard-ring allowance with measurements. It stays
-under the 50 minutes at which the plan, section 9, turns to its levers,
-so no lever is needed and no row, corner, sample count or fault changes.
-The extraction of every cell, which the plan counted at 15 minutes, now
-counts 0.8 minutes, and the rc slowdown measures 1.91 to 2.10 against
-the estimate of 3. With the slowest runs of section 5 (41.7 s and a
-slowdown of 2.62 at commit 876d701), the total is 45.6 minutes, still
-under 50.
+The projection is 41.0 minutes against the 60-minute budget, after the
+bias step replaced the headroom allowance with measurements and added the
+``startup`` row and the fourth cell. It stays under the 50 minutes at
+which the plan, section 9, turns to its levers, so no lever is needed and
+no row, corner, sample count or fault changes. The extraction of every
+cell, which the plan counted at 15 minutes, now counts 1.5 minutes, and
+the rc slowdown measures 1.91 to 2.10 against the estimate of 3. With the
+slowest runs of section 5 (41.7 s and a slowdown of 2.62 at commit
+876d701), the total is 48.0 minutes, 2 minutes under 50.
 
 The ``dc`` line is the largest because each of its 45 points is counted
 as a full run with the model load and an rc operating point. The factor
-of 1.2, the operating point, the transient slowdown and the headroom
-allowance remain estimates. They are measured on ``dac10`` as the top
-and its benches are built, and the whole run is timed again in step 7.
+of 1.2, the operating point and the transient slowdown remain estimates.
+They are measured on ``dac10`` as the top and its benches are built, and
+the whole run is timed again in step 7.
