@@ -5,6 +5,7 @@
 # ----------------------------------------------------------------------
 
 import argparse
+import importlib.util
 import math
 import os
 import re
@@ -22,6 +23,14 @@ import headroom                                            # noqa: E402
 from rst import commit, heading, paragraph, table          # noqa: E402
 from transistorgrid import PolyResistor                    # noqa: E402
 
+
+def load(name, path):
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
 # ----------------------------------------------------------------------
 # settings
 # ----------------------------------------------------------------------
@@ -37,12 +46,13 @@ MARGIN    = 0.1
 FREQUENCY = 1e6
 
 # resistor and capacitors as drawn in dac10_bias
-SEGMENTS  = 10
-SEGMENT_L = 27.0
-VBP_CAPS  = 4
-VBC_CAPS  = 40
-CAP_AREA  = 100.0
-UNIT_AREA = 1.005 * 6.03
+build = load("dac10_build", ROOT / "designs" / "dac10" / "build.py")
+SEGMENTS  = build.RESISTOR_SEGMENTS
+SEGMENT_L = build.RESISTOR_L
+VBP_CAPS  = build.VBP_CAPS
+VBC_CAPS  = build.VBC_CAP_ROWS * build.VBC_CAP_FINGERS
+CAP_AREA  = build.CAP_W * build.CAP_L
+UNIT_AREA = build.UNIT_W * build.UNIT_L
 BRANCH    = 16
 ARRAY     = 1023
 # gate capacitance per area, from an AC run of one 10 x 10 um pfet_g5v0d10v5

@@ -107,26 +107,29 @@ def sw_cell(layout):
 
 # ---- dac10_bias ------------------------------------------------------
 
-NFET = "nfet_g5v0d10v5"
-SINK_W, SINK_L, SINK_FINGERS = 5.0, 4.0, 4
-STACK_W, STACK_L = 2.0, 0.5
-CAP_W, CAP_L = 10.0, 10.0
-VBP_CAP_FINGERS, VBC_CAP_ROWS, VBC_CAP_FINGERS = 4, 4, 10
-RESISTOR_L, RESISTOR_SEGMENTS = 27.0, 10
+NFET                = "nfet_g5v0d10v5"
+SINK_W, SINK_L      = 5.0, 4.0
+SINK_FINGERS        = 4
+STACK_W, STACK_L    = 2.0, 0.5
+CAP_W, CAP_L        = 10.0, 10.0
+VBP_CAPS            = 4
+VBC_CAP_ROWS        = 4
+VBC_CAP_FINGERS     = 10
+RESISTOR_L          = 27.0
+RESISTOR_SEGMENTS   = 10
 
 # ND is the one VSS-referred net of the channel, so its trunk stands apart
-TRUNKS = {"VBC": -1500, "VBP": -2500, "IREF": -3500, "ND": -6000}
-LINE_PITCH = 1.5
-TRUNK_HALF = 200
-LINE_HALF = 150
-ROW_GAP = 1200
-SINK_GAP = 3000
+TRUNKS      = {"VBC": -1500, "VBP": -2500, "IREF": -3500, "ND": -6000}
+LINE_PITCH  = 1.5
+TRUNK_HALF  = 200
+LINE_HALF   = 150
+ROW_GAP     = 1200
+SINK_GAP    = 3000
 SPINE_WIDTH = 1000
 
-PIN_LAYERS = {tech_layer for tech_layer in ("nwell.pin", "nwell.label", "sub.pin", "sub.label",
-                                            "li.pin", "li.label", "met1.pin", "met1.label",
-                                            "met2.pin", "met2.label", "met3.pin", "met3.label",
-                                            "met4.pin", "met4.label")}
+PIN_LAYERS = ("nwell.pin", "nwell.label", "sub.pin", "sub.label", "li.pin", "li.label",
+              "met1.pin", "met1.label", "met2.pin", "met2.label", "met3.pin", "met3.label",
+              "met4.pin", "met4.label")
 
 
 def put(target, source, pins, rotation, x, y):
@@ -194,7 +197,7 @@ def dac10_bias(layout):
     resistor = PolyResistor(l=RESISTOR_L, segments=RESISTOR_SEGMENTS)
     stack_top = Device(PFET, w=UNIT_W, l=UNIT_L, fingers=2)
     stack_bottom = Device(PFET, w=STACK_W, l=STACK_L)
-    vbp_cap = Device(PFET, w=CAP_W, l=CAP_L, fingers=VBP_CAP_FINGERS)
+    vbp_cap = Device(PFET, w=CAP_W, l=CAP_L, fingers=VBP_CAPS)
     vbc_cap = Device(PFET, w=CAP_W, l=CAP_L, fingers=VBC_CAP_FINGERS)
     for part in (reference, sink, resistor, stack_top, stack_bottom, vbp_cap, vbc_cap):
         part.draw(layout)
