@@ -63,6 +63,8 @@ SATURATED = 2 / 3
 
 # the attenuation of the bench must lie within these ratios of the hand RC
 RATIO     = (0.5, 2.0)
+# a millivolt of VSG moves an M1 unit by about 0.3 %
+GM_PER_I  = 3.0
 # a replica margin against the in-circuit one on the schematic, in V
 AGREE     = 0.02
 
@@ -352,10 +354,11 @@ def write_report(context):
         f"about 0.3 %, and {1000 * (1 - nominal['vbp_track']):.1f} mV per volt gives about "
         f"{0.3 * 1000 * (1 - nominal['vbp_track']):.1f} % per volt. The VBP error comes from "
         "the capacitance of VBP to VSS-referred nodes in the extracted bias and quarter cells, "
-        "which stand alone here, against the 1.3 pF that VBP carries in this bench. In dac10 "
-        "the array adds about 11 pF to VBP and keeps its gate wiring over the array nwell, so "
-        "the same capacitance moves VBP about ten times less. The schematic of the same bench "
-        "gives about 0.3 % per volt at tt.")
+        "which stand alone here, against the 1.3 pF that VBP carries in this bench. The "
+        "schematic of the same bench gives about 0.3 % per volt at tt. In dac10 the array adds "
+        "about 11 pF to VBP, but also the gate-drain capacitance of its M1 units to the branch "
+        "nets, which miss VDD by 3 % to 4 % through the output conductance of the cascode, so "
+        "the VBP error falls only about four times (design review, finding BR-2).")
     out += paragraph(
         "VBC misses VDD mainly through the mirror node ND between MP and the NMOS sink, which "
         "is held to VSS by the diode N1 and picks up ripple through its wiring capacitance to "
@@ -384,12 +387,14 @@ def write_report(context):
     # start-up
     out += ["4. Start-up", "===========", ""]
     out += paragraph(
-        "The startup bench ramps VDD from 0 V to its corner value in 10 us and runs 150 us at "
-        "a fixed 100 ns step. The sink falls off over the lowest 0.1 V of IREF, as the next "
+        "The startup bench ramps VDD from 0 V to its corner value in 10 us and runs 400 us at "
+        "a fixed 200 ns step. The other 1007 M1 units of the array load VBP as one device with "
+        "its drain on a copy of the branch net, because the gates of the array set the RC of "
+        "VBP. The sink falls off over the lowest 0.1 V of IREF, as the next "
         "stage's NMOS mirror would, because an ideal source would drive IREF far below ground "
         "while VDD is 0 V. No other help is given. The following table gives the time from the "
         "start of the ramp after which VDD - VBP, X and the branch current stay within 1 % of "
-        "their operating point. The bias_start row asks at most 100 us at ss and ff, the "
+        "their operating point. The bias_start row asks at most 300 us at ss and ff, the "
         "slow and cold and the fast and hot extremes, and the other corners are run here only.")
     rows = []
     for corner in CORNERS:
@@ -399,6 +404,17 @@ def write_report(context):
                      f"{figures['settle_vbc_us']:.2f}", f"{figures['settle_branch_us']:.2f}"])
     out += table(["Corner", "Temp (C)", "VDD (V)", "VBP (us)", "VBC (us)", "Branch (us)"], rows,
                  [12, 12, 12, 14, 14, 14], f"Settling after power-up ({context['startup_command']})")
+    start = context["start"]
+    out += paragraph(
+        "VBP settles through the RC of the resistor and the VBP capacitance, "
+        f"{start['tau'] * 1e6:.1f} us by the hand figures of section 3 with the whole array. The "
+        "branch current settles later, because its 1 % band is a smaller band of VBP, 1 % of "
+        f"the current over a gm/I of {GM_PER_I:g} per volt against 1 % of VDD - VBP "
+        f"({start['vsg']:.3f} V at tt). The gap is then the time constant times the log of their "
+        f"ratio, {start['hand'] * 1e6:.1f} us by hand against {start['measured'] * 1e6:.1f} us "
+        f"in the tt run, {start['ratio']:.2f} times the hand figure. The kit's temperature "
+        "coefficient of the resistor, which ngspice leaves out, would raise the resistor by "
+        "about 17 % at -40 C and so lengthen the settling at ss by about as much.")
 
     # replica check
     out += ["5. Replica check", "================", ""]
@@ -457,9 +473,18 @@ def measure(signoff):
           "measured": measured,
           "ratio": compare(measured, bench_att, "VBP attenuation at tt")}
 
+    tau = resistance * top_c
+    vsg = points[(NOMINAL, None, None)]["vsg_v"]
+    hand_gap = tau * math.log(vsg * GM_PER_I)
+    settled = runs["startup"][(NOMINAL, None, None)]
+    gap = (settled["settle_branch_us"] - settled["settle_vbp_us"]) * 1e-6
+    start = {"tau": tau, "vsg": vsg, "hand": hand_gap, "measured": gap,
+             "ratio": compare(gap, hand_gap, "settling gap of VBP and the branch at tt")}
+
     replica = replica_check(RUNS / "replica")
     return {"runs": runs, "corners": corners, "worst": worst,
             "x_range": (min(x_values), max(x_values)), "rc": rc, "replica": replica,
+            "start": start,
             "headroom_command": headroom_command, "startup_command": startup_command,
             "commit": commit(ROOT, [REPORT], fail)}
 

@@ -85,6 +85,7 @@ def figures(values):
         "margin_m2_v":     found["m2"],
         "margin_m3_v":     found["m3"],
         "x_v":             values["vdd"] - values["vbc"],
+        "vsg_v":           values["vdd"] - values["vbp"],
         "ibranch_ua":      branch * 1e6,
         "ibias_ua":        (-values["isupply"] - values["iref"] - branch) * 1e6,
         "vbc_track":       values["ripple_vbc"],

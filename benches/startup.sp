@@ -8,6 +8,9 @@ power-up of one dac10 branch on its own bias
 * node below ground, so its 16 uA fall off over the lowest 0.1 V. An ideal
 * source would drive IREF to -1000 V through 62.5 Mohm while VDD is 0 V.
 * The operating point takes the DC value of VDD and is the settled state.
+* The other 1007 M1 units of the array load VBP as one device, its drain
+* on a copy of the branch net, because the array's gates set the RC of
+* VBP and so the settling time.
 
 .param load = 250
 .param iref = 16u
@@ -27,6 +30,8 @@ XQ1      vdd    vbp    br     cs_quarter
 XQ2      vdd    vbp    br     cs_quarter
 XQ3      vdd    vbp    br     cs_quarter
 XSW      vdd    vbc    br     0      vdd    ioutp  ioutn  sw_cell
+EARRAY   abr    0      br     0      1
+XARRAY   abr    vbp    vdd    vdd    sky130_fd_pr__pfet_g5v0d10v5 W=1.005 L=6.03 m=1007
 VOUTP    ioutp  loadp  DC 0
 VOUTN    ioutn  loadn  DC 0
 RLOADP   loadp  0      {load}
@@ -41,7 +46,7 @@ let branch_op = i(VOUTP) + i(VOUTN)
 echo "RAW vsg $&vsg_op"
 echo "RAW x $&x_op"
 echo "RAW branch $&branch_op"
-tran 100n 150u 0 100n
+tran 200n 400u 0 200n
 let vsg = v(vdd) - v(vbp)
 let x = v(vdd) - v(vbc)
 let branch = i(VOUTP) + i(VOUTN)

@@ -118,8 +118,9 @@ VBC_CAP_FINGERS     = 10
 RESISTOR_L          = 27.0
 RESISTOR_SEGMENTS   = 10
 
-# ND is the one VSS-referred net of the channel, so its trunk stands apart
-TRUNKS      = {"VBC": -1500, "VBP": -2500, "IREF": -3500, "ND": -6000}
+# ND is the one VSS-referred net of the channel, so its trunk stands apart,
+# nearest the cells and off the well that the others run over
+TRUNKS      = {"ND": -1500, "VBC": -4000, "VBP": -5000, "IREF": -6000}
 LINE_PITCH  = 1.5
 TRUNK_HALF  = 200
 LINE_HALF   = 150
@@ -211,7 +212,8 @@ def dac10_bias(layout):
     taken = []
     for net, name in (("ND", "G"), ("VBC", "D1")):
         pin = pins[name]
-        taken.append(free_level(cell, TRUNKS["ND"], pin.right, pin.bottom, pin.top, taken))
+        taken.append(free_level(cell, min(TRUNKS.values()), pin.right, pin.bottom, pin.top,
+                                taken))
         upper_connections.append((net, pin.center().x, taken[-1], True))
     vss = pins["S"]
     sink_top = box.top
@@ -222,7 +224,8 @@ def dac10_bias(layout):
     taken = []
     for net, name in (("IREF", "G"), ("ND", "D1")):
         pin = pins[name]
-        taken.append(free_level(cell, TRUNKS["ND"], pin.right, pin.bottom, pin.top, taken))
+        taken.append(free_level(cell, min(TRUNKS.values()), pin.right, pin.bottom, pin.top,
+                                taken))
         upper_connections.append((net, pin.center().x, taken[-1], True))
     vdd_ends.append(pins["S"])
     well_parts = [box]
@@ -297,6 +300,11 @@ def dac10_bias(layout):
     for name in ("nwell", "hvi"):
         draw.box(cell, name, well.left, well.bottom, well.right, well.top)
 
+    # the well goes on down under the channel beside the sink, clear of its hvi
+    column = draw.kdb.Box(well.left, 0, -SINK_GAP, well.bottom)
+    for name in ("nwell", "hvi"):
+        draw.box(cell, name, column.left, column.bottom, column.right, column.top)
+
     # VDD spine on the right
     spine_left = max(end.right for end in vdd_ends) + 600
     spine = draw.box(cell, "met1", spine_left, well.bottom + 400, spine_left + SPINE_WIDTH,
@@ -310,9 +318,12 @@ def dac10_bias(layout):
     hline(cell, "met2", tie.center().x, spine.center().x, tie.center().y)
 
     # channel trunks on met3
+    # each trunk spans its own connections only, to keep its wiring capacitance low
     trunk_x = TRUNKS
-    low, high = 0, row_top
-    trunks = {net: draw.box(cell, "met3", x - TRUNK_HALF, low, x + TRUNK_HALF, high)
+    levels = {net: [entry[2] for entry in connections + upper_connections if entry[0] == net]
+              for net in trunk_x}
+    trunks = {net: draw.box(cell, "met3", x - TRUNK_HALF, min(levels[net]) - 400,
+                            x + TRUNK_HALF, max(levels[net]) + 400)
               for net, x in trunk_x.items()}
     for net, x, y, pad in connections:
         hline(cell, "met1", trunk_x[net], pad.right, y)
