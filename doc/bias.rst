@@ -16,10 +16,11 @@ drop X below VDD that keeps M1, the cascode and the on switch in
 saturation at every corner.
 
 Every figure of this report comes from ``make bias-report`` at commit
-399bbd5. It runs the headroom and startup benches of the sign-off
-configuration on the rc extraction of the built cells through ``signoff
-sim``, and one ngspice deck on the schematics for the replica check of
-section 5. The verdict of ``signoff run`` is not part of it.
+b79ae09 plus uncommitted changes. It runs the headroom and startup
+benches of the sign-off configuration on the rc extraction of the built
+cells through ``signoff sim``, and one ngspice deck on the schematics
+for the replica check of section 5. The verdict of ``signoff run`` is
+not part of it.
 
 1. Circuit
 ==========
@@ -94,7 +95,7 @@ The margins are given in the following table (signoff sim
 signoff/dac10.toml headroom --corner tt,ss,ff,sf,fs --out
 build/bias_report/headroom).
 
-.. list-table:: Saturation margins (commit 399bbd5)
+.. list-table:: Saturation margins (commit b79ae09 plus uncommitted changes)
    :header-rows: 1
    :widths: 8 8 8 8 8 8 8 8 10 10
 
@@ -172,10 +173,10 @@ build/bias_report/headroom).
      - -40
      - 3.6
      - 0.343
-     - 1.165
+     - 1.166
      - 1.089
      - M1
-     - 2.304
+     - 2.303
      - 15.85
      - 16.22
    * - ss
@@ -257,7 +258,7 @@ build/bias_report/headroom).
      - M1
      - 2.314
      - 15.82
-     - 16.06
+     - 16.07
    * - sf
      - -40
      - 3.6
@@ -285,7 +286,7 @@ build/bias_report/headroom).
      - 1.356
      - 0.910
      - M1
-     - 2.134
+     - 2.135
      - 15.89
      - 16.26
    * - fs
@@ -297,7 +298,7 @@ build/bias_report/headroom).
      - M1
      - 2.127
      - 15.87
-     - 16.09
+     - 16.10
    * - fs
      - 125
      - 3.0
@@ -334,7 +335,7 @@ comes from a second AC run of the same deck with VDD quiet and 1 uA AC
 drawn from the reference node, as the ripple of VBP over that of the
 reference node.
 
-.. list-table:: Ripple at 1 MHz (commit 399bbd5)
+.. list-table:: Ripple at 1 MHz (commit b79ae09 plus uncommitted changes)
    :header-rows: 1
    :widths: 10 10 10 12 12 12 14
 
@@ -348,48 +349,50 @@ reference node.
    * - tt
      - 27
      - 3.3
-     - 0.9882
-     - 0.99543
-     - 1.461
-     - 0.0625
+     - 0.9885
+     - 0.99565
+     - 1.395
+     - 0.0614
    * - ss
      - -40
      - 3.0
-     - 0.9880
-     - 0.99560
-     - 1.623
-     - 0.0546
+     - 0.9883
+     - 0.99581
+     - 1.550
+     - 0.0532
    * - ff
      - 125
      - 3.6
-     - 0.9883
-     - 0.99516
-     - 1.328
-     - 0.0736
+     - 0.9887
+     - 0.99538
+     - 1.269
+     - 0.0729
    * - sf
      - 125
      - 3.0
-     - 0.9869
-     - 0.99519
-     - 1.301
-     - 0.0627
+     - 0.9872
+     - 0.99542
+     - 1.244
+     - 0.0618
    * - fs
      - -40
      - 3.6
-     - 0.9883
-     - 0.99558
-     - 2.077
-     - 0.0626
+     - 0.9886
+     - 0.99579
+     - 2.001
+     - 0.0612
 
-At tt VBC follows VDD to within 1.2 % and VBP to within 0.46 %. The
+At tt VBC follows VDD to within 1.1 % and VBP to within 0.43 %. The
 branch ripple of this bench is set by the VBP error, because a millivolt
-of VBP against VDD moves an M1 unit by about 0.3 %, and 4.6 mV per volt
-gives about 1.4 % per volt. The VBP error comes from the capacitance of
+of VBP against VDD moves an M1 unit by about 0.3 %, and 4.3 mV per volt
+gives about 1.3 % per volt. The VBP error comes from the capacitance of
 VBP to VSS-referred nodes in the extracted bias and quarter cells, which
-stand alone here, against the 1.3 pF that VBP carries in this bench. In
-dac10 the array adds about 11 pF to VBP and keeps its gate wiring over
-the array nwell, so the same capacitance moves VBP about ten times less.
-The schematic of the same bench gives about 0.3 % per volt at tt.
+stand alone here, against the 1.3 pF that VBP carries in this bench. The
+schematic of the same bench gives about 0.3 % per volt at tt. In dac10
+the array adds about 11 pF to VBP, but also the gate-drain capacitance
+of its M1 units to the branch nets, which miss VDD by 3 % to 4 % through
+the output conductance of the cascode, so the VBP error falls only about
+four times (design review, finding BR-2).
 
 VBC misses VDD mainly through the mirror node ND between MP and the NMOS
 sink, which is held to VSS by the diode N1 and picks up ripple through
@@ -404,7 +407,7 @@ The resistor is 1.989 Mohm by the kit model's equations at 27 C. In the
 bench VBP carries the 4 capacitors and the gates of one branch, 1.31 pF
 with COX = 2.81 fF/um2 and two thirds of a saturated gate, so the RC
 corner lies at 61.3 kHz and the hand attenuation at 1 MHz is 0.0612. The
-bench gives 0.0625 at tt, 1.02 times the hand figure. The resistor's own
+bench gives 0.0614 at tt, 1.00 times the hand figure. The resistor's own
 capacitance to its well and the wiring of VBP are not in the hand
 figure.
 
@@ -419,14 +422,16 @@ at 125 C the corner of the real resistor lies about a third higher.
 ===========
 
 The startup bench ramps VDD from 0 V to its corner value in 10 us and
-runs 150 us at a fixed 100 ns step. The sink falls off over the lowest
-0.1 V of IREF, as the next stage's NMOS mirror would, because an ideal
-source would drive IREF far below ground while VDD is 0 V. No other help
-is given. The following table gives the time from the start of the ramp
-after which VDD - VBP, X and the branch current stay within 1 % of their
-operating point. The bias_start row asks at most 100 us at ss and ff,
-the slow and cold and the fast and hot extremes, and the other corners
-are run here only.
+runs 400 us at a fixed 200 ns step. The other 1007 M1 units of the array
+load VBP as one device with its drain on a copy of the branch net,
+because the gates of the array set the RC of VBP. The sink falls off
+over the lowest 0.1 V of IREF, as the next stage's NMOS mirror would,
+because an ideal source would drive IREF far below ground while VDD is 0
+V. No other help is given. The following table gives the time from the
+start of the ramp after which VDD - VBP, X and the branch current stay
+within 1 % of their operating point. The bias_start row asks at most 300
+us at ss and ff, the slow and cold and the fast and hot extremes, and
+the other corners are run here only.
 
 .. list-table:: Settling after power-up (signoff sim signoff/dac10.toml startup --corner tt,ss,ff,sf,fs --out build/bias_report/startup)
    :header-rows: 1
@@ -441,33 +446,43 @@ are run here only.
    * - tt
      - 27
      - 3.3
-     - 13.15
-     - 9.83
-     - 17.35
+     - 114.50
+     - 11.50
+     - 158.10
    * - ss
      - -40
      - 3.0
-     - 14.95
-     - 10.03
-     - 20.35
+     - 129.70
+     - 11.30
+     - 186.50
    * - ff
      - 125
      - 3.6
-     - 11.25
-     - 9.93
-     - 14.15
+     - 99.10
+     - 12.90
+     - 130.30
    * - sf
      - 125
      - 3.0
-     - 13.85
-     - 11.45
-     - 17.45
+     - 116.30
+     - 13.70
+     - 154.50
    * - fs
      - -40
      - 3.6
-     - 12.45
-     - 8.73
-     - 17.05
+     - 112.70
+     - 9.79
+     - 160.70
+
+VBP settles through the RC of the resistor and the VBP capacitance, 25.3
+us by the hand figures of section 3 with the whole array. The branch
+current settles later, because its 1 % band is a smaller band of VBP, 1
+% of the current over a gm/I of 3 per volt against 1 % of VDD - VBP
+(1.565 V at tt). The gap is then the time constant times the log of
+their ratio, 39.2 us by hand against 43.6 us in the tt run, 1.11 times
+the hand figure. The kit's temperature coefficient of the resistor,
+which ngspice leaves out, would raise the resistor by about 17 % at -40
+C and so lengthen the settling at ss by about as much.
 
 5. Replica check
 ================
@@ -478,7 +493,7 @@ of the headroom deck beside the in-circuit ones, from one ngspice run of
 the deck on the schematic cells at tt, 27 C and 3.3 V. The report
 refuses a difference above 0.02 V.
 
-.. list-table:: Replica against in-circuit margin (commit 399bbd5)
+.. list-table:: Replica against in-circuit margin (commit b79ae09 plus uncommitted changes)
    :header-rows: 1
    :widths: 30 30 30
 

@@ -14,7 +14,8 @@ The findings DR-1 to DR-8 come from the Design review of the dac10 plan,
 made before design work started. A second reading of the plan added
 the case of the off-switch gates (DR-9), which a simulation of one branch
 confirmed. DR-10 to DR-12 come from a later review of the plan as revised
-after the first step, and all three concern the CI time budget. Each finding is listed with its failing case, severity, fix and
+after the first step, and all three concern the CI time budget. DR-13 to
+DR-16 come from the review after the array landed. Each finding is listed with its failing case, severity, fix and
 the test or run that covers it. Where the covering part is not built yet,
 the plan step that builds it is named, and the part stands in
 ``signoff/pending``.
@@ -166,6 +167,47 @@ the plan step that builds it is named, and the part stands in
      - CI time budget, projection section, at these sizes with the
        measured rc slowdown. The ``dc`` and ``carry`` benches follow in
        steps 6 and 7 (pending).
+   * - DR-13
+     - A transient of the rc array with 67 switch cells took 16 times as
+       long a time point as its schematic, because the reduced VDD grid
+       holds about 63,000 resistors, so the ``fft`` and ``glitch`` lines
+       were three times their earlier projection.
+     - major
+     - The projection counts the measured slowdown, and a transient of
+       the rc top is timed when the top exists.
+     - The ``startup`` transient of the rc bias is timed in the CI time
+       budget, bias step. The transient of the rc top follows with the
+       ``dac10`` top in step 6 (pending).
+   * - DR-14
+     - ``@m...[vdsat]`` needs the schematic's device names, and at sf,
+       125 C and 3.0 V with X = 1.8 V, M1 sits 0.106 V below VDSAT while
+       full scale still meets its row.
+     - major
+     - The margins come from node voltages of the extracted block against
+       replica devices in the deck, and a row of the project's own holds
+       them at 0.1 V or more.
+     - The ``headroom`` bench and its ``branch_margin`` row at every
+       corner, 3.0 and 3.6 V and -40 and 125 C, the replica check of the
+       bias report against in-circuit margins on the schematic, and the
+       ``vbc_stack`` fault. The margins of the ``dc`` bench follow with
+       the top in step 6 (pending).
+   * - DR-15
+     - A glitch stimulus of 63 codes holds at most 31 major carries.
+     - minor
+     - The deck steps through 126 codes, 15, 16, 31, 32 and on to 1008.
+     - The ``glitch`` bench in step 8 (pending).
+   * - DR-16
+     - With VBC and VBP ideal the cascode passes 0.053 % to 0.115 % per
+       volt against 0.02 % budgeted, the IREF line needs at least
+       1.2 Mohm, and ``sw_cell`` still had the 4 um switches.
+     - minor
+     - The budget counts the cascode at 0.12 %, the VBP resistor is
+       1.989 Mohm (1.31 Mohm at the low-resistance corner and 125 C by
+       the kit's coefficients) over a VDD well, and the switch pair of
+       ``sw_cell`` is 2 um wide.
+     - ``sw_cell`` in DRC and LVS, the ``headroom`` bench with the 2 um
+       pair, and the bias report. The psrr path table follows in step 8
+       (pending).
 
 2. Off-gate run
 ===============
@@ -312,3 +354,121 @@ covering test, and every case now stands in ``tests/test_rings_check.py``,
        subfolder, and the rule is stated in the command help and the
        README.
      - ``test_newer_than_files_and_folders``
+
+4. Bias findings
+================
+
+``dac10_bias`` was probed by a look for failing cases that got only the
+requirements of the bias and the built cell, with scratch decks on the
+extracted bias at commit 27a90d3 (one ngspice thread, fixed seeds) that
+are not part of the project. Where it lumped the array, the other 63
+branches stood as schematic devices, M1 with m = 1007 and M2 and both
+switches with m = 126, without the array's wiring. BR-7 and BR-8 came
+from the first extracted runs of the bias itself. Each finding is listed
+with its failing case, severity, fix and covering test or run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - BR-1
+     - With the array's gates on VBP (about 13 pF) the branch current
+       settled 158 us after the start of the ramp at tt, 105 us at ff,
+       125 C, 3.6 V and 187 us at ss, -40 C, 3.0 V, against the
+       bias_start limit of 100 us, which the one-branch bench met at
+       14 us to 20 us.
+     - major
+     - The startup bench carries the other 1007 M1 units on VBP, runs
+       400 us, and the project's own row allows 300 us, because no row
+       of the specification asks a start-up time and the row is there to
+       show that the bias starts and settles. ngspice leaves out the
+       resistor's temperature coefficient, which would make ss at -40 C
+       about 17 % slower (220 us in the look's run with the sheet
+       resistance raised to match).
+     - ``bias_start`` at ss and ff (186.5 us at ss), the bias report at
+       every corner with the hand check of the settling gap.
+   * - BR-2
+     - With the array lumped, the supply rejection at 1 MHz and 3.3 V was
+       45.0 dB at fs, -40 C and 45.9 dB at ss, -40 C (46.5 dB at tt).
+       With VBP ideal it rose to 53.2 dB at fs. The gate-drain
+       capacitance of the array's M1 units couples the branch nets onto
+       VBP, and the branch nets miss VDD by 3 % to 4 % through the output
+       conductance of the cascode, so VBP misses VDD by 0.11 % rather
+       than the 0.03 % of the plan's budget.
+     - major
+     - Not fixed in this step, because the psrr bench on the extracted
+       ``dac10`` decides the path table. The look found 46.8 dB at fs
+       with 5.6 pF more on VBP; a cascode that holds the branch nets
+       closer to VDD and less capacitance from VBP to VSS-referred nodes
+       are the other levers. The bias report no longer claims that the
+       array lowers the VBP error ten times.
+     - The ``psrr`` row (pending, with this finding named in its row).
+   * - BR-3
+     - With IREF 20 % high, the M2 margin at ss, 125 C and 3.0 V fell to
+       0.126 V, and one of 12 mismatch samples gave 0.089 V.
+     - minor
+     - No fix. The stack drop grows with IREF, and the margins are
+       balanced between cold (M1) and hot (M2) at 0.31 V. The sink's
+       tolerance is a row of the phase 2 bias mirror, and at IREF 10 %
+       off (14.4 uA and 17.6 uA) the smallest margin is 0.214 V at ss,
+       125 C, 3.0 V and 17.6 uA (``signoff sim signoff/dac10.toml
+       headroom --at iref=17.6u,14.4u`` at commit b79ae09).
+     - The pending row of the phase 2 bias mirror names the tolerance.
+   * - BR-4
+     - VBC followed VDD to within 1.2 % to 1.4 % on the bench and 1.6 %
+       with the array's cascode gates, against about 1 %, and no row
+       judged it. VBC had 25 fF to VSS.
+     - minor
+     - The channel trunks span their own connections only, and VBC runs
+       over the well. The VSS capacitance that is left is the sink's own
+       drain wiring.
+     - ``vbc_tracking`` (at least 0.985) at every corner.
+   * - BR-5
+     - With ``--samples`` each replica device draws its own mismatch, so
+       replica and in-circuit margins differed by up to 32 mV.
+     - minor
+     - No fix. The rows run without mismatch, and the replica check of
+       the bias report is nominal. A mismatch study must read VDSAT in
+       the circuit on the schematic.
+     - Replica check of the bias report, section 5.
+   * - BR-6
+     - The startup bench judges settling against its own operating point
+       and so could call a wrong stable state settled.
+     - minor
+     - No fix. A run whose end lies more than 1 % from the operating
+       point fails, and the headroom bench judges the margins of that
+       operating point.
+     - ``test_signal_off_at_the_end_fails``
+   * - BR-7
+     - In the first layout the met2 lines of the reference mirror ran
+       0.42 um apart over 216 um, giving 36 fF from IREF to the mirror
+       node ND, which the diode N1 holds to VSS. Its ripple moved the
+       sink current, and VBC followed VDD to only 97.2 % at tt.
+     - major
+     - ``Mirror(line_pitch=...)``, 1.5 um in the bias, the ND trunk
+       apart from the others, and 40 MOS capacitors on VBC. VBC now
+       follows to 98.7 % to 98.9 %.
+     - ``test_line_pitch_spreads_the_lines``, ``vbc_tracking``.
+   * - BR-8
+     - ``sw_cell.spice`` gave the cascode as one device of W = 4 um and
+       the layout two fingers of 2 um, so the replica M2 of W = 2 um
+       stood 21 mV from the in-circuit margin on the schematic.
+     - minor
+     - The schematic gives one line a finger, as the layout draws them.
+     - Replica check of the bias report,
+       ``test_replica_off_by_more_than_the_bar_fails``.
+
+The look also found sound: the replica margins equal the in-circuit ones
+of the extracted block at ss, 125 C, sf, -40 C and fs, 125 C at full
+scale; every margin holds at full scale on IOUTP (0.298 V at least, M2
+at ss, 125 C, 3.0 V); three mismatch samples at tt (M1 sigma 7 mV, M2
+30 mV, X 12 mV); the bias current at IREF 20 % high (19.47 uA); the
+resistor at 1.35 Mohm at ff and 125 C with its coefficient applied,
+above the 1.2 Mohm of the plan; start-up with ramps of 100 ns to 1 ms;
+and recovery from supply dips to 2.0 V and 0.5 V and from a step from
+3.6 V to 3.0 V.
