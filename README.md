@@ -88,7 +88,7 @@ Side k of the mirror gets `ratio[k]` units, each a copy of the unit's W, L and f
 
 The unit size comes from `transistorgrid.sizing`, which fits the Pelgrom coefficients to Monte Carlo runs of single devices and finds the largest unit spread at which the 30-sample yield rows pass with a probability of 0.99. `transistorgrid.linearity` gives the INL and DNL of the 6+4 DAC from its 67 branch weights.
 
-The bias cell `dac10_bias` is drawn in `designs/dac10/build.py` from these primitives: a `Mirror` of M1 units (16 for the IREF diode, 8 for the source of the VBC stack), an nfet `Mirror` that sinks the stack current, a `PolyResistor` of 2 Mohm from IREF to VBP, the two stack devices and MOS capacitors that decouple VBP and VBC to VDD. Its nets reach a channel of met3 trunks on the left, where VBC, VBP and IREF are labelled, and VDD a met1 spine on the right. The `headroom` bench runs one thermometer branch from it and prints the smallest saturation margin of M1, the cascode and the on switch from replica devices at the node voltages of the extracted block (`benches/headroom.py`), and the `startup` bench ramps VDD from 0 V and prints when VBP, VBC and the branch current settle within 1 % (`benches/startup.py`). Both post scripts fail on a missing or garbled ngspice output.
+The bias cell `dac10_bias` is drawn in `designs/dac10/build.py` from these primitives: a `Mirror` of M1 units (16 for the IREF diode, 8 for the source of the VBC stack), an nfet `Mirror` that sinks the stack current, a `PolyResistor` of 2 Mohm from IREF to VBP, the two stack devices and MOS capacitors that decouple VBP and VBC to VDD. Its nets reach a channel of met3 trunks on the left, where VBC, VBP and IREF are labelled, and VDD a met1 spine on the right. The `headroom` bench runs one thermometer branch from it and prints the smallest saturation margin of M1, the cascode and the on switch from replica devices at the node voltages of the extracted block (`benches/headroom.py`), and the `startup` bench ramps VDD from 0 V, with the gates of the rest of the array on VBP, and prints when VBP, VBC and the branch current settle within 1 % (`benches/startup.py`). The rows of the project's own hold the smallest margin at 0.1 V or more at every corner, 3.0 and 3.6 V and -40 and 125 C (`branch_margin`), the bias current at 50 uA or less (`bias_current`), VBC within 1.5 % of the VDD ripple at 1 MHz (`vbc_tracking`) and the settling within 300 us at ss and ff (`bias_start`). Both post scripts fail on a missing or garbled ngspice output.
 
 ## 4. Layout of the repository
 
