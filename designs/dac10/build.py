@@ -203,8 +203,8 @@ def dac10_bias(layout):
     for part in (reference, sink, resistor, stack_top, stack_bottom, vbp_cap, vbc_cap):
         part.draw(layout)
 
-    connections = []          # (net, x, y) of met1 lines to the channel
-    upper_connections = []    # (net, x, y) of met2 lines to the channel
+    connections = []          # (net, x, y, pad) of met1 lines to the channel
+    upper_connections = []    # (net, x, y, on a mirror trunk) of met2 lines to the channel
     vdd_ends = []             # met1 boxes that the VDD spine must reach
 
     # sink, turned so its gate and drain trunks face the channel
@@ -317,8 +317,7 @@ def dac10_bias(layout):
     via_stack(cell, spine.center().x, tie.center().y, top="met2")
     hline(cell, "met2", tie.center().x, spine.center().x, tie.center().y)
 
-    # channel trunks on met3
-    # each trunk spans its own connections only, to keep its wiring capacitance low
+    # channel trunks on met3, each only as long as its connections need
     trunk_x = TRUNKS
     levels = {net: [entry[2] for entry in connections + upper_connections if entry[0] == net]
               for net in trunk_x}
