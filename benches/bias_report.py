@@ -388,7 +388,7 @@ def write_report(context):
     out += ["4. Start-up", "===========", ""]
     out += paragraph(
         "The startup bench ramps VDD from 0 V to its corner value in 10 us and runs 400 us at "
-        "a fixed 200 ns step. The other 1007 M1 units of the array load VBP as one device with "
+        "a fixed 400 ns step. The other 1007 M1 units of the array load VBP as one device with "
         "its drain on a copy of the branch net, because the gates of the array set the RC of "
         "VBP. The sink falls off over the lowest 0.1 V of IREF, as the next "
         "stage's NMOS mirror would, because an ideal source would drive IREF far below ground "

@@ -46,7 +46,7 @@ let branch_op = i(VOUTP) + i(VOUTN)
 echo "RAW vsg $&vsg_op"
 echo "RAW x $&x_op"
 echo "RAW branch $&branch_op"
-tran 200n 400u 0 200n
+tran 400n 400u 0 400n
 let vsg = v(vdd) - v(vbp)
 let x = v(vdd) - v(vbc)
 let branch = i(VOUTP) + i(VOUTN)
