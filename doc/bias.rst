@@ -16,11 +16,10 @@ drop X below VDD that keeps M1, the cascode and the on switch in
 saturation at every corner.
 
 Every figure of this report comes from ``make bias-report`` at commit
-b79ae09 plus uncommitted changes. It runs the headroom and startup
-benches of the sign-off configuration on the rc extraction of the built
-cells through ``signoff sim``, and one ngspice deck on the schematics
-for the replica check of section 5. The verdict of ``signoff run`` is
-not part of it.
+39a0ae4. It runs the headroom and startup benches of the sign-off
+configuration on the rc extraction of the built cells through ``signoff
+sim``, and one ngspice deck on the schematics for the replica check of
+section 5. The verdict of ``signoff run`` is not part of it.
 
 1. Circuit
 ==========
@@ -95,7 +94,7 @@ The margins are given in the following table (signoff sim
 signoff/dac10.toml headroom --corner tt,ss,ff,sf,fs --out
 build/bias_report/headroom).
 
-.. list-table:: Saturation margins (commit b79ae09 plus uncommitted changes)
+.. list-table:: Saturation margins (commit 39a0ae4)
    :header-rows: 1
    :widths: 8 8 8 8 8 8 8 8 10 10
 
@@ -335,7 +334,7 @@ comes from a second AC run of the same deck with VDD quiet and 1 uA AC
 drawn from the reference node, as the ripple of VBP over that of the
 reference node.
 
-.. list-table:: Ripple at 1 MHz (commit b79ae09 plus uncommitted changes)
+.. list-table:: Ripple at 1 MHz (commit 39a0ae4)
    :header-rows: 1
    :widths: 10 10 10 12 12 12 14
 
@@ -422,7 +421,7 @@ at 125 C the corner of the real resistor lies about a third higher.
 ===========
 
 The startup bench ramps VDD from 0 V to its corner value in 10 us and
-runs 400 us at a fixed 200 ns step. The other 1007 M1 units of the array
+runs 400 us at a fixed 400 ns step. The other 1007 M1 units of the array
 load VBP as one device with its drain on a copy of the branch net,
 because the gates of the array set the RC of VBP. The sink falls off
 over the lowest 0.1 V of IREF, as the next stage's NMOS mirror would,
@@ -446,33 +445,33 @@ the other corners are run here only.
    * - tt
      - 27
      - 3.3
-     - 114.50
-     - 11.50
-     - 158.10
+     - 114.20
+     - 11.40
+     - 157.80
    * - ss
      - -40
      - 3.0
-     - 129.70
-     - 11.30
-     - 186.50
+     - 129.40
+     - 11.00
+     - 186.20
    * - ff
      - 125
      - 3.6
-     - 99.10
-     - 12.90
-     - 130.30
+     - 99.00
+     - 12.60
+     - 130.20
    * - sf
      - 125
      - 3.0
-     - 116.30
-     - 13.70
-     - 154.50
+     - 116.20
+     - 13.80
+     - 154.60
    * - fs
      - -40
      - 3.6
-     - 112.70
-     - 9.79
-     - 160.70
+     - 112.60
+     - 9.91
+     - 160.60
 
 VBP settles through the RC of the resistor and the VBP capacitance, 25.3
 us by the hand figures of section 3 with the whole array. The branch
@@ -493,7 +492,7 @@ of the headroom deck beside the in-circuit ones, from one ngspice run of
 the deck on the schematic cells at tt, 27 C and 3.3 V. The report
 refuses a difference above 0.02 V.
 
-.. list-table:: Replica against in-circuit margin (commit b79ae09 plus uncommitted changes)
+.. list-table:: Replica against in-circuit margin (commit 39a0ae4)
    :header-rows: 1
    :widths: 30 30 30
 

@@ -359,12 +359,14 @@ the ring check and the routed arrays of the gradient tests.
 
 The bias step added ``dac10_bias`` to DRC, LVS and rc extraction, the
 ``headroom`` bench with its rows ``branch_margin`` (5 corners, each at 3.0
-and 3.6 V and at -40 and 125 C) and ``bias_current`` (the own point of each
-corner), and the ``startup`` bench with its row ``bias_start`` at ss and
-ff. The stages were timed on a clean clone of commit 443fec2, on a machine
-of 8 cores with every command pinned to cores 0 and 1 (``taskset -c
-0,1``) and run one at a time, while other simulations shared the remaining
-cores. The times are listed in the following table.
+and 3.6 V and at -40 and 125 C), ``bias_current`` and ``vbc_tracking``
+(the own point of each corner), the ``startup`` bench with its row
+``bias_start`` at ss and ff, and the ``vbc_stack`` fault. The stages were
+timed on a clean clone of commit 8a3caa4, on a machine of 8 cores with
+every command pinned to cores 0 and 1 (``taskset -c 0,1``) and run one at
+a time. The ``startup`` bench was timed again at commit 39a0ae4, which
+doubled its fixed step to 400 ns, and ``.ci/run`` at that commit. The
+times are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -373,44 +375,50 @@ cores. The times are listed in the following table.
    * - Stage
      - Command
      - Time (s)
-   * - Unit tests (581 passed, 1 expected failure)
+   * - Unit tests (604 tests)
      - ``make unit``
-     - 72
+     - 56
    * - ``headroom``, 25 points with the extraction of three cells
      - ``signoff sim signoff/dac10.toml headroom``
-     - 61
+     - 55
    * - One ``headroom`` run (operating point and two AC points)
      - run folder file times
-     - 3.4 to 6.3
-   * - ``startup``, 2 corners with the extraction of three cells
+     - 2.9 to 5.8
+   * - ``startup`` at 400 ns, 2 corners with the extraction of three cells
      - ``signoff sim signoff/dac10.toml startup``
-     - 49
-   * - One ``startup`` run (1,500 fixed steps of the rc bias and branch)
+     - 56
+   * - One ``startup`` run at 400 ns (1,000 fixed steps)
      - run folder file times
-     - 40.8 to 42.3
-   * - Whole sign-off run
+     - 30.5 to 44.1
+   * - Whole sign-off run, ``startup`` still at 200 ns
      - ``signoff run signoff/dac10.toml``
-     - 319
+     - 513
    * - ``.ci/run`` on the clean clone, empty HOME
      - ``bash .ci/run``
-     - 460
+     - 658
 
 The whole run ended with ``SIGNOFF OPEN dac10 (not signed off): 5 passed;
-open: spec; not applicable: lef, rebuilt, goals``, with 9 of 17 rows met.
-Inside it signoff reported 11 s for DRC, 18 s for LVS, 36 s for
-extraction, 232 s for the specification rows and 86 s for the five
-faults. The rows took 102 s more than in section 6, of which the 25
-``headroom`` runs account for 101 CPU seconds and the two ``startup``
-runs for 83. The five faults took 86 s against 66 s, with no fault
-added, so part of the growth is the load of the other cores. The 25
-``headroom`` points are the 20 crossings of ``branch_margin`` and the own
-points of the five corners. The own points of ss and ff are also
-crossings, and signoff runs them twice, once for each row.
+open: spec; not applicable: lef, rebuilt, goals``, with 10 of 18 rows
+met. Inside it signoff reported 26 s for DRC, 15 s for LVS, 40 s for
+extraction, 306 s for the specification rows and 205 s for the six
+faults. The ``vbc_stack`` fault costs about 120 s of that, one extraction
+of the patched ``dac10_bias`` and the 20 ``headroom`` runs of
+``branch_margin``. The 25 ``headroom`` points are the 20 crossings of
+``branch_margin`` and the own points of the five corners. The own points
+of ss and ff are also crossings, and signoff runs them twice, once for
+each row.
 
-The ``startup`` run is the dearest of the step. The extracted bias holds
-about 16,700 resistors, and its 150 us at a fixed 100 ns step take about
-41 s a corner. The row runs at ss and ff only, and ``make bias-report``
-runs the other three corners outside CI.
+``.ci/run`` at commit 39a0ae4 ended with the same verdict, its whole run
+reporting 343 s for the specification rows and 216 s for the six faults,
+and ``make test`` took 658 s.
+
+The ``startup`` run is the dearest bench of the step. The extracted bias
+holds about 16,700 resistors, and the run covers 400 us, because with the
+array's gates on VBP the branch current settles only after 130 us to
+190 us. At a 200 ns step the run took 57.5 s to 58.7 s, and at 400 ns
+30.5 s to 44.1 s with the same settling times within 0.3 us. The row runs
+at ss and ff only, and ``make bias-report`` runs the other three corners
+outside CI.
 
 
 8. Projection for the full dac10
@@ -478,12 +486,12 @@ The lines of the projection are listed in the following table.
      - 1.4
      - 1.4
    * - DRC, LVS, rc extraction of every cell
-     - four cells, 65 s on 2 cores in the whole run of section 7
-       (130 CPU seconds), and ``dac10`` at 1.2 times the three cells of
+     - four cells, 81 s on 2 cores in the whole run of section 7
+       (162 CPU seconds), and ``dac10`` at 1.2 times the three cells of
        section 4 (45.3 s)
      - measured, ``dac10`` scaled
-     - 3.1
-     - 1.5
+     - 3.6
+     - 1.8
    * - ``dc``
      - 45 operating points (5 corners, 3 supplies, 3 temperatures) at
        32.9 s
@@ -520,15 +528,15 @@ The lines of the projection are listed in the following table.
      - 1.6
    * - ``gradient``, ``rings``, ``headroom``
      - five ``gradient`` runs at 1.2 s and five ``rings`` runs at 1.7 s
-       (section 6), 25 ``headroom`` runs, 101 s in all (section 7)
+       (section 6), 25 ``headroom`` runs, 89 s in all (section 7)
      - measured
-     - 1.9
-     - 1.0
+     - 1.7
+     - 0.9
    * - ``startup`` (own row, outside the plan's table)
-     - 2 corners at 40.8 s to 42.3 s (section 7)
+     - 2 corners at 400 ns, 30.5 s and 44.1 s (section 7)
      - measured
-     - 1.4
-     - 0.7
+     - 1.2
+     - 0.6
    * - ``weight`` (own row, outside the plan's table)
      - 5 corners at 24.5 s to 27.4 s on the array
      - measured
@@ -536,11 +544,11 @@ The lines of the projection are listed in the following table.
      - 1.1
    * - Faults in CI now
      - ``guard_ring``, ``rowfill_placer``, ``branch_short``,
-       ``drain_cuts`` and ``poly_space``, 86 s on 2 cores in the whole
-       run of section 7, counted as 172 CPU seconds
+       ``drain_cuts``, ``poly_space`` and ``vbc_stack``, 216 s on 2 cores
+       in ``.ci/run`` of section 7, counted as 432 CPU seconds
      - measured
-     - 2.9
-     - 1.4
+     - 7.2
+     - 3.6
    * - W-cut fault
      - extraction of every cell (24.4 s of CPU time for the three cells
        and 1.2 times that for ``dac10``) and ``dnl_nominal`` at 5 corners
@@ -551,18 +559,21 @@ The lines of the projection are listed in the following table.
    * - Total
      -
      -
-     - 80.5
-     - 41.0
+     - 84.9
+     - 43.3
 
-The projection is 41.0 minutes against the 60-minute budget, after the
+The projection is 43.3 minutes against the 60-minute budget, after the
 bias step replaced the headroom allowance with measurements and added the
-``startup`` row and the fourth cell. It stays under the 50 minutes at
-which the plan, section 9, turns to its levers, so no lever is needed and
-no row, corner, sample count or fault changes. The extraction of every
-cell, which the plan counted at 15 minutes, now counts 1.5 minutes, and
-the rc slowdown measures 1.91 to 2.10 against the estimate of 3. With the
-slowest runs of section 5 (41.7 s and a slowdown of 2.62 at commit
-876d701), the total is 48.0 minutes, 2 minutes under 50.
+``startup`` row, the fourth cell and the ``vbc_stack`` fault. It stays
+under the 50 minutes at which the plan, section 9, turns to its levers,
+so no lever is needed and no row, corner, sample count or fault changes.
+The extraction of every cell, which the plan counted at 15 minutes, now
+counts 1.8 minutes, and the rc slowdown measures 1.91 to 2.10 against
+the estimate of 3. With the slowest runs of section 5 (41.7 s and a
+slowdown of 2.62 at commit 876d701), the total is 50.3 minutes, just past
+50, so the next step must take the first lever of the plan that is not
+yet taken (transient decks with fewer but exact breakpoints) if its
+measurements come out at the slow end.
 
 The ``dc`` line is the largest because each of its 45 points is counted
 as a full run with the model load and an rc operating point. The factor
