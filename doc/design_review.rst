@@ -15,7 +15,8 @@ made before design work started. A second reading of the plan added
 the case of the off-switch gates (DR-9), which a simulation of one branch
 confirmed. DR-10 to DR-12 come from a later review of the plan as revised
 after the first step, and all three concern the CI time budget. DR-13 to
-DR-16 come from the review after the array landed. Each finding is listed with its failing case, severity, fix and
+DR-16 come from the review after the array landed, and AL-1 from a
+remark of the same review. Each finding is listed with its failing case, severity, fix and
 the test or run that covers it. Where the covering part is not built yet,
 the plan step that builds it is named, and the part stands in
 ``signoff/pending``.
@@ -208,6 +209,16 @@ the plan step that builds it is named, and the part stands in
      - ``sw_cell`` in DRC and LVS, the ``headroom`` bench with the 2 um
        pair, and the bias report. The psrr path table follows in step 8
        (pending).
+   * - AL-1
+     - In the review after the array landed, two swapped thermometer pins
+       of ``dac10_array`` passed netgen ("Circuits match uniquely") and
+       were caught only through the met1 labels on the drain pads.
+     - major
+     - The met1 drain labels stay, and the gradient command rebuilds
+       every branch from the units whose drains reach its pin, so a
+       swap of two pins disagrees with the placement report and names
+       the branch.
+     - ``test_swapped_thermometer_pins_named``
 
 2. Off-gate run
 ===============

@@ -455,3 +455,24 @@ def test_ring_dummy_on_vbp_left_to_the_ring_check(tmp_path, built):
     path = str(tmp_path / "dac10_array.gds")
     array.write_gds(path)
     assert gradient.measure(path)["gradient_inl_lsb"] == built[2]["gradient_inl_lsb"]
+
+
+def test_swapped_thermometer_pins_named(copy):
+    # netgen matched such a layout, so the placement must catch it
+    layout = kdb.Layout()
+    layout.read(copy)
+    top = layout.top_cell()
+    index = layout.layer(70, 5)
+    names = {"BR3": "BR10", "BR10": "BR3"}
+    for shape in top.shapes(index).each():
+        if shape.is_text() and shape.text.string in names:
+            text = shape.text
+            text.string = names[text.string]
+            shape.text = text
+    layout.write(copy)
+    with open(copy, "rb") as handle:
+        digest = hashlib.sha256(handle.read()).hexdigest()
+    rewrite(copy, lambda report: report.update(gds_sha256=digest))
+    later(copy, 20)
+    with pytest.raises(gradient.GradientError, match=r"^(BR3|BR10): unit drawn at .* is not in the placement"):
+        gradient.measure(copy)
