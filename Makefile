@@ -7,12 +7,12 @@ BASE_PYTHON ?= $(or $(PYTHON_EXE),python3)
 VENV        := build/venv
 PYTHON      := $(VENV)/bin/python
 SIGNOFF     ?= signoff
-CELLS       := cs_quarter sw_cell dac10_bias
+CELLS       := cs_quarter sw_cell sw_bit0 sw_bit1 sw_bit2 sw_bit3 dac10_bias
 ARRAYS      := dac10_array
 GDS         := $(CELLS:%=build/gds/%.gds) $(ARRAYS:%=build/gds/%.gds) $(ARRAYS:%=build/gds/%.place.json)
 LIBRARY     := $(wildcard transistorgrid/*.py)
 
-.PHONY: dac10 test unit gds sizing placement array-report bias-report ci-budget clean
+.PHONY: dac10 test unit gds sizing placement array-report bias-report branch-report ci-budget clean
 
 # ---- main job --------------------------------------------------------
 
@@ -51,6 +51,9 @@ array-report: $(GDS) | $(VENV)/.done
 
 bias-report: $(GDS) | $(VENV)/.done
 	$(PYTHON) benches/bias_report.py --signoff "$(SIGNOFF)"
+
+branch-report: | $(VENV)/.done
+	$(PYTHON) benches/branch_report.py
 
 ci-budget: | $(VENV)/.done
 	$(PYTHON) benches/core_timing.py

@@ -61,11 +61,30 @@ def dac10_array():
 
 # ---- sw_cell ---------------------------------------------------------
 
+# cascode and switch (w, l, fingers) of each binary cell, at the current
+# density of the thermometer cell; below the least width L grows instead
+BINARY = {
+    "sw_bit0": ((0.42, 0.84, 1), (0.42, 1.68, 1)),
+    "sw_bit1": ((0.5, 0.5, 1), (0.42, 0.84, 1)),
+    "sw_bit2": ((1.0, 0.5, 1), (0.5, 0.5, 1)),
+    "sw_bit3": ((2.0, 0.5, 1), (1.0, 0.5, 1)),
+}
+
+
 def sw_cell(layout):
     """Cascode M2 in a VDD well under the switch pair M3/M4 in a common-node well."""
-    cell = layout.create_cell("sw_cell")
-    cascode = Device(PFET, w=CASCODE_W, l=CASCODE_L, fingers=CASCODE_FINGERS)
-    switch = Device(PFET, w=SWITCH_W, l=SWITCH_L, fingers=SWITCH_FINGERS)
+    return switch_cell(layout, "sw_cell", (CASCODE_W, CASCODE_L, CASCODE_FINGERS),
+                       (SWITCH_W, SWITCH_L, SWITCH_FINGERS))
+
+
+def binary_cell(name):
+    return lambda layout: switch_cell(layout, name, *BINARY[name])
+
+
+def switch_cell(layout, name, cascode_size, switch_size):
+    cell = layout.create_cell(name)
+    cascode = Device(PFET, w=cascode_size[0], l=cascode_size[1], fingers=cascode_size[2])
+    switch = Device(PFET, w=switch_size[0], l=switch_size[1], fingers=switch_size[2])
     metal_space = nm(rule("m1.2"))
 
     # cascode and its VDD tap below the branch bus
@@ -344,6 +363,7 @@ def dac10_bias(layout):
 
 
 CELLS = {"cs_quarter": cs_quarter, "sw_cell": sw_cell, "dac10_bias": dac10_bias}
+CELLS.update({name: binary_cell(name) for name in BINARY})
 ARRAYS = {"dac10_array": dac10_array}
 
 
