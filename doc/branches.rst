@@ -14,12 +14,11 @@ output conductance gives every unit the same current. Below the least
 width of 0.42 um the length grows instead, which keeps the density but
 not the exact shape of the cascode.
 
-Every figure comes from ``make branch-report`` at commit 6b7e677 plus
-uncommitted changes. It runs one operating point of the schematics of
-dac10_bias, one thermometer branch (four cs_quarter cells and sw_cell)
-and the four binary branches (1, 2, 4 and 8 M1 units with their cells)
-at tt, 27 C and 3.3 V, with every output held at 0.256 V and IREF an
-ideal 16 uA.
+Every figure comes from ``make branch-report`` at commit 475dcd8. It
+runs one operating point of the schematics of dac10_bias, one
+thermometer branch (four cs_quarter cells and sw_cell) and the four
+binary branches (1, 2, 4 and 8 M1 units with their cells) at tt, 27 C
+and 3.3 V, with every output held at 0.256 V and IREF an ideal 16 uA.
 
 The thermometer branch net sits at 2.3786 V. The following table gives
 the branch net of every binary branch, its offset from that of the
@@ -27,7 +26,7 @@ thermometer branch, and the weight error in LSB against its ideal
 weight, simulated and by hand from the offset through M1's output
 conductance (1.92 % of its current per volt).
 
-.. list-table:: Binary branch nets (commit 6b7e677 plus uncommitted changes)
+.. list-table:: Binary branch nets (commit 475dcd8)
    :header-rows: 1
    :widths: 12 10 14 14 16 16
 

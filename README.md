@@ -13,7 +13,7 @@ Both commands do their own set-up on a fresh machine.
 | `make dac10` | builds the GDS of every cell and runs DRC, LVS and extraction through `signoff` |
 | `make test` | runs the unit tests, builds every layout from source and runs the whole sign-off |
 
-The layouts are written to `build/gds/`, and the sign-off logs and `report.json` to `build/signoff/dac10/`. `make sizing` reruns the mismatch study that sets the M1 unit and rewrites `doc/sizing.rst` and `designs/dac10/unit.toml`. It takes about two minutes and is not part of CI. `make placement` rewrites `doc/placement.rst` and its picture, the gradient study of the array placement. `make array-report` runs the `weight` bench on the rc-extracted array at every corner and rewrites `doc/array.rst`, the report on branch weights, branch-net loads and the VDD grid. It takes about five minutes and is not part of CI. `make bias-report` runs the `headroom` and `startup` benches on the rc-extracted bias at every corner and rewrites `doc/bias.rst`, the report on saturation margins, supply tracking and start-up of `dac10_bias`. It takes about a minute and is not part of CI.
+The layouts are written to `build/gds/`, and the sign-off logs and `report.json` to `build/signoff/dac10/`. `make sizing` reruns the mismatch study that sets the M1 unit and rewrites `doc/sizing.rst` and `designs/dac10/unit.toml`. It takes about two minutes and is not part of CI. `make placement` rewrites `doc/placement.rst` and its picture, the gradient study of the array placement. `make array-report` runs the `weight` bench on the rc-extracted array at every corner and rewrites `doc/array.rst`, the report on branch weights, branch-net loads and the VDD grid. It takes about five minutes and is not part of CI. `make bias-report` runs the `headroom` and `startup` benches on the rc-extracted bias at every corner and rewrites `doc/bias.rst`, the report on saturation margins, supply tracking and start-up of `dac10_bias`. It takes about a minute and is not part of CI. `make branch-report` runs one operating point of the bias, a thermometer branch and the four binary branches on their schematics at tt and rewrites `doc/branches.rst`, the branch-net offsets of the binary cells `sw_bit0` to `sw_bit3` and the weight errors that they cause.
 
 ## 2. Tools
 
@@ -100,5 +100,5 @@ The folders are listed in the following table.
 | `designs/dac10/` | layout build script, SPICE schematics of the cells and the unit size |
 | `benches/` | ngspice decks and studies |
 | `signoff/` | `dac10.toml`, the locked `dac10.limits.toml` and `pending` |
-| `doc/` | design review table, CI time budget, unit sizing report, placement study, array report and bias report |
+| `doc/` | design review table, CI time budget, unit sizing report, placement study, array, bias and binary branch reports |
 | `tests/` | unit tests, with `cases/`, `fixtures/` and `faults/` |
