@@ -97,7 +97,7 @@ The folders are listed in the following table.
 | Folder | Contents |
 |---|---|
 | `transistorgrid/` | the library |
-| `designs/dac10/` | layout build script, SPICE schematics of the cells and the unit size |
+| `designs/dac10/` | layout build script, SPICE schematics of the cells (`dac10.spice` written by `top_netlist.py`) and the unit size |
 | `benches/` | ngspice decks and studies |
 | `signoff/` | `dac10.toml`, the locked `dac10.limits.toml` and `pending` |
 | `doc/` | design review table, CI time budget, unit sizing report, placement study, array, bias and binary branch reports |
