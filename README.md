@@ -90,6 +90,8 @@ The unit size comes from `transistorgrid.sizing`, which fits the Pelgrom coeffic
 
 The bias cell `dac10_bias` is drawn in `designs/dac10/build.py` from these primitives: a `Mirror` of M1 units (16 for the IREF diode, 8 for the source of the VBC stack), an nfet `Mirror` that sinks the stack current, a `PolyResistor` of 2 Mohm from IREF to VBP, the two stack devices and MOS capacitors that decouple VBP and VBC to VDD. Its nets reach a channel of met3 trunks on the left, where VBC, VBP and IREF are labelled, and VDD a met1 spine on the right. The `headroom` bench runs one thermometer branch from it and prints the smallest saturation margin of M1, the cascode and the on switch from replica devices at the node voltages of the extracted block (`benches/headroom.py`), and the `startup` bench ramps VDD from 0 V, with the gates of the rest of the array on VBP, and prints when VBP, VBC and the branch current settle within 1 % (`benches/startup.py`). The rows of the project's own hold the smallest margin at 0.1 V or more at every corner, 3.0 and 3.6 V and -40 and 125 C (`branch_margin`), the bias current at 50 uA or less (`bias_current`), VBC within 1.5 % of the VDD ripple at 1 MHz (`vbc_tracking`) and the settling within 300 us at ss and ff (`bias_start`). Both post scripts fail on a missing or garbled ngspice output.
 
+The binary branches have their own cells `sw_bit0` to `sw_bit3`, whose cascode and switch pair run at the current density of `sw_cell`, with a longer L where W would fall below 0.42 um. `designs/dac10/top_netlist.py` writes the schematic of the whole core, `dac10.spice`, with the ports VDD, VSS, IREF, IOUTP, IOUTN, SWP0 to SWP66 and SWN0 to SWN66. The `dc` bench (`benches/dc.sp`, written by `benches/dc_deck.py`) steers every branch to IOUTP and prints the full-scale current, the supply current and the smallest saturation margin of all 67 branches from replica devices (`benches/dc.py`). Its supply node is `vsup` rather than `vdd`, because ngspice read the later `vdd` nodes of the long instance line as the parameter `{vdd}` that signoff defines. Until the top layout is drawn, the rows run on the schematic and stand on the pending list.
+
 ## 4. Layout of the repository
 
 The folders are listed in the following table.
