@@ -390,6 +390,12 @@ times are listed in the following table.
    * - One ``startup`` run at 400 ns (1,000 fixed steps)
      - run folder file times
      - 30.5 to 44.1
+   * - ``dc`` on the ``dac10`` schematic, 50 points, at commit c8f6f8c
+     - ``signoff sim signoff/dac10.toml dc --schematic``
+     - 116
+   * - One ``dc`` run on the schematic (one operating point)
+     - run folder file times
+     - 3.4 to 6.8
    * - Whole sign-off run, ``startup`` still at 200 ns
      - ``signoff run signoff/dac10.toml``
      - 513
@@ -411,6 +417,13 @@ each row.
 ``.ci/run`` at commit 39a0ae4 ended with the same verdict, its whole run
 reporting 343 s for the specification rows and 216 s for the six faults,
 and ``make test`` took 658 s.
+
+The ``dc`` bench came after the rest of the step was timed. Until the
+``dac10`` layout exists its rows run on the schematic, 45 points of
+``full_scale`` and ``dc_margin`` and the 5 own points of
+``supply_current``, 220 CPU seconds in all. The projection keeps its
+``dc`` line for the rc top (45 points at 32.9 s), which this schematic
+figure does not replace.
 
 The ``startup`` run is the dearest bench of the step. The extracted bias
 holds about 16,700 resistors, and the run covers 400 us, because with the
