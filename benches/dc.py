@@ -4,7 +4,6 @@
 # full scale, supply current and margins of dac10
 # ----------------------------------------------------------------------
 
-import math
 import os
 import sys
 from pathlib import Path
@@ -24,28 +23,11 @@ class DcError(ValueError):
 
 
 def read(text, branches=BRANCHES):
-    values = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split()
-        if words[:1] != ["RAW"]:
-            continue
-        if len(words) != 3:
-            raise DcError(f"line {number}: expected 'RAW name value', got {line.strip()!r}")
-        try:
-            value = float(words[2])
-        except ValueError:
-            raise DcError(f"line {number}: {words[1]} is not a number: {words[2]!r}") from None
-        if not math.isfinite(value):
-            raise DcError(f"line {number}: {words[1]} is {words[2]}")
-        if words[1] in values:
-            raise DcError(f"line {number}: {words[1]} printed twice")
-        values[words[1]] = value
     needed = list(COMMON) + [f"{name}{index}" for index in range(branches) for name in EACH]
-    missing = [name for name in needed if name not in values]
-    if missing:
-        shown = ", ".join(missing[:5]) + (" and more" if len(missing) > 5 else "")
-        raise DcError(f"the deck printed no value for {shown}")
-    return values
+    try:
+        return headroom.read(text, needed)
+    except headroom.HeadroomError as error:
+        raise DcError(str(error)) from None
 
 
 def figures(values, branches=BRANCHES):

@@ -28,7 +28,7 @@ class HeadroomError(ValueError):
 # reading
 # ----------------------------------------------------------------------
 
-def read(text):
+def read(text, needed=NEEDED):
     """RAW name value lines of the deck, each needed name exactly once."""
     values = {}
     for number, line in enumerate(text.splitlines(), 1):
@@ -47,9 +47,10 @@ def read(text):
         if name in values:
             raise HeadroomError(f"line {number}: {name} printed twice")
         values[name] = number_value
-    missing = [name for name in NEEDED if name not in values]
+    missing = [name for name in needed if name not in values]
     if missing:
-        raise HeadroomError(f"the deck printed no value for {', '.join(missing)}")
+        shown = ", ".join(missing[:5]) + (" and more" if len(missing) > 5 else "")
+        raise HeadroomError(f"the deck printed no value for {shown}")
     return values
 
 
