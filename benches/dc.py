@@ -4,7 +4,6 @@
 # full scale, supply current and margins of dac10
 # ----------------------------------------------------------------------
 
-import os
 import sys
 from pathlib import Path
 
@@ -12,13 +11,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import headroom  # noqa: E402
 
-LOG      = "run.log"
 BRANCHES = 67
 COMMON   = ("vdd", "ioutp", "isupply", "iref", "ioutp_dc", "ioutn_dc")
 EACH     = ("br", "cn", "vdsat_m1_", "vdsat_m2_", "vdsat_m3_")
 
 
-class DcError(ValueError):
+class DcError(headroom.HeadroomError):
     pass
 
 
@@ -49,23 +47,10 @@ def figures(values, branches=BRANCHES):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if argv:
-        path = Path(argv[0])
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = Path(os.environ["SIGNOFF_DIR"]) / LOG
-    else:
-        print("dc: give the ngspice log or set SIGNOFF_DIR", file=sys.stderr)
-        return 1
-    try:
-        result, least = figures(read(path.read_text()))
-    except (OSError, DcError) as error:
-        print(f"dc: {error}", file=sys.stderr)
-        return 1
-    print(f"dc: smallest margin on {least[1].upper()} of branch {least[0]}")
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    def compute(text):
+        result, least = figures(read(text))
+        return f"smallest margin on {least[1].upper()} of branch {least[0]}", result
+    return headroom.run("dc", sys.argv[1:] if argv is None else argv, compute)
 
 
 if __name__ == "__main__":

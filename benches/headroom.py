@@ -97,24 +97,31 @@ def figures(values):
     return device, result
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
+def run(tool, argv, compute):
+    """Figures of the log named in argv, or of run.log in SIGNOFF_DIR; the exit status."""
     if argv:
         path = Path(argv[0])
     elif os.environ.get("SIGNOFF_DIR"):
         path = Path(os.environ["SIGNOFF_DIR"]) / LOG
     else:
-        print("headroom: give the ngspice log or set SIGNOFF_DIR", file=sys.stderr)
+        print(f"{tool}: give the ngspice log or set SIGNOFF_DIR", file=sys.stderr)
         return 1
     try:
-        device, result = figures(read(path.read_text()))
+        headline, result = compute(path.read_text())
     except (OSError, HeadroomError) as error:
-        print(f"headroom: {error}", file=sys.stderr)
+        print(f"{tool}: {error}", file=sys.stderr)
         return 1
-    print(f"headroom: smallest margin on {device.upper()}")
+    print(f"{tool}: {headline}")
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main(argv=None):
+    def compute(text):
+        device, result = figures(read(text))
+        return f"smallest margin on {device.upper()}", result
+    return run("headroom", sys.argv[1:] if argv is None else argv, compute)
 
 
 if __name__ == "__main__":
