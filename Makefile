@@ -7,7 +7,7 @@ BASE_PYTHON ?= $(or $(PYTHON_EXE),python3)
 VENV        := build/venv
 PYTHON      := $(VENV)/bin/python
 SIGNOFF     ?= signoff
-CELLS       := cs_quarter sw_cell sw_bit0 sw_bit1 sw_bit2 sw_bit3 dac10_bias
+CELLS       := cs_quarter sw_cell sw_bit0 sw_bit1 sw_bit2 sw_bit3 dac10_bias dac10
 ARRAYS      := dac10_array
 GDS         := $(CELLS:%=build/gds/%.gds) $(ARRAYS:%=build/gds/%.gds) $(ARRAYS:%=build/gds/%.place.json)
 LIBRARY     := $(wildcard transistorgrid/*.py)

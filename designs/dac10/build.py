@@ -12,6 +12,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 
 from transistorgrid import (CentroidArray, Device, GuardRing, Mirror,   # noqa: E402
                             PolyResistor, Router)
+from transistorgrid.region import BranchCell, SwitchRegion, copy_flat  # noqa: E402
 from transistorgrid.array import Site, format_centroids  # noqa: E402
 from transistorgrid import draw                          # noqa: E402
 from transistorgrid.tech import nm, rule                 # noqa: E402
@@ -114,14 +115,40 @@ def switch_cell(layout, name, cascode_size, switch_size):
     drain = m2["D"]
     draw.box(cell, "met1", drain.left, drain.bottom, drain.right, common.top)
 
+    # met2 landings: every signal port on two via cuts
     draw.port(cell, "met1", vdd, "VDD")
-    draw.port(cell, "met1", m2["G"], "VBC")
-    draw.port(cell, "met1", m2["S"], "BR")
-    draw.port(cell, "met1", m3["G"], "SWP")
-    draw.port(cell, "met1", m4["G"], "SWN")
-    draw.port(cell, "met1", m3["D"], "IOUTP")
-    draw.port(cell, "met1", m4["D"], "IOUTN")
+    draw.port(cell, "met2", landing(cell, m2["G"], vertical=True), "VBC")
+    draw.port(cell, "met2", landing(cell, m2["S"]), "BR")
+    draw.port(cell, "met2", landing(cell, m3["G"]), "SWP")
+    draw.port(cell, "met2", landing(cell, m4["G"]), "SWN")
+    gate_top = max(m3["G"].top, m4["G"].top)
+    for name, drain in (("IOUTP", m3["D"]), ("IOUTN", m4["D"])):
+        pad = draw.kdb.Box(drain.left, gate_top + LANDING_GAP, drain.right,
+                           gate_top + LANDING_GAP + 2 * LINE_HALF)
+        draw.box(cell, "met1", drain.left, drain.bottom, drain.right, pad.top)
+        draw.port(cell, "met2", landing(cell, pad), name)
     return cell
+
+
+LANDING_GAP = 200   # gate pin to drain landing, met1
+
+
+def landing(cell, pin, vertical=False):
+    """Two via cuts centred on a met1 pin, its met1 grown to hold them, and their met2 pad.
+
+    Side by side the pad is 0.64 um long and as high as the pin; one above
+    the other it is as wide as the pin and 0.64 um high.
+    """
+    centre = pin.center()
+    draw.cut_pair(cell, "via", centre.x, centre.y, vertical=vertical)
+    reach = 320
+    if vertical:
+        pad = draw.kdb.Box(pin.left, centre.y - reach, pin.right, centre.y + reach)
+    else:
+        pad = draw.kdb.Box(centre.x - reach, pin.bottom, centre.x + reach, pin.top)
+    for metal in ("met1", "met2"):
+        draw.box(cell, metal, pad.left, pad.bottom, pad.right, pad.top)
+    return pad
 
 
 # ---- dac10_bias ------------------------------------------------------
@@ -362,6 +389,161 @@ def dac10_bias(layout):
     return cell
 
 
+# ---- dac10 -----------------------------------------------------------
+
+BIAS_GAP    = 3000    # array nwell to bias nwell, and bias to the ring
+VDD_STRAP   = 4000    # met4 VDD strap above the array
+PORT        = 500     # port pin length at the cell edge
+THERMOMETER = 63
+
+
+def pins_of(cell):
+    """Pin boxes of a cell by label, {name: [(metal, box), ...]}."""
+    layout = cell.layout()
+    found = {}
+    for metal in ("met1", "met2", "met3", "met4"):
+        label = draw.layer_index(layout, metal + ".label")
+        shapes = [shape.box for shape in cell.shapes(draw.layer_index(layout, metal + ".pin")).each()
+                  if shape.is_box()]
+        for text in cell.shapes(label).each():
+            if not text.is_text():
+                continue
+            point = draw.kdb.Point(text.text.x, text.text.y)
+            for box in shapes:
+                if box.contains(point):
+                    found.setdefault(text.text.string, []).append((metal, box))
+                    break
+    return found
+
+
+def branch_cells(layout):
+    """Switch cell of every branch: 63 thermometer cells, then bits 0 to 3."""
+    thermometer = BranchCell(sw_cell(layout))
+    bits = [BranchCell(binary_cell(name)(layout)) for name in sorted(BINARY)]
+    return [thermometer] * THERMOMETER + bits
+
+
+def dac10():
+    """dac10_array, the switch region below it and dac10_bias on its left, in one cell."""
+    array, report = dac10_array()
+    layout = array.layout
+    top = layout.create_cell("dac10")
+    copy_flat(top, array.cell, draw.kdb.Trans())
+    frame = array.cell.bbox()
+    array_pins = pins_of(array.cell)
+    names = array.names()
+    pins = [array_pins[net][0][1].center().x for net in names]
+
+    # switch region under the branch pins
+    region = SwitchRegion(top, branch_cells(layout), pins, frame.bottom)
+    region.build(region.centred())
+    bottom = region.bottom
+
+    # bias on the left, mirrored so its trunks face the array
+    bias = dac10_bias(layout)
+    bias_pins = pins_of(bias)
+    box = bias.bbox()
+    mirror = draw.kdb.Trans(2, True, 0, 0)
+    turned = box.transformed(mirror)
+    shift = draw.kdb.Trans(frame.left - BIAS_GAP - turned.right, region.ring.outer.bottom - turned.bottom)
+    place = shift * mirror
+    copy_flat(top, bias, place)
+    pin = {name: (entries[0][0], entries[0][1].transformed(place))
+           for name, entries in bias_pins.items()}
+
+    # VBP: bias trunk up beside the array, across to the array pin
+    vbp_trunk = pin["VBP"][1]
+    vbp_pin = array_pins["VBP"][0][1]
+    y = frame.bottom - 600
+    x0, x1 = vbp_trunk.center().x, vbp_pin.center().x
+    draw.box(top, "met3", vbp_trunk.left, vbp_trunk.top - 10, vbp_trunk.right, y + 400)
+    via_stack2(top, x0, y)
+    hline(top, "met2", x0, x1, y)
+    via_stack2(top, x1, y)
+    draw.box(top, "met3", vbp_pin.left, y - 400, vbp_pin.right, frame.bottom + 10)
+
+    # VBC: bias trunk to the spine of the region along the upper row's line
+    vbc_trunk = pin["VBC"][1]
+    x0, x1 = vbc_trunk.center().x, region.vbc_x
+    y = free_y(top, x0 - 400, x1 - 600, region.vbc[0], vbc_trunk.bottom + 400,
+               vbc_trunk.top - 400)
+    via_stack2(top, x0, y)
+    hline(top, "met2", x0, x1, y)
+    if y != region.vbc[0]:
+        via_stack2(top, x1, y)
+        draw.box(top, "met3", x1 - 200, min(y, region.vbc[0]), x1 + 200, max(y, region.vbc[0]))
+
+    # VSS: the sink's source spine down below the bias and over to the ring
+    vss = pin["VSS"][1]
+    ring = region.ring
+    line_y = min(bottom, box.transformed(place).bottom - 2000)
+    draw.box(top, "met1", vss.left, line_y - 400, vss.right, vss.top)
+    draw.box(top, "met1", vss.left, line_y - 400, ring.metal.left + 800, line_y + 400)
+    draw.box(top, "met1", ring.metal.left, line_y - 400, ring.metal.left + 800, ring.centre.bottom)
+    bottom = min(bottom, line_y - 400 - PORT)
+    draw.port(top, "met1", draw.kdb.Box(vss.left, bottom, vss.right, bottom + PORT), "VSS")
+    draw.box(top, "met1", vss.left, bottom, vss.right, line_y)
+
+    # IREF: bias trunk down to the lower edge
+    iref = pin["IREF"][1]
+    draw.box(top, "met3", iref.left, bottom, iref.right, iref.top)
+    draw.port(top, "met3", draw.kdb.Box(iref.left, bottom, iref.right, bottom + PORT), "IREF")
+
+    # VDD: a met4 strap above the array on both spines, one down the left
+    spines = sorted((entry[1] for entry in array_pins["VDD"]), key=lambda b: b.left)
+    left, right = spines[0], spines[-1]
+    strap_top = frame.top + VDD_STRAP
+    draw.box(top, "met4", left.left, left.top - 1000, right.right, strap_top)
+    centre = (left.left + right.right) // 2
+    draw.port(top, "met4", draw.kdb.Box(centre - 2000, strap_top - PORT, centre + 2000, strap_top),
+              "VDD")
+    feed = draw.box(top, "met4", left.left, region.rails[-1].bottom - 1000, left.right,
+                    left.bottom + 1000)
+    for rail in region.rails:
+        x = rail.left + 300
+        via_stack(top, x, rail.center().y, top="met4")
+        draw.box(top, "met4", feed.left, rail.center().y - 400, x + 200, rail.center().y + 400)
+    plane = region.plane
+    via_stack(top, feed.left + 400, plane.bottom + 500, top="met4")
+    vdd = pin["VDD"][1]
+    y = vdd.center().y
+    via_stack(top, vdd.center().x, y, top="met4")
+    draw.box(top, "met4", vdd.center().x - 200, y - 400, feed.right, y + 400)
+
+    # ports of the region on the lower edge
+    for name, (metal, port) in region.ports.items():
+        draw.box(top, metal, port.left, bottom, port.right, port.top)
+        draw.port(top, metal, draw.kdb.Box(port.left, bottom, port.right, bottom + PORT), name)
+    return top, region, report
+
+
+def free_y(cell, x0, x1, start, low, high, keep=1000):
+    """y nearest `start` within (low, high) where a met2 line with via2 pads from x0 to x1 is clear.
+
+    Any y but `start` itself keeps `keep` from it, so that a via there clears one at `start`.
+    """
+    layout = cell.layout()
+    taken = draw.kdb.Region()
+    for name in ("met2", "via2"):
+        taken += draw.kdb.Region(cell.shapes(draw.layer_index(layout, name)))
+    reach = 400 + 140 + 200
+    for step in range(0, max(high - low, 0) // 10 + 1):
+        for y in (start + 10 * step, start - 10 * step):
+            if not low <= y <= high or 0 < abs(y - start) < keep:
+                continue
+            probe = draw.kdb.Region(draw.kdb.Box(x0, y - reach, x1, y + reach))
+            if (probe & taken).is_empty():
+                return y
+    raise ValueError(f"no free met2 level from {x0} to {x1} nm between {low} and {high} nm")
+
+
+def via_stack2(cell, x, y):
+    """via2 pair between met2 and met3 with their pads, centred on (x, y)."""
+    draw.cut_pair(cell, "via2", x, y)
+    for metal in ("met2", "met3"):
+        draw.box(cell, metal, x - 200, y - 400, x + 200, y + 400)
+
+
 CELLS = {"cs_quarter": cs_quarter, "sw_cell": sw_cell, "dac10_bias": dac10_bias}
 CELLS.update({name: binary_cell(name) for name in BINARY})
 ARRAYS = {"dac10_array": dac10_array}
@@ -370,7 +552,7 @@ ARRAYS = {"dac10_array": dac10_array}
 def main():
     parser = argparse.ArgumentParser(description="write the dac10 layouts")
     parser.add_argument("--out", default="build/gds")
-    parser.add_argument("cells", nargs="*", default=sorted(CELLS) + sorted(ARRAYS))
+    parser.add_argument("cells", nargs="*", default=sorted(CELLS) + sorted(ARRAYS) + ["dac10"])
     args = parser.parse_args()
     os.makedirs(args.out, exist_ok=True)
     for name in args.cells:
@@ -385,6 +567,12 @@ def main():
                 print(f"{name}: {line}")
             array.write_gds(path)
             cell = array.cell
+        elif name == "dac10":
+            cell, region, report = dac10()
+            options = draw.kdb.SaveLayoutOptions()
+            options.select_cell(cell.cell_index())
+            options.no_empty_cells = True
+            cell.layout().write(path, options)
         elif name in CELLS:
             layout = draw.new_layout()
             cell = CELLS[name](layout)
