@@ -12,7 +12,7 @@ ARRAYS      := dac10_array
 GDS         := $(CELLS:%=build/gds/%.gds) $(ARRAYS:%=build/gds/%.gds) $(ARRAYS:%=build/gds/%.place.json)
 LIBRARY     := $(wildcard transistorgrid/*.py)
 
-.PHONY: dac10 test unit gds sizing placement array-report bias-report branch-report ci-budget clean
+.PHONY: dac10 test unit gds sizing placement array-report bias-report branch-report dac10-report ci-budget clean
 
 # ---- main job --------------------------------------------------------
 
@@ -54,6 +54,10 @@ bias-report: $(GDS) | $(VENV)/.done
 
 branch-report: | $(VENV)/.done
 	$(PYTHON) benches/branch_report.py
+
+# reads the values of the last signoff run, so run that first
+dac10-report: $(GDS) | $(VENV)/.done
+	$(PYTHON) benches/dac10_report.py --signoff "$(SIGNOFF)"
 
 ci-budget: | $(VENV)/.done
 	$(PYTHON) benches/core_timing.py

@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import headroom  # noqa: E402
 
 BRANCHES = 67
-COMMON   = ("vdd", "ioutp", "isupply", "iref", "ioutp_dc", "ioutn_dc")
+COMMON   = ("vdd", "vbp", "ioutp", "isupply", "iref", "ioutp_dc", "ioutn_dc")
 EACH     = ("br", "cn", "vdsat_m1_", "vdsat_m2_", "vdsat_m3_")
 
 
@@ -43,7 +43,9 @@ def figures(values, branches=BRANCHES):
         raise DcError(f"IOUTP carries {values['ioutp_dc']:g} A, so no branch is on")
     return {"ifs_ma": values["ioutp_dc"] * 1e3,
             "idd_ma": -values["isupply"] * 1e3,
-            "margin_v": least[2]}, least
+            "margin_v": least[2],
+            "ioutn_ua": values["ioutn_dc"] * 1e6,
+            "vsg_v": values["vdd"] - values["vbp"]}, least
 
 
 def main(argv=None):

@@ -375,6 +375,7 @@ XRC66 cout 0 ccn66 ccn66 sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5
 set num_threads=1
 op
 echo "RAW vdd $&v(vsup)"
+echo "RAW vbp $&v(cvbp)"
 echo "RAW ioutp $&v(ioutp)"
 echo "RAW isupply $&i(VDD)"
 echo "RAW iref $&i(VSINK)"
@@ -385,335 +386,402 @@ echo "RAW cn0 $&v(ccn0)"
 echo "RAW vdsat_m1_0 $&@m.xra0.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m2_0 $&@m.xrb0.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m3_0 $&@m.xrc0.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
+echo "RAW gds_m1_0 $&@m.xra0.msky130_fd_pr__pfet_g5v0d10v5[gds]"
 echo "RAW br1 $&v(cbr1)"
 echo "RAW cn1 $&v(ccn1)"
 echo "RAW vdsat_m1_1 $&@m.xra1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m2_1 $&@m.xrb1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m3_1 $&@m.xrc1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
+echo "RAW gds_m1_1 $&@m.xra1.msky130_fd_pr__pfet_g5v0d10v5[gds]"
 echo "RAW br2 $&v(cbr2)"
 echo "RAW cn2 $&v(ccn2)"
 echo "RAW vdsat_m1_2 $&@m.xra2.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m2_2 $&@m.xrb2.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m3_2 $&@m.xrc2.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
+echo "RAW gds_m1_2 $&@m.xra2.msky130_fd_pr__pfet_g5v0d10v5[gds]"
 echo "RAW br3 $&v(cbr3)"
 echo "RAW cn3 $&v(ccn3)"
 echo "RAW vdsat_m1_3 $&@m.xra3.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m2_3 $&@m.xrb3.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m3_3 $&@m.xrc3.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
+echo "RAW gds_m1_3 $&@m.xra3.msky130_fd_pr__pfet_g5v0d10v5[gds]"
 echo "RAW br4 $&v(cbr4)"
 echo "RAW cn4 $&v(ccn4)"
 echo "RAW vdsat_m1_4 $&@m.xra4.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m2_4 $&@m.xrb4.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m3_4 $&@m.xrc4.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
+echo "RAW gds_m1_4 $&@m.xra4.msky130_fd_pr__pfet_g5v0d10v5[gds]"
 echo "RAW br5 $&v(cbr5)"
 echo "RAW cn5 $&v(ccn5)"
 echo "RAW vdsat_m1_5 $&@m.xra5.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m2_5 $&@m.xrb5.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m3_5 $&@m.xrc5.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
+echo "RAW gds_m1_5 $&@m.xra5.msky130_fd_pr__pfet_g5v0d10v5[gds]"
 echo "RAW br6 $&v(cbr6)"
 echo "RAW cn6 $&v(ccn6)"
 echo "RAW vdsat_m1_6 $&@m.xra6.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m2_6 $&@m.xrb6.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m3_6 $&@m.xrc6.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
+echo "RAW gds_m1_6 $&@m.xra6.msky130_fd_pr__pfet_g5v0d10v5[gds]"
 echo "RAW br7 $&v(cbr7)"
 echo "RAW cn7 $&v(ccn7)"
 echo "RAW vdsat_m1_7 $&@m.xra7.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m2_7 $&@m.xrb7.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m3_7 $&@m.xrc7.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
+echo "RAW gds_m1_7 $&@m.xra7.msky130_fd_pr__pfet_g5v0d10v5[gds]"
 echo "RAW br8 $&v(cbr8)"
 echo "RAW cn8 $&v(ccn8)"
 echo "RAW vdsat_m1_8 $&@m.xra8.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m2_8 $&@m.xrb8.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m3_8 $&@m.xrc8.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
+echo "RAW gds_m1_8 $&@m.xra8.msky130_fd_pr__pfet_g5v0d10v5[gds]"
 echo "RAW br9 $&v(cbr9)"
 echo "RAW cn9 $&v(ccn9)"
 echo "RAW vdsat_m1_9 $&@m.xra9.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m2_9 $&@m.xrb9.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m3_9 $&@m.xrc9.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
+echo "RAW gds_m1_9 $&@m.xra9.msky130_fd_pr__pfet_g5v0d10v5[gds]"
 echo "RAW br10 $&v(cbr10)"
 echo "RAW cn10 $&v(ccn10)"
 echo "RAW vdsat_m1_10 $&@m.xra10.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m2_10 $&@m.xrb10.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m3_10 $&@m.xrc10.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
+echo "RAW gds_m1_10 $&@m.xra10.msky130_fd_pr__pfet_g5v0d10v5[gds]"
 echo "RAW br11 $&v(cbr11)"
 echo "RAW cn11 $&v(ccn11)"
 echo "RAW vdsat_m1_11 $&@m.xra11.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m2_11 $&@m.xrb11.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m3_11 $&@m.xrc11.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
+echo "RAW gds_m1_11 $&@m.xra11.msky130_fd_pr__pfet_g5v0d10v5[gds]"
 echo "RAW br12 $&v(cbr12)"
 echo "RAW cn12 $&v(ccn12)"
 echo "RAW vdsat_m1_12 $&@m.xra12.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m2_12 $&@m.xrb12.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m3_12 $&@m.xrc12.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
+echo "RAW gds_m1_12 $&@m.xra12.msky130_fd_pr__pfet_g5v0d10v5[gds]"
 echo "RAW br13 $&v(cbr13)"
 echo "RAW cn13 $&v(ccn13)"
 echo "RAW vdsat_m1_13 $&@m.xra13.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m2_13 $&@m.xrb13.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m3_13 $&@m.xrc13.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
+echo "RAW gds_m1_13 $&@m.xra13.msky130_fd_pr__pfet_g5v0d10v5[gds]"
 echo "RAW br14 $&v(cbr14)"
 echo "RAW cn14 $&v(ccn14)"
 echo "RAW vdsat_m1_14 $&@m.xra14.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m2_14 $&@m.xrb14.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m3_14 $&@m.xrc14.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
+echo "RAW gds_m1_14 $&@m.xra14.msky130_fd_pr__pfet_g5v0d10v5[gds]"
 echo "RAW br15 $&v(cbr15)"
 echo "RAW cn15 $&v(ccn15)"
 echo "RAW vdsat_m1_15 $&@m.xra15.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m2_15 $&@m.xrb15.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m3_15 $&@m.xrc15.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
+echo "RAW gds_m1_15 $&@m.xra15.msky130_fd_pr__pfet_g5v0d10v5[gds]"
 echo "RAW br16 $&v(cbr16)"
 echo "RAW cn16 $&v(ccn16)"
 echo "RAW vdsat_m1_16 $&@m.xra16.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m2_16 $&@m.xrb16.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m3_16 $&@m.xrc16.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
+echo "RAW gds_m1_16 $&@m.xra16.msky130_fd_pr__pfet_g5v0d10v5[gds]"
 echo "RAW br17 $&v(cbr17)"
 echo "RAW cn17 $&v(ccn17)"
 echo "RAW vdsat_m1_17 $&@m.xra17.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m2_17 $&@m.xrb17.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m3_17 $&@m.xrc17.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
+echo "RAW gds_m1_17 $&@m.xra17.msky130_fd_pr__pfet_g5v0d10v5[gds]"
 echo "RAW br18 $&v(cbr18)"
 echo "RAW cn18 $&v(ccn18)"
 echo "RAW vdsat_m1_18 $&@m.xra18.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m2_18 $&@m.xrb18.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m3_18 $&@m.xrc18.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
+echo "RAW gds_m1_18 $&@m.xra18.msky130_fd_pr__pfet_g5v0d10v5[gds]"
 echo "RAW br19 $&v(cbr19)"
 echo "RAW cn19 $&v(ccn19)"
 echo "RAW vdsat_m1_19 $&@m.xra19.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m2_19 $&@m.xrb19.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m3_19 $&@m.xrc19.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
+echo "RAW gds_m1_19 $&@m.xra19.msky130_fd_pr__pfet_g5v0d10v5[gds]"
 echo "RAW br20 $&v(cbr20)"
 echo "RAW cn20 $&v(ccn20)"
 echo "RAW vdsat_m1_20 $&@m.xra20.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m2_20 $&@m.xrb20.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m3_20 $&@m.xrc20.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
+echo "RAW gds_m1_20 $&@m.xra20.msky130_fd_pr__pfet_g5v0d10v5[gds]"
 echo "RAW br21 $&v(cbr21)"
 echo "RAW cn21 $&v(ccn21)"
 echo "RAW vdsat_m1_21 $&@m.xra21.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m2_21 $&@m.xrb21.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m3_21 $&@m.xrc21.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
+echo "RAW gds_m1_21 $&@m.xra21.msky130_fd_pr__pfet_g5v0d10v5[gds]"
 echo "RAW br22 $&v(cbr22)"
 echo "RAW cn22 $&v(ccn22)"
 echo "RAW vdsat_m1_22 $&@m.xra22.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m2_22 $&@m.xrb22.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m3_22 $&@m.xrc22.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
+echo "RAW gds_m1_22 $&@m.xra22.msky130_fd_pr__pfet_g5v0d10v5[gds]"
 echo "RAW br23 $&v(cbr23)"
 echo "RAW cn23 $&v(ccn23)"
 echo "RAW vdsat_m1_23 $&@m.xra23.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m2_23 $&@m.xrb23.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m3_23 $&@m.xrc23.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
+echo "RAW gds_m1_23 $&@m.xra23.msky130_fd_pr__pfet_g5v0d10v5[gds]"
 echo "RAW br24 $&v(cbr24)"
 echo "RAW cn24 $&v(ccn24)"
 echo "RAW vdsat_m1_24 $&@m.xra24.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m2_24 $&@m.xrb24.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m3_24 $&@m.xrc24.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
+echo "RAW gds_m1_24 $&@m.xra24.msky130_fd_pr__pfet_g5v0d10v5[gds]"
 echo "RAW br25 $&v(cbr25)"
 echo "RAW cn25 $&v(ccn25)"
 echo "RAW vdsat_m1_25 $&@m.xra25.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m2_25 $&@m.xrb25.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m3_25 $&@m.xrc25.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
+echo "RAW gds_m1_25 $&@m.xra25.msky130_fd_pr__pfet_g5v0d10v5[gds]"
 echo "RAW br26 $&v(cbr26)"
 echo "RAW cn26 $&v(ccn26)"
 echo "RAW vdsat_m1_26 $&@m.xra26.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m2_26 $&@m.xrb26.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m3_26 $&@m.xrc26.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
+echo "RAW gds_m1_26 $&@m.xra26.msky130_fd_pr__pfet_g5v0d10v5[gds]"
 echo "RAW br27 $&v(cbr27)"
 echo "RAW cn27 $&v(ccn27)"
 echo "RAW vdsat_m1_27 $&@m.xra27.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m2_27 $&@m.xrb27.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m3_27 $&@m.xrc27.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
+echo "RAW gds_m1_27 $&@m.xra27.msky130_fd_pr__pfet_g5v0d10v5[gds]"
 echo "RAW br28 $&v(cbr28)"
 echo "RAW cn28 $&v(ccn28)"
 echo "RAW vdsat_m1_28 $&@m.xra28.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m2_28 $&@m.xrb28.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m3_28 $&@m.xrc28.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
+echo "RAW gds_m1_28 $&@m.xra28.msky130_fd_pr__pfet_g5v0d10v5[gds]"
 echo "RAW br29 $&v(cbr29)"
 echo "RAW cn29 $&v(ccn29)"
 echo "RAW vdsat_m1_29 $&@m.xra29.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m2_29 $&@m.xrb29.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m3_29 $&@m.xrc29.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
+echo "RAW gds_m1_29 $&@m.xra29.msky130_fd_pr__pfet_g5v0d10v5[gds]"
 echo "RAW br30 $&v(cbr30)"
 echo "RAW cn30 $&v(ccn30)"
 echo "RAW vdsat_m1_30 $&@m.xra30.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m2_30 $&@m.xrb30.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m3_30 $&@m.xrc30.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
+echo "RAW gds_m1_30 $&@m.xra30.msky130_fd_pr__pfet_g5v0d10v5[gds]"
 echo "RAW br31 $&v(cbr31)"
 echo "RAW cn31 $&v(ccn31)"
 echo "RAW vdsat_m1_31 $&@m.xra31.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m2_31 $&@m.xrb31.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m3_31 $&@m.xrc31.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
+echo "RAW gds_m1_31 $&@m.xra31.msky130_fd_pr__pfet_g5v0d10v5[gds]"
 echo "RAW br32 $&v(cbr32)"
 echo "RAW cn32 $&v(ccn32)"
 echo "RAW vdsat_m1_32 $&@m.xra32.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m2_32 $&@m.xrb32.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m3_32 $&@m.xrc32.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
+echo "RAW gds_m1_32 $&@m.xra32.msky130_fd_pr__pfet_g5v0d10v5[gds]"
 echo "RAW br33 $&v(cbr33)"
 echo "RAW cn33 $&v(ccn33)"
 echo "RAW vdsat_m1_33 $&@m.xra33.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m2_33 $&@m.xrb33.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m3_33 $&@m.xrc33.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
+echo "RAW gds_m1_33 $&@m.xra33.msky130_fd_pr__pfet_g5v0d10v5[gds]"
 echo "RAW br34 $&v(cbr34)"
 echo "RAW cn34 $&v(ccn34)"
 echo "RAW vdsat_m1_34 $&@m.xra34.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m2_34 $&@m.xrb34.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m3_34 $&@m.xrc34.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
+echo "RAW gds_m1_34 $&@m.xra34.msky130_fd_pr__pfet_g5v0d10v5[gds]"
 echo "RAW br35 $&v(cbr35)"
 echo "RAW cn35 $&v(ccn35)"
 echo "RAW vdsat_m1_35 $&@m.xra35.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m2_35 $&@m.xrb35.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m3_35 $&@m.xrc35.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
+echo "RAW gds_m1_35 $&@m.xra35.msky130_fd_pr__pfet_g5v0d10v5[gds]"
 echo "RAW br36 $&v(cbr36)"
 echo "RAW cn36 $&v(ccn36)"
 echo "RAW vdsat_m1_36 $&@m.xra36.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m2_36 $&@m.xrb36.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m3_36 $&@m.xrc36.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
+echo "RAW gds_m1_36 $&@m.xra36.msky130_fd_pr__pfet_g5v0d10v5[gds]"
 echo "RAW br37 $&v(cbr37)"
 echo "RAW cn37 $&v(ccn37)"
 echo "RAW vdsat_m1_37 $&@m.xra37.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m2_37 $&@m.xrb37.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m3_37 $&@m.xrc37.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
+echo "RAW gds_m1_37 $&@m.xra37.msky130_fd_pr__pfet_g5v0d10v5[gds]"
 echo "RAW br38 $&v(cbr38)"
 echo "RAW cn38 $&v(ccn38)"
 echo "RAW vdsat_m1_38 $&@m.xra38.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m2_38 $&@m.xrb38.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m3_38 $&@m.xrc38.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
+echo "RAW gds_m1_38 $&@m.xra38.msky130_fd_pr__pfet_g5v0d10v5[gds]"
 echo "RAW br39 $&v(cbr39)"
 echo "RAW cn39 $&v(ccn39)"
 echo "RAW vdsat_m1_39 $&@m.xra39.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m2_39 $&@m.xrb39.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m3_39 $&@m.xrc39.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
+echo "RAW gds_m1_39 $&@m.xra39.msky130_fd_pr__pfet_g5v0d10v5[gds]"
 echo "RAW br40 $&v(cbr40)"
 echo "RAW cn40 $&v(ccn40)"
 echo "RAW vdsat_m1_40 $&@m.xra40.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m2_40 $&@m.xrb40.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m3_40 $&@m.xrc40.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
+echo "RAW gds_m1_40 $&@m.xra40.msky130_fd_pr__pfet_g5v0d10v5[gds]"
 echo "RAW br41 $&v(cbr41)"
 echo "RAW cn41 $&v(ccn41)"
 echo "RAW vdsat_m1_41 $&@m.xra41.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m2_41 $&@m.xrb41.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m3_41 $&@m.xrc41.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
+echo "RAW gds_m1_41 $&@m.xra41.msky130_fd_pr__pfet_g5v0d10v5[gds]"
 echo "RAW br42 $&v(cbr42)"
 echo "RAW cn42 $&v(ccn42)"
 echo "RAW vdsat_m1_42 $&@m.xra42.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m2_42 $&@m.xrb42.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m3_42 $&@m.xrc42.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
+echo "RAW gds_m1_42 $&@m.xra42.msky130_fd_pr__pfet_g5v0d10v5[gds]"
 echo "RAW br43 $&v(cbr43)"
 echo "RAW cn43 $&v(ccn43)"
 echo "RAW vdsat_m1_43 $&@m.xra43.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m2_43 $&@m.xrb43.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m3_43 $&@m.xrc43.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
+echo "RAW gds_m1_43 $&@m.xra43.msky130_fd_pr__pfet_g5v0d10v5[gds]"
 echo "RAW br44 $&v(cbr44)"
 echo "RAW cn44 $&v(ccn44)"
 echo "RAW vdsat_m1_44 $&@m.xra44.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m2_44 $&@m.xrb44.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m3_44 $&@m.xrc44.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
+echo "RAW gds_m1_44 $&@m.xra44.msky130_fd_pr__pfet_g5v0d10v5[gds]"
 echo "RAW br45 $&v(cbr45)"
 echo "RAW cn45 $&v(ccn45)"
 echo "RAW vdsat_m1_45 $&@m.xra45.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m2_45 $&@m.xrb45.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m3_45 $&@m.xrc45.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
+echo "RAW gds_m1_45 $&@m.xra45.msky130_fd_pr__pfet_g5v0d10v5[gds]"
 echo "RAW br46 $&v(cbr46)"
 echo "RAW cn46 $&v(ccn46)"
 echo "RAW vdsat_m1_46 $&@m.xra46.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m2_46 $&@m.xrb46.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m3_46 $&@m.xrc46.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
+echo "RAW gds_m1_46 $&@m.xra46.msky130_fd_pr__pfet_g5v0d10v5[gds]"
 echo "RAW br47 $&v(cbr47)"
 echo "RAW cn47 $&v(ccn47)"
 echo "RAW vdsat_m1_47 $&@m.xra47.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m2_47 $&@m.xrb47.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m3_47 $&@m.xrc47.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
+echo "RAW gds_m1_47 $&@m.xra47.msky130_fd_pr__pfet_g5v0d10v5[gds]"
 echo "RAW br48 $&v(cbr48)"
 echo "RAW cn48 $&v(ccn48)"
 echo "RAW vdsat_m1_48 $&@m.xra48.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m2_48 $&@m.xrb48.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m3_48 $&@m.xrc48.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
+echo "RAW gds_m1_48 $&@m.xra48.msky130_fd_pr__pfet_g5v0d10v5[gds]"
 echo "RAW br49 $&v(cbr49)"
 echo "RAW cn49 $&v(ccn49)"
 echo "RAW vdsat_m1_49 $&@m.xra49.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m2_49 $&@m.xrb49.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m3_49 $&@m.xrc49.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
+echo "RAW gds_m1_49 $&@m.xra49.msky130_fd_pr__pfet_g5v0d10v5[gds]"
 echo "RAW br50 $&v(cbr50)"
 echo "RAW cn50 $&v(ccn50)"
 echo "RAW vdsat_m1_50 $&@m.xra50.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m2_50 $&@m.xrb50.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m3_50 $&@m.xrc50.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
+echo "RAW gds_m1_50 $&@m.xra50.msky130_fd_pr__pfet_g5v0d10v5[gds]"
 echo "RAW br51 $&v(cbr51)"
 echo "RAW cn51 $&v(ccn51)"
 echo "RAW vdsat_m1_51 $&@m.xra51.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m2_51 $&@m.xrb51.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m3_51 $&@m.xrc51.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
+echo "RAW gds_m1_51 $&@m.xra51.msky130_fd_pr__pfet_g5v0d10v5[gds]"
 echo "RAW br52 $&v(cbr52)"
 echo "RAW cn52 $&v(ccn52)"
 echo "RAW vdsat_m1_52 $&@m.xra52.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m2_52 $&@m.xrb52.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m3_52 $&@m.xrc52.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
+echo "RAW gds_m1_52 $&@m.xra52.msky130_fd_pr__pfet_g5v0d10v5[gds]"
 echo "RAW br53 $&v(cbr53)"
 echo "RAW cn53 $&v(ccn53)"
 echo "RAW vdsat_m1_53 $&@m.xra53.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m2_53 $&@m.xrb53.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m3_53 $&@m.xrc53.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
+echo "RAW gds_m1_53 $&@m.xra53.msky130_fd_pr__pfet_g5v0d10v5[gds]"
 echo "RAW br54 $&v(cbr54)"
 echo "RAW cn54 $&v(ccn54)"
 echo "RAW vdsat_m1_54 $&@m.xra54.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m2_54 $&@m.xrb54.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m3_54 $&@m.xrc54.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
+echo "RAW gds_m1_54 $&@m.xra54.msky130_fd_pr__pfet_g5v0d10v5[gds]"
 echo "RAW br55 $&v(cbr55)"
 echo "RAW cn55 $&v(ccn55)"
 echo "RAW vdsat_m1_55 $&@m.xra55.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m2_55 $&@m.xrb55.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m3_55 $&@m.xrc55.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
+echo "RAW gds_m1_55 $&@m.xra55.msky130_fd_pr__pfet_g5v0d10v5[gds]"
 echo "RAW br56 $&v(cbr56)"
 echo "RAW cn56 $&v(ccn56)"
 echo "RAW vdsat_m1_56 $&@m.xra56.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m2_56 $&@m.xrb56.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m3_56 $&@m.xrc56.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
+echo "RAW gds_m1_56 $&@m.xra56.msky130_fd_pr__pfet_g5v0d10v5[gds]"
 echo "RAW br57 $&v(cbr57)"
 echo "RAW cn57 $&v(ccn57)"
 echo "RAW vdsat_m1_57 $&@m.xra57.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m2_57 $&@m.xrb57.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m3_57 $&@m.xrc57.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
+echo "RAW gds_m1_57 $&@m.xra57.msky130_fd_pr__pfet_g5v0d10v5[gds]"
 echo "RAW br58 $&v(cbr58)"
 echo "RAW cn58 $&v(ccn58)"
 echo "RAW vdsat_m1_58 $&@m.xra58.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m2_58 $&@m.xrb58.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m3_58 $&@m.xrc58.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
+echo "RAW gds_m1_58 $&@m.xra58.msky130_fd_pr__pfet_g5v0d10v5[gds]"
 echo "RAW br59 $&v(cbr59)"
 echo "RAW cn59 $&v(ccn59)"
 echo "RAW vdsat_m1_59 $&@m.xra59.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m2_59 $&@m.xrb59.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m3_59 $&@m.xrc59.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
+echo "RAW gds_m1_59 $&@m.xra59.msky130_fd_pr__pfet_g5v0d10v5[gds]"
 echo "RAW br60 $&v(cbr60)"
 echo "RAW cn60 $&v(ccn60)"
 echo "RAW vdsat_m1_60 $&@m.xra60.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m2_60 $&@m.xrb60.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m3_60 $&@m.xrc60.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
+echo "RAW gds_m1_60 $&@m.xra60.msky130_fd_pr__pfet_g5v0d10v5[gds]"
 echo "RAW br61 $&v(cbr61)"
 echo "RAW cn61 $&v(ccn61)"
 echo "RAW vdsat_m1_61 $&@m.xra61.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m2_61 $&@m.xrb61.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m3_61 $&@m.xrc61.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
+echo "RAW gds_m1_61 $&@m.xra61.msky130_fd_pr__pfet_g5v0d10v5[gds]"
 echo "RAW br62 $&v(cbr62)"
 echo "RAW cn62 $&v(ccn62)"
 echo "RAW vdsat_m1_62 $&@m.xra62.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m2_62 $&@m.xrb62.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m3_62 $&@m.xrc62.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
+echo "RAW gds_m1_62 $&@m.xra62.msky130_fd_pr__pfet_g5v0d10v5[gds]"
 echo "RAW br63 $&v(cbr63)"
 echo "RAW cn63 $&v(ccn63)"
 echo "RAW vdsat_m1_63 $&@m.xra63.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m2_63 $&@m.xrb63.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m3_63 $&@m.xrc63.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
+echo "RAW gds_m1_63 $&@m.xra63.msky130_fd_pr__pfet_g5v0d10v5[gds]"
 echo "RAW br64 $&v(cbr64)"
 echo "RAW cn64 $&v(ccn64)"
 echo "RAW vdsat_m1_64 $&@m.xra64.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m2_64 $&@m.xrb64.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m3_64 $&@m.xrc64.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
+echo "RAW gds_m1_64 $&@m.xra64.msky130_fd_pr__pfet_g5v0d10v5[gds]"
 echo "RAW br65 $&v(cbr65)"
 echo "RAW cn65 $&v(ccn65)"
 echo "RAW vdsat_m1_65 $&@m.xra65.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m2_65 $&@m.xrb65.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m3_65 $&@m.xrc65.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
+echo "RAW gds_m1_65 $&@m.xra65.msky130_fd_pr__pfet_g5v0d10v5[gds]"
 echo "RAW br66 $&v(cbr66)"
 echo "RAW cn66 $&v(ccn66)"
 echo "RAW vdsat_m1_66 $&@m.xra66.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m2_66 $&@m.xrb66.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 echo "RAW vdsat_m3_66 $&@m.xrc66.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
+echo "RAW gds_m1_66 $&@m.xra66.msky130_fd_pr__pfet_g5v0d10v5[gds]"
 .endc
 .end

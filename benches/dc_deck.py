@@ -76,14 +76,15 @@ def deck():
                   f"XRB{index} ccn{index} cvbc cbr{index} cvdd {MODEL} W={cascode[0]:g} L={cascode[1]:g}",
                   f"XRC{index} cout 0 ccn{index} ccn{index} {MODEL} W={switch[0]:g} L={switch[1]:g}"]
     lines += ["", ".control", "set num_threads=1", "op",
-              'echo "RAW vdd $&v(vsup)"', 'echo "RAW ioutp $&v(ioutp)"',
+              'echo "RAW vdd $&v(vsup)"', 'echo "RAW vbp $&v(cvbp)"', 'echo "RAW ioutp $&v(ioutp)"',
               'echo "RAW isupply $&i(VDD)"', 'echo "RAW iref $&i(VSINK)"',
               'echo "RAW ioutp_dc $&i(VOUTP)"', 'echo "RAW ioutn_dc $&i(VOUTN)"']
     for index in range(count):
         lines += [f'echo "RAW br{index} $&v(cbr{index})"', f'echo "RAW cn{index} $&v(ccn{index})"',
                   f'echo "RAW vdsat_m1_{index} $&@m.xra{index}.m{MODEL}[vdsat]"',
                   f'echo "RAW vdsat_m2_{index} $&@m.xrb{index}.m{MODEL}[vdsat]"',
-                  f'echo "RAW vdsat_m3_{index} $&@m.xrc{index}.m{MODEL}[vdsat]"']
+                  f'echo "RAW vdsat_m3_{index} $&@m.xrc{index}.m{MODEL}[vdsat]"',
+                  f'echo "RAW gds_m1_{index} $&@m.xra{index}.m{MODEL}[gds]"']
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -18,7 +18,7 @@ BRANCHES = 3
 
 
 def output(**changes):
-    values = {"vdd": 3.3, "ioutp": 0.254, "isupply": -1.0476e-3, "iref": 16e-6,
+    values = {"vdd": 3.3, "vbp": 1.75, "ioutp": 0.254, "isupply": -1.0476e-3, "iref": 16e-6,
               "ioutp_dc": 1.0155e-3, "ioutn_dc": 1e-10}
     for index in range(BRANCHES):
         values.update({f"br{index}": 2.38, f"cn{index}": 1.27, f"vdsat_m1_{index}": 0.5,
@@ -34,6 +34,8 @@ def test_figures_against_hand():
     # M1: 3.3 - 2.38 - 0.5
     assert result["margin_v"] == pytest.approx(0.42)
     assert least[1] == "m1"
+    assert result["vsg_v"] == pytest.approx(1.55)
+    assert result["ioutn_ua"] == pytest.approx(1e-4)
 
 
 @pytest.mark.parametrize("first, second", [(0.0999, 0.3), (0.3, 0.0999)])

@@ -168,7 +168,12 @@ class SwitchRegion:
         self.cells = cells
         self.pins = list(pins)
         self.edge = edge
-        widths = [cell.well.width() for cell in cells]
+        # a column spans both of its wells, lined up on the further left edge
+        widths = []
+        for branch in range(len(cells)):
+            members = cells[branch - branch % 2:branch - branch % 2 + 2]
+            widths.append(max(cell.well.right for cell in members) -
+                          min(cell.well.left for cell in members))
         self.lefts = columns(widths)
         self.wires = {}        # net -> list of (layer, box) of its wires
         self.ports = {}        # port -> (metal, box) on the lower edge
@@ -316,6 +321,14 @@ class SwitchRegion:
         self._gates(lanes)
         self._supplies(rights)
         return self
+
+    def lengths(self):
+        """Centre-line length of every branch net from its array pin to its cell, in nm."""
+        total = {}
+        for net, wires in self.wires.items():
+            if net.startswith("BR"):
+                total[net] = sum(max(box.width(), box.height()) - WIDTH for _, box in wires)
+        return total
 
     def _channel_levels(self, top):
         """y of the gate jogs, the IOUTN via2 and the two trunks below a row."""

@@ -527,13 +527,13 @@ def free_y(cell, x0, x1, start, low, high, keep=1000):
     for name in ("met2", "via2"):
         taken += draw.kdb.Region(cell.shapes(draw.layer_index(layout, name)))
     reach = 400 + 140 + 200
-    for step in range(0, max(high - low, 0) // 10 + 1):
-        for y in (start + 10 * step, start - 10 * step):
-            if not low <= y <= high or 0 < abs(y - start) < keep:
-                continue
-            probe = draw.kdb.Region(draw.kdb.Box(x0, y - reach, x1, y + reach))
-            if (probe & taken).is_empty():
-                return y
+    places = sorted(range(low - low % 10, high + 1, 10), key=lambda y: (abs(y - start), y))
+    for y in places:
+        if y < low or 0 < abs(y - start) < keep:
+            continue
+        probe = draw.kdb.Region(draw.kdb.Box(x0, y - reach, x1, y + reach))
+        if (probe & taken).is_empty():
+            return y
     raise ValueError(f"no free met2 level from {x0} to {x1} nm between {low} and {high} nm")
 
 
@@ -569,6 +569,13 @@ def main():
             cell = array.cell
         elif name == "dac10":
             cell, region, report = dac10()
+            lengths = sorted(region.lengths().values())
+            outer = region.ring.outer
+            print(f"dac10: switch region {outer.width() / 1000:.3f} x {outer.height() / 1000:.3f} um "
+                  f"in its ring, {len(region.x)} columns, "
+                  f"{1 + max(t for t in region.tracks if t is not None)} fan-out tracks")
+            print(f"dac10: branch nets {sum(lengths) / 1000:.1f} um in all, "
+                  f"{lengths[0] / 1000:.1f} to {lengths[-1] / 1000:.1f} um each")
             options = draw.kdb.SaveLayoutOptions()
             options.select_cell(cell.cell_index())
             options.no_empty_cells = True

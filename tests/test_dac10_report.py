@@ -1,0 +1,169 @@
+# ----------------------------------------------------------------------
+# test_dac10_report.py
+# signoff values, balances and binary drains of the dac10 report
+# ----------------------------------------------------------------------
+
+import os
+import sys
+
+import pytest
+
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import dac10_report as report  # noqa: E402
+from bias_report import ReportError  # noqa: E402
+
+CORNERS = ("tt", "ss", "ff", "sf", "fs")
+
+
+def values_file(tmp_path, lines=None, drop=None):
+    rows = ["row,where,value,unit,netlist"]
+    for corner in CORNERS:
+        if corner == drop:
+            continue
+        rows += [f"full_scale,{corner} temp=-40 vdd=3.0,1.01,mA,layout",
+                 f"full_scale,{corner} temp=125 vdd=3.6,1.02,mA,layout",
+                 f"supply_current,{corner} vdd=3.3,1.05,mA,layout",
+                 f"dc_margin,{corner} temp=-40 vdd=3.0,0.3,V,layout",
+                 f"dc_margin,{corner} temp=125 vdd=3.6,0.2,V,layout"]
+    rows += lines or []
+    path = tmp_path / "values.csv"
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+# ---- signoff values --------------------------------------------------
+
+def test_values_by_corner_and_point(tmp_path):
+    rows = report.read_values(values_file(tmp_path))
+    assert rows["full_scale"][("tt", -40.0, 3.0)] == 1.01
+    assert rows["supply_current"][("ss", None, 3.3)] == 1.05
+
+
+def test_other_rows_are_left_alone(tmp_path):
+    path = values_file(tmp_path, ["array_area,the bounding box of dac10_array,40450,um2,layout"])
+    assert "array_area" not in report.read_values(path)
+
+
+def test_corner_table_takes_range_and_least_margin(tmp_path):
+    lines = report.corner_table(report.read_values(values_file(tmp_path)))
+    assert [line["corner"] for line in lines] == list(CORNERS)
+    assert (lines[0]["ifs_low"], lines[0]["ifs_high"]) == (1.01, 1.02)
+    assert lines[0]["margin"] == 0.2
+
+
+@pytest.mark.parametrize("first, second", [(0.3, 0.25), (0.25, 0.3)])
+def test_least_margin_in_either_order(tmp_path, first, second):
+    path = tmp_path / "values.csv"
+    rows = ["row,where,value,unit,netlist"]
+    for corner in CORNERS:
+        rows += [f"full_scale,{corner} temp=27 vdd=3.3,1.0,mA,layout",
+                 f"supply_current,{corner},1.05,mA,layout",
+                 f"dc_margin,{corner} temp=-40 vdd=3.0,{first},V,layout",
+                 f"dc_margin,{corner} temp=125 vdd=3.0,{second},V,layout"]
+    path.write_text("\n".join(rows) + "\n")
+    lines = report.corner_table(report.read_values(path))
+    assert lines[0]["margin"] == 0.25
+
+
+def test_missing_values_fail(tmp_path):
+    with pytest.raises(ReportError, match="cannot read"):
+        report.read_values(tmp_path / "none.csv")
+
+
+def test_missing_corner_fails(tmp_path):
+    with pytest.raises(ReportError, match="no full_scale value at fs"):
+        report.read_values(values_file(tmp_path, drop="fs"))
+
+
+@pytest.mark.parametrize("line, message", [
+    ("full_scale,tt temp=-40 vdd=3.0,1.0,mA,layout", "second value"),
+    ("full_scale,tt temp=-40 volts=3,1.0,mA,layout", "is not"),
+    ("full_scale,tt,abc,mA,layout", "not a number"),
+])
+def test_garbled_values_fail(tmp_path, line, message):
+    with pytest.raises(ReportError, match=message):
+        report.read_values(values_file(tmp_path, [line]))
+
+
+def test_values_without_columns_fail(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("a,b\n1,2\n")
+    with pytest.raises(ReportError, match="columns"):
+        report.read_values(path)
+
+
+# ---- balances --------------------------------------------------------
+
+def point(idd_ma, ifs_ma=1.0, ioutn_ua=0.0):
+    return {"idd_ma": idd_ma, "ifs_ma": ifs_ma, "ioutn_ua": ioutn_ua}
+
+
+def test_supply_balance_at_hand():
+    expected, residue = report.balance(point(1.0322), 16.2)
+    assert expected == pytest.approx(1032.2)
+    assert residue == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("shift", [0.81, -0.81])
+def test_supply_balance_just_past_its_limit_fails(shift):
+    with pytest.raises(ReportError, match="misses"):
+        report.balance(point(1.0322 + shift * 1e-3), 16.2)
+
+
+def test_missing_reference_current_shows():
+    with pytest.raises(ReportError):
+        report.balance(point(1.0162), 16.2)
+
+
+def test_sum_against_weight():
+    assert report.against_weight(1.004, 1.0) == pytest.approx(0.004)
+
+
+@pytest.mark.parametrize("ifs", [1.0 + 0.5 * 16 / 1023 + 1e-4, 1.0 - 0.5 * 16 / 1023 - 1e-4])
+def test_sum_just_past_half_a_branch_fails(ifs):
+    with pytest.raises(ReportError, match="half a thermometer branch"):
+        report.against_weight(ifs, 1.0)
+
+
+def test_branch_counted_twice_fails():
+    with pytest.raises(ReportError):
+        report.against_weight(1.0 + 16 / 1023, 1.0)
+
+
+def test_empty_weight_sum_fails():
+    with pytest.raises(ReportError, match="summed"):
+        report.against_weight(1.0, 0.0)
+
+
+# ---- binary drains ---------------------------------------------------
+
+def raw(bit_drains, gds=1e-8):
+    values = {"ioutp_dc": 1.023e-3}
+    values.update({f"br{index}": 2.40 for index in range(63)})
+    for bit, drain in enumerate(bit_drains):
+        values[f"br{63 + bit}"] = drain
+        values[f"gds_m1_{63 + bit}"] = gds
+    return values
+
+
+def test_higher_branch_net_lowers_the_bit():
+    mean, spread, bits = report.binary_drains(raw([2.44, 2.36, 2.40, 2.40]))
+    assert mean == pytest.approx(2.40)
+    # 1 unit, 10 nS, +40 mV against 1 uA
+    assert bits[0]["error_lsb"] == pytest.approx(-4e-4)
+    assert bits[1]["error_lsb"] == pytest.approx(2 * 4e-4)
+    assert bits[2]["error_lsb"] == pytest.approx(0.0)
+
+
+def test_bit_error_scales_with_units():
+    _, _, bits = report.binary_drains(raw([2.41] * 4))
+    assert bits[3]["error_lsb"] == pytest.approx(8 * bits[0]["error_lsb"])
+
+
+def test_no_output_current_fails():
+    values = raw([2.4] * 4)
+    values["ioutp_dc"] = 0.0
+    with pytest.raises(ReportError, match="no current"):
+        report.binary_drains(values)
