@@ -7,6 +7,8 @@
 import argparse
 import csv
 import re
+import shlex
+import subprocess
 import sys
 from pathlib import Path
 
@@ -33,11 +35,15 @@ COMMAND   = "make dac10-report"
 CORNERS   = ("tt", "ss", "ff", "sf", "fs")
 NOMINAL   = "tt"
 IREF_UA   = 16.0
+WEIGHT_VSD = 1.0
 UNITS     = 1023
 THERMO    = 63
 BITS      = (1, 2, 4, 8)
 CELLS     = ("dac10", "dac10_array", "dac10_bias", "sw_cell", "sw_bit0", "sw_bit1", "sw_bit2",
              "sw_bit3")
+
+# a millivolt of VSG moves an M1 unit by about 0.3 %
+GM_PER_I  = 3.0
 
 # a thermometer branch is 16 / 1023 of full scale, so the sum of the
 # weight bench must meet ifs within half of that, and the supply balance
@@ -101,6 +107,47 @@ def corner_table(rows):
     return lines
 
 
+def parse_points(text, bench):
+    """Lines 'BENCH CORNER [temp=T] [vdd=V]: name=number, ...' as {(corner, temp, vdd): figures}."""
+    points = {}
+    for count, raw in enumerate(text.splitlines(), 1):
+        line = raw.strip()
+        if not line.startswith(f"{bench} "):
+            continue
+        head, _, tail = line.partition(": ")
+        match = POINT.fullmatch(head[len(bench) + 1:])
+        if not match or not tail:
+            fail(f"signoff output line {count}: '{line}' is not '{bench} CORNER: name=number, ...'")
+        at = dict(item.split("=") for item in match.group(2).split())
+        key = (match.group(1),) + tuple(None if name not in at else number(at[name], f"line {count}")
+                                        for name in ("temp", "vdd"))
+        if key in points:
+            fail(f"signoff output line {count}: a second line for {key}")
+        figures = {}
+        for item in tail.split(", "):
+            name, equal, value = item.partition("=")
+            if not equal or not name.isidentifier():
+                fail(f"signoff output line {count}: '{item}' is not name=number")
+            figures[name] = number(value, f"line {count}, {name}")
+        points[key] = figures
+    if not points:
+        fail(f"signoff printed no {bench} figures")
+    return points
+
+
+def simulate(signoff, bench, folder):
+    command = shlex.split(signoff) + ["sim", bias_report.CONFIG, bench, "--corner", NOMINAL,
+                                      "--out", str(folder.relative_to(ROOT))]
+    try:
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    except FileNotFoundError:
+        fail(f"{command[0]} is not on the PATH")
+    if result.returncode != 0:
+        tail = (result.stdout + result.stderr).strip().splitlines()[-3:]
+        fail(f"signoff sim {bench} failed with exit status {result.returncode}: {' / '.join(tail)}")
+    return parse_points(result.stdout, bench)
+
+
 # ----------------------------------------------------------------------
 # hand checks
 # ----------------------------------------------------------------------
@@ -124,6 +171,14 @@ def against_weight(ifs_ma, array_ma):
         fail(f"ifs {ifs_ma:.4f} mA is {gap * 100:+.2f} % off the weight bench's "
              f"{array_ma:.4f} mA, more than half a thermometer branch")
     return gap
+
+
+def expected_gap(vsg_dc, vsg_weight, vsd_dc, vsd_weight, conductance):
+    """Relative current change of a unit from its VSG and source-drain voltage, by hand.
+
+    `conductance` is the unit's output conductance over its current, per volt.
+    """
+    return GM_PER_I * (vsg_dc - vsg_weight) + conductance * (vsd_dc - vsd_weight)
 
 
 def binary_drains(values):
@@ -201,10 +256,9 @@ def picture():
             props.dither_pattern = 0 if key == (64, 20) else 1
         view.set_layer_properties(layers, props)
         layers.next()
-    view.zoom_fit()
-    box = view.box()
+    box = view.cellview(0).cell.dbbox().enlarged(2.0, 2.0)
     height = round(WIDTH_PX * box.height() / box.width())
-    view.save_image(str(PICTURE), WIDTH_PX, height)
+    view.save_image_with_options(str(PICTURE), WIDTH_PX, height, 0, 0, 0, box, False)
 
 
 # ----------------------------------------------------------------------
@@ -334,9 +388,11 @@ def write_report(context):
         f"{check['array']:.4f} mA of branch current at a reference VSG of "
         f"{check['weight_vsg']:.4f} V, against a VSG of {check['dc_vsg']:.4f} V of VBP in the dc "
         f"run. Full scale is {check['gap'] * 100:+.2f} % off that sum, where a thermometer branch "
-        f"counted twice or left out would move it by 1.56 %. The branch nets of the dc run sit "
-        f"{check['vsd']:.3f} V below VDD on average, so M1 sees a different source-drain voltage "
-        "than in the weight bench, which accounts for the rest.")
+        "counted twice or left out would move it by 1.56 %. By hand, 0.3 % a millivolt of VSG "
+        f"and an output conductance of {check['conductance'] * 100:.2f} % a volt of M1 (from "
+        f"the replica of branch 0) over the {check['vsd'] - WEIGHT_VSD:+.3f} V by which the "
+        f"branch nets of the dc run ({check['vsd']:.3f} V below VDD) differ from the weight "
+        f"bench's give {check['hand'] * 100:+.2f} %.")
     REPORT.write_text("\n".join(out).rstrip() + "\n")
 
 
@@ -347,17 +403,17 @@ def write_report(context):
 def measure(signoff):
     values = read_values(SIGNOFF / "spec" / "values.csv")
     folder = RUNS / "dc"
-    points = bias_report.run_sim(signoff, "dc", [NOMINAL], folder)
-    own = points.get((NOMINAL, None, None))
+    points = simulate(signoff, "dc", folder)
+    own = points.get((NOMINAL, None, 3.3))
     if own is None:
         fail(f"signoff printed no dc figures at the own point of {NOMINAL}")
     text = own_log(folder)
     raw = dc.read(text)
-    raw_needed = [f"gds_m1_{index}" for index in range(THERMO, THERMO + len(BITS))]
+    raw_needed = [f"gds_m1_{index}" for index in [0] + list(range(THERMO, THERMO + len(BITS)))]
     raw.update(headroom.read(text, raw_needed))
 
-    bias = bias_report.run_sim(signoff, "headroom", [NOMINAL], RUNS / "headroom")
-    weight = bias_report.run_sim(signoff, "weight", [NOMINAL], RUNS / "weight")
+    bias = simulate(signoff, "headroom", RUNS / "headroom")
+    weight = simulate(signoff, "weight", RUNS / "weight")
     weight = weight.get((NOMINAL, None, None))
     if weight is None or not {"array_current_ma", "reference_vsg_v"} <= set(weight):
         fail(f"the weight bench printed no array current and reference VSG at {NOMINAL}")
@@ -366,10 +422,15 @@ def measure(signoff):
     expected, residue = balance(own, bias_ua)
     gap = against_weight(own["ifs_ma"], weight["array_current_ma"])
     branches = [raw[f"br{index}"] for index in range(THERMO)]
+    vsd = raw["vdd"] - sum(branches) / len(branches)
+    conductance = raw["gds_m1_0"] / (raw["ioutp_dc"] / UNITS)
+    hand = expected_gap(own["vsg_v"], weight["reference_vsg_v"], vsd, WEIGHT_VSD, conductance)
+    if abs(gap - hand) > SUM_LIMIT:
+        fail(f"ifs is {gap * 100:+.2f} % off the weight bench, against {hand * 100:+.2f} % by hand")
     check = {"idd": own["idd_ma"], "ifs": own["ifs_ma"], "ioutn": own["ioutn_ua"], "bias": bias_ua,
              "expected": expected, "residue": residue, "array": weight["array_current_ma"],
              "weight_vsg": weight["reference_vsg_v"], "dc_vsg": own["vsg_v"], "gap": gap,
-             "vsd": raw["vdd"] - sum(branches) / len(branches)}
+             "vsd": vsd, "conductance": conductance, "hand": hand}
     picture()
     return {"areas": areas(), "plan": floorplan(), "corners": corner_table(values),
             "drains": binary_drains(raw), "check": check,

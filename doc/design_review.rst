@@ -15,8 +15,8 @@ made before design work started. A second reading of the plan added
 the case of the off-switch gates (DR-9), which a simulation of one branch
 confirmed. DR-10 to DR-12 come from a later review of the plan as revised
 after the first step, and all three concern the CI time budget. DR-13 to
-DR-16 come from the review after the array landed, and AL-1 from a
-remark of the same review. Each finding is listed with its failing case, severity, fix and
+DR-16 come from the review after the array landed, AL-1 from a
+remark of the same review, and TP-1 from drawing the ``dac10`` top. Each finding is listed with its failing case, severity, fix and
 the test or run that covers it. Where the covering part is not built yet,
 the plan step that builds it is named, and the part stands in
 ``signoff/pending``.
@@ -189,9 +189,10 @@ the plan step that builds it is named, and the part stands in
        them at 0.1 V or more.
      - The ``headroom`` bench and its ``branch_margin`` row at every
        corner, 3.0 and 3.6 V and -40 and 125 C, the replica check of the
-       bias report against in-circuit margins on the schematic, and the
-       ``vbc_stack`` fault. The margins of the ``dc`` bench follow with
-       the top in step 6 (pending).
+       bias report against in-circuit margins on the schematic, the
+       ``vbc_stack`` fault, and the ``dc_margin`` row of the ``dc`` bench
+       over all 67 branches of the rc-extracted ``dac10`` at its 45
+       points (smallest 0.155 V at ss, ``doc/dac10.rst`` section 4).
    * - DR-15
      - A glitch stimulus of 63 codes holds at most 31 major carries.
      - minor
@@ -207,7 +208,9 @@ the plan step that builds it is named, and the part stands in
        the kit's coefficients) over a VDD well, and the switch pair of
        ``sw_cell`` is 2 um wide.
      - ``sw_cell`` in DRC and LVS, the ``headroom`` bench with the 2 um
-       pair, and the bias report. The psrr path table follows in step 8
+       pair, and the bias report. ``dac10`` keeps ``dac10_bias`` as it
+       landed (1.989 Mohm over a well on VDD), and LVS of ``dac10``
+       matches the resistor. The psrr path table follows in step 8
        (pending).
    * - AL-1
      - In the review after the array landed, two swapped thermometer pins
@@ -218,7 +221,24 @@ the plan step that builds it is named, and the part stands in
        every branch from the units whose drains reach its pin, so a
        swap of two pins disagrees with the placement report and names
        the branch.
-     - ``test_swapped_thermometer_pins_named``
+     - ``test_swapped_thermometer_pins_named``. ``dac10`` is a flat copy
+       without the array's labels, so the swap is judged there by the
+       array's own LVS and the gradient command only.
+   * - TP-1
+     - Found while drawing ``dac10``: a branch wire or a pair of gate
+       wires of the switch region that lands on another thermometer
+       cell is the same circuit with two branches renamed, so netgen
+       matches it. Labels BR0 to BR66 on the cells' branch pads in the
+       top cell did not help: with the labels of branches 10 and 12
+       exchanged, ``lvs:dac10`` still passed.
+     - major
+     - The region routes each net to its own cell by construction, and
+       a unit test follows every branch and gate wire to the cell it
+       reaches. Gate ports that are labelled the wrong way round within
+       one cell change the circuit, and the ``gate_labels`` fault shows
+       that LVS catches them.
+     - ``test_every_net_reaches_its_own_cell`` and the ``gate_labels``
+       fault (``lvs:dac10``).
 
 2. Off-gate run
 ===============

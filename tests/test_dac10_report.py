@@ -167,3 +167,39 @@ def test_no_output_current_fails():
     values["ioutp_dc"] = 0.0
     with pytest.raises(ReportError, match="no current"):
         report.binary_drains(values)
+
+
+# ---- signoff output --------------------------------------------------
+
+OUTPUT = """\
+dc tt temp=-40 vdd=3.0: ifs_ma=1.0132, idd_ma=1.0454
+dc tt vdd=3.3: ifs_ma=1.0174, idd_ma=1.0496
+weight tt: array_current_ma=1.0136, worst_branch=30
+row full_scale, met: 1.01325 mA (at least 0.9207, at most 1.1253) at tt temp=-40 vdd=3.0
+"""
+
+
+def test_points_with_and_without_crossing():
+    points = report.parse_points(OUTPUT, "dc")
+    assert points[("tt", -40.0, 3.0)]["ifs_ma"] == 1.0132
+    assert points[("tt", None, 3.3)]["idd_ma"] == 1.0496
+    assert report.parse_points(OUTPUT, "weight")[("tt", None, None)]["worst_branch"] == 30
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no dc"),
+    ("dc tt: ifs_ma=abc\n", "not a number"),
+    ("dc tt: ifs_ma=inf\n", "not finite"),
+    ("dc tt: ifs_ma\n", "name=number"),
+    ("dc tt ifs_ma=1\n", "is not"),
+    ("dc tt: ifs_ma=1\ndc tt: ifs_ma=2\n", "second line"),
+])
+def test_garbled_output_fails(text, message):
+    with pytest.raises(ReportError, match=message):
+        report.parse_points(text, "dc")
+
+
+def test_expected_gap_by_hand():
+    # 1 mV more VSG at 0.3 % a mV, 0.1 V less VSD at 2 % a volt
+    assert report.expected_gap(1.566, 1.565, 0.9, 1.0, 0.02) == pytest.approx(0.003 - 0.002)
+    assert report.expected_gap(1.565, 1.566, 1.0, 0.9, 0.02) == pytest.approx(-0.003 + 0.002)

@@ -363,6 +363,23 @@ def test_branch_wires_one_width(dac):
     assert widths == {branch: {WIDTH} for branch in range(BRANCHES)}
 
 
+def test_every_net_reaches_its_own_cell(dac):
+    # netgen cannot tell two thermometer branches apart, so a branch or gate
+    # wire landing on the wrong cell is only caught here
+    _, region = dac
+    wrong = []
+    for net, pin in [("BR", "BR"), ("SWP", "SWP"), ("SWN", "SWN")]:
+        for branch in range(BRANCHES):
+            wires = kdb.Region()
+            for _, box in region.wires[f"{net}{branch}"]:
+                wires.insert(box)
+            reached = [other for other in range(BRANCHES)
+                       if not (wires & kdb.Region(region.boxes[other][pin][1])).is_empty()]
+            if reached != [branch]:
+                wrong.append((f"{net}{branch}", reached))
+    assert wrong == []
+
+
 def test_cells_placed_in_columns(dac):
     cell, region = dac
     assert len(region.cells) == BRANCHES
