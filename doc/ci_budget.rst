@@ -593,3 +593,168 @@ as a full run with the model load and an rc operating point. The factor
 of 1.2, the operating point and the transient slowdown remain estimates.
 They are measured on ``dac10`` as the top and its benches are built, and
 the whole run is timed again in step 7.
+
+
+9. Top step
+===========
+
+The top step added ``dac10`` to DRC, LVS and rc extraction, moved the
+rows ``full_scale``, ``supply_current`` and ``dc_margin`` from the
+schematic to the rc extraction of ``dac10``, and added the
+``gate_labels`` fault. The stages were timed on a clean clone of commit
+7f306ab, on a machine of 8 cores with every command pinned to cores 0
+and 1 (``taskset -c 0,1``) and run one at a time, and ``.ci/run`` was
+timed on a second clean clone of the same commit pinned to cores 2 and 3
+with an empty HOME. The times are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 35 10
+
+   * - Stage
+     - Command
+     - Time (s)
+   * - Python set-up
+     - ``make build/venv/.done``
+     - 5.1
+   * - Layout build, nine cells with ``dac10``
+     - ``make gds``
+     - 4.5
+   * - DRC of nine cells
+     - ``signoff run signoff/dac10.toml --only drc``
+     - 14.9
+   * - LVS of nine cells
+     - ``signoff run signoff/dac10.toml --only lvs``
+     - 11.6
+   * - Extraction of nine cells, rc on ``dac10``, ``dac10_array`` and
+       ``dac10_bias``
+     - ``signoff run signoff/dac10.toml --only pex``
+     - 38.8
+   * - Extraction of ``dac10`` alone
+     - ``signoff extract signoff/dac10.toml dac10``
+     - 38.5
+   * - ``dc``, 45 points and the 5 own points, with LVS and extraction
+     - ``signoff sim signoff/dac10.toml dc``
+     - 486
+   * - One ``dc`` run on the rc ``dac10`` (operating point)
+     - run folder file times
+     - 14 to 23
+   * - 160 ns transient of the ``dac10`` schematic, fixed 100 ps step
+     - ``python benches/dac10_timing.py``
+     - 39.4
+   * - The same on the rc ``dac10``
+     - ``python benches/dac10_timing.py``
+     - 389.4
+   * - The same on the rc ``dac10``, 1 ns step ceiling
+     - ``python benches/dac10_timing.py``
+     - 118.7
+   * - Unit tests (744 passed, 1 expected failure)
+     - ``make unit`` inside ``.ci/run``
+     - 43
+   * - ``.ci/run`` on the clean clone, empty HOME
+     - ``bash .ci/run``
+     - 912
+
+``.ci/run`` returned exit status 0 and ended with ``SIGNOFF OPEN dac10
+(not signed off): 5 passed; open: spec; not applicable: lef, rebuilt,
+goals``, with 13 of 19 rows met and 7 of 7 faults caught. Inside its
+whole run signoff reported 26 s for DRC, 33 s for LVS, 59 s for
+extraction, 678 s for the specification rows and 180 s for the faults.
+The 50 ``dc`` runs took 893 CPU seconds, 17.9 s a run, against the
+32.9 s that section 8 estimated.
+
+The rc netlist of ``dac10`` holds 113,523 resistors, 100,938 of them on
+VDD: 57,562 from the array's grid and sources, 40,229 from the sources,
+taps and decoupling capacitors of ``dac10_bias``, and the rest from the
+switch region. The transient deck of ``benches/dac10_timing.py`` drives
+16 codes at 100 MS/s, four more thermometer branches and one more LSB a
+code, with IREF sunk as in the other benches. On the rc netlist ngspice
+spent 303 s of analysis on 1,730 time points (175 ms a point against
+8.1 ms on the schematic), 246 s of it in matrix factorisation, so a
+fixed-step transient of the rc top is 9.9 times its schematic. With the
+same deck and a step ceiling of 1 ns, ngspice still lands on every
+corner of the gate waveforms and took 352 points and 118.7 s, and the
+output currents at 160 ns agree with the fixed-step run within 0.01 %
+(969.64 uA against 969.69 uA on IOUTP).
+
+
+10. Projection with the measured dac10
+======================================
+
+The projection now starts from the measured ``.ci/run`` of section 9,
+which holds the set-up, the unit tests, the layout builds, DRC, LVS and
+extraction of every cell with ``dac10``, every bench built so far and
+the seven faults. The benches of steps 7 and 8 are added to it from the
+``dac10`` figures of section 9, in CPU minutes divided by 2 for two runs
+at a time. A 67-point sweep of the rc ``dac10`` is counted at 1.5 times
+the mean ``dc`` run, because the array's sweep of section 5 took 1.1
+times its operating point at a tighter tolerance. The lines are listed
+in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 46 12 10 10
+
+   * - Stage
+     - Work counted
+     - Basis
+     - CPU (min)
+     - 2 cores (min)
+   * - ``.ci/run`` today
+     - section 9
+     - measured
+     -
+     - 15.2
+   * - ``linearity``
+     - 35 sweeps of 67 points at 26.9 s
+     - scaled
+     - 15.7
+     - 7.8
+   * - ``carry``
+     - 5 runs of 193 sweep points at 0.25 s a point and 10 s of load
+     - scaled
+     - 4.9
+     - 2.4
+   * - ``psrr``
+     - 5 corners, one operating point and one AC point at 25 s
+     - two runs on 4 cores
+     - 2.1
+     - 1.0
+   * - ``fft`` (stretch, tt), fixed 100 ps step
+     - 650 ns, 303 s of analysis per 160 ns and 86 s of load
+     - measured, scaled
+     - 22.0
+     - 11.0
+   * - ``glitch`` (stretch, tt), fixed 100 ps step
+     - 1,260 ns, as above
+     - measured, scaled
+     - 41.2
+     - 20.6
+   * - W-cut fault
+     - extraction of every cell (77 CPU s) and ``dnl_nominal`` at 5
+       corners (5 x 26.9 s)
+     - scaled
+     - 3.5
+     - 1.8
+   * - Total with fixed-step transients
+     -
+     -
+     -
+     - 59.8
+
+The total passes 50 minutes, so the levers of the plan, section 9, are
+taken in their order. The first, running signoff's jobs on both cores,
+is already counted. The second, transient decks with fewer but exact
+breakpoints, is measured in section 9: with the corners of the gate
+waveforms as breakpoints and a 1 ns step ceiling, the rc transient took
+69.3 s of analysis per 160 ns and 49 s of load. The ``fft`` line then
+counts 5.5 CPU minutes (2.8 on 2 cores) and the ``glitch`` line 9.9 (5.0),
+and the total falls to 36.0 minutes. That is under 50, so the third and
+fourth levers are not taken. The ``fft`` and ``glitch`` decks of step 8
+are therefore written with breakpoints at the corners of their gate
+waveforms and a 1 ns step ceiling instead of a fixed 100 ps step, and
+each is checked once against a fixed-step run of the same deck when it
+is built. No row, corner, sample count or fault changes.
+
+The ``linearity``, ``carry`` and ``psrr`` lines remain estimates until
+their benches exist, and the whole run is measured again when they do.

@@ -177,8 +177,11 @@ the plan step that builds it is named, and the part stands in
      - The projection counts the measured slowdown, and a transient of
        the rc top is timed when the top exists.
      - The ``startup`` transient of the rc bias is timed in the CI time
-       budget, bias step. The transient of the rc top follows with the
-       ``dac10`` top in step 6 (pending).
+       budget, bias step, and a 160 ns transient of the rc ``dac10`` in
+       its top step: 9.9 times the schematic at a fixed 100 ps step and
+       3.0 times with the waveform corners as breakpoints and a 1 ns
+       ceiling, the second lever of the plan, which the projection
+       takes for the ``fft`` and ``glitch`` decks.
    * - DR-14
      - ``@m...[vdsat]`` needs the schematic's device names, and at sf,
        125 C and 3.0 V with X = 1.8 V, M1 sits 0.106 V below VDSAT while
