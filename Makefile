@@ -56,7 +56,7 @@ branch-report: | $(VENV)/.done
 	$(PYTHON) benches/branch_report.py
 
 # reads the values of the last signoff run, so run that first
-dac10-report: $(GDS) | $(VENV)/.done
+dac10-report: $(GDS) | $(VENV)/.plot
 	$(PYTHON) benches/dac10_report.py --signoff "$(SIGNOFF)"
 
 ci-budget: | $(VENV)/.done
@@ -68,6 +68,11 @@ $(VENV)/.done:
 	$(BASE_PYTHON) -m venv --system-site-packages $(VENV)
 	$(PYTHON) -c "import klayout.db, numpy"
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest
+	touch $@
+
+# matplotlib only for the report pictures, so CI does without it
+$(VENV)/.plot: | $(VENV)/.done
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	touch $@
 
 clean:

@@ -5,11 +5,15 @@
 # ----------------------------------------------------------------------
 
 import argparse
+import cmath
 import csv
+import math
+import os
 import re
 import shlex
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -55,7 +59,22 @@ BALANCE_LIMIT = 0.8
 WIDTH_PX  = 1100
 COLOURS   = {(64, 20): 0xb0b0b0, (65, 20): 0x2ca02c, (66, 20): 0xd62728, (68, 20): 0x1f77b4,
              (69, 20): 0xe377c2, (70, 20): 0x17becf, (71, 20): 0xff7f0e}
-ROWS      = ("full_scale", "supply_current", "dc_margin")
+ROWS      = ("full_scale", "supply_current", "dc_margin", "psrr")
+SWEEP_PNG = ROOT / "doc" / "dac10_psrr.png"
+PSRR_MIN  = 46.0
+OFFGATE   = ROOT / "benches" / "offgate_ripple.sp"
+# the one-branch probe of the off-gate path must meet the core's within
+# these ratios once scaled by the branch count
+OFFGATE_RATIO = (0.67, 1.5)
+
+# paths of plan section 3.6 that a rerun can take out, with their budget
+# in % of full scale a volt
+PATHS = (("gate", "off switch gates held at VDD by the drivers", 0.11),
+         ("bias", "VBP and VBC ripple against VDD, both taken ideal", None),
+         ("vbp", "VBP ripple against VDD", 0.03),
+         ("vbc", "VBC ripple against VDD, through the branch nets", None),
+         ("sink", "IREF sink, 62.5 Mohm and 50 fF", 0.02),
+         ("brcap", "branch-net wire capacitance to VSS", 0.04))
 POINT     = re.compile(r"(\w+)((?: (?:temp|vdd)=\S+)*)")
 
 
@@ -210,6 +229,167 @@ def own_log(folder):
         return path.read_text()
     except OSError as error:
         fail(f"cannot read the dc log of {NOMINAL}: {error}")
+
+
+# ----------------------------------------------------------------------
+# supply rejection paths
+# ----------------------------------------------------------------------
+
+def replace_once(text, old, new, what):
+    if text.count(old) != 1:
+        fail(f"the psrr deck has {text.count(old)} places for {what}, not one")
+    return text.replace(old, new)
+
+
+def variant(name, deck, cells, op):
+    """Deck and netlist of the psrr run with one path taken out."""
+    if name == "gate":
+        # the high gates move to a quiet source at the same level
+        line = re.search(r"^XDUT .*?(?=^VSINK)", deck, re.M | re.S)
+        if not line:
+            fail("the psrr deck has no XDUT line")
+        quiet = line.group(0).replace(" vsup", " vhigh").replace("XDUT vhigh", "XDUT vsup", 1)
+        deck = deck.replace(line.group(0), "VHIGH    vhigh  0      DC {vdd}\n" + quiet)
+    elif name in ("bias", "vbp", "vbc"):
+        forced = []
+        if name in ("bias", "vbp"):
+            forced.append(f"VFVBP    vsup   xdut.vbp DC {op['vdd'] - op['vbp']:.6f}")
+        if name in ("bias", "vbc"):
+            forced.append(f"VFVBC    vsup   xdut.vbc DC {op['vdd'] - op['vbc']:.6f}")
+        deck = replace_once(deck, "VSINK ", "\n".join(forced) + "\nVSINK ", "the forced biases")
+    elif name == "sink":
+        deck = replace_once(deck, "RSINK    sink   0      62.5Meg\n", "", "the sink resistor")
+        deck = replace_once(deck, "CSINK    sink   0      50f\n", "", "the sink capacitor")
+    elif name == "brcap":
+        kept = [line for line in cells.splitlines()
+                if not re.match(r"C\S* (VSS br\d+__\S+|br\d+__\S+ VSS) ", line)]
+        if len(kept) == len(cells.splitlines()):
+            fail("the extracted dac10 has no branch-net capacitance to VSS")
+        cells = "\n".join(kept) + "\n"
+    else:
+        fail(f"no psrr variant {name}")
+    return deck, cells
+
+
+PROBE = ('echo "RAW vdd $&v(vsup)"\necho "RAW vbp $&v(xdut.vbp)"\necho "RAW vbc $&v(xdut.vbc)"\n'
+         'echo "RAW ifs $&i(VOUTP)"')
+
+
+def ngspice(folder, deck, cells):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(deck.replace(".include cells.spice", ".include cells.spice", 1))
+    (folder / "cells.spice").write_text(cells)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                            env=dict(os.environ, OMP_NUM_THREADS="1"))
+    (folder / "run.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        fail(f"ngspice failed in {folder.relative_to(ROOT)}")
+    return result.stdout
+
+
+def phasor(values):
+    return complex(values["ripple_re"], values["ripple_im"])
+
+
+def paths(folder):
+    """Ripple of IOUTP with each path taken out, and each path as the difference."""
+    deck = (folder / "run.sp").read_text()
+    cells = (folder / "cells.spice").read_text()
+    deck = replace_once(deck, 'echo "RAW ifs $&i(VOUTP)"', PROBE, "the operating point probes")
+    needed = ("vdd", "vbp", "vbc", "ifs", "ripple_re", "ripple_im")
+    full = headroom.read(ngspice(RUNS / "paths" / "full", deck, cells), needed)
+
+    def one(name):
+        text, netlist = variant(name, deck, cells, full)
+        return name, headroom.read(ngspice(RUNS / "paths" / name, text, netlist), needed)
+    with ThreadPoolExecutor(max(1, len(os.sched_getaffinity(0)))) as pool:
+        rest = dict(pool.map(one, [name for name, _, _ in PATHS]))
+    scale = 100 / abs(full["ifs"])
+    whole = phasor(full)
+    table = []
+    for name, what, budget in PATHS:
+        path = whole - phasor(rest[name])
+        # share along the whole ripple: negative where a path cancels
+        along = abs(path) * math.cos(cmath.phase(path) - cmath.phase(whole))
+        table.append({"name": name, "what": what, "budget": budget, "left": abs(phasor(rest[name])) * scale,
+                      "size": abs(path) * scale, "along": along * scale, "phasor": path})
+    return full, whole * scale, table
+
+
+def offgate(widths):
+    """Off-gate path of one branch of benches/offgate_ripple.sp at today's sizes, in A a volt."""
+    text = OFFGATE.read_text()
+    text = text.replace("$PDK_ROOT", os.environ.get("PDK_ROOT", ""))
+    (cascode_w, cascode_l), (switch_w, switch_l) = widths
+    for device, size in (("XM2       common vbc  mid     vdd    sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5",
+                          f"XM2       common vbc  mid     vdd    sky130_fd_pr__pfet_g5v0d10v5 "
+                          f"W={cascode_w:g} L={cascode_l:g}"),
+                         ("XM3       ioutp  swp  common  common sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5",
+                          f"XM3       ioutp  swp  common  common sky130_fd_pr__pfet_g5v0d10v5 "
+                          f"W={switch_w:g} L={switch_l:g}"),
+                         ("XM4       ioutn  swn  common  common sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5",
+                          f"XM4       ioutn  swn  common  common sky130_fd_pr__pfet_g5v0d10v5 "
+                          f"W={switch_w:g} L={switch_l:g}")):
+        text = replace_once(text, device, size, "a branch device")
+    folder = RUNS / "offgate"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "offgate.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", "offgate.sp"], cwd=folder, capture_output=True,
+                            text=True, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    (folder / "offgate.log").write_text(result.stdout + result.stderr)
+    found = re.search(r"^mag\(iout_difference\) = (\S+)", result.stdout, re.M)
+    if result.returncode != 0 or not found:
+        fail("benches/offgate_ripple.sp printed no mag(iout_difference)")
+    return number(found.group(1), "mag(iout_difference)")
+
+
+def compare_offgate(core, branch, branches):
+    ratio = core / (branch * branches)
+    if not OFFGATE_RATIO[0] <= ratio <= OFFGATE_RATIO[1]:
+        fail(f"the off-gate path of the core ({core * 1e9:.1f} nA) is {ratio:.2f} times one branch "
+             f"of the probe ({branch * 1e9:.2f} nA) scaled by {branches:g}")
+    return ratio
+
+
+def sweep(folder):
+    """IOUTP ripple from 10 kHz to 100 MHz at tt, in % of full scale a volt."""
+    deck = (folder / "run.sp").read_text()
+    cells = (folder / "cells.spice").read_text()
+    deck = replace_once(deck, "ac lin 1 1meg 1meg", "ac dec 10 10k 100meg", "the AC line")
+    deck = replace_once(deck, 'echo "RAW ripple_im $&ripple_im"',
+                        'echo "RAW ripple_im $&ripple_im"\nlet sweep_f = real(frequency)\n'
+                        'let sweep_i = mag(i(VOUTP))\nprint sweep_f sweep_i',
+                        "the sweep print")
+    text = ngspice(RUNS / "sweep", deck, cells)
+    ifs = headroom.read(text, ("ifs",))["ifs"]
+    points = re.findall(r"^\d+\s+(\S+)\s+(\S+)$", text, re.M)
+    data = []
+    for frequency, magnitude in points:
+        try:
+            data.append((float(frequency), float(magnitude) / abs(ifs) * 100))
+        except ValueError:
+            continue
+    if len(data) < 40:
+        fail(f"the sweep printed {len(data)} points, not 41")
+    return data
+
+
+def plot_sweep(data):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    figure, axis = plt.subplots(figsize=(7, 3.6), dpi=110)
+    frequencies = [point[0] for point in data]
+    rejection = [-20 * math.log10(point[1] / 100) for point in data]
+    axis.semilogx(frequencies, rejection, color="#1f77b4")
+    axis.axhline(PSRR_MIN, color="#d62728", linestyle="--", linewidth=1)
+    axis.axvline(1e6, color="#7f7f7f", linestyle=":", linewidth=1)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("PSRR of IOUTP (dB)")
+    axis.grid(True, which="both", linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(SWEEP_PNG)
+    plt.close(figure)
 
 
 # ----------------------------------------------------------------------
@@ -393,7 +573,57 @@ def write_report(context):
         f"the replica of branch 0) over the {check['vsd'] - WEIGHT_VSD:+.3f} V by which the "
         f"branch nets of the dc run ({check['vsd']:.3f} V below VDD) differ from the weight "
         f"bench's give {check['hand'] * 100:+.2f} %.")
+    out += psrr_section(context["psrr"])
     REPORT.write_text("\n".join(out).rstrip() + "\n")
+
+
+def psrr_section(psrr):
+    out = ["6. Supply rejection", "===================", ""]
+    out += paragraph(
+        "The psrr bench steers every branch to IOUTP, puts 1 V of AC on VDD and on every high "
+        "switch gate, because a driver's high output follows its supply, and holds the low gates "
+        "on VSS. The outputs and IREF are loaded as in the dc bench. The psrr row asks for "
+        f"{PSRR_MIN:g} dB or more at 1 MHz, -20 log10 of the IOUTP ripple over full scale for "
+        "1 V on VDD, at every corner at 3.3 V. The figures of the rc extraction of dac10 from "
+        "the sign-off run are listed in the following table.")
+    rows = [[corner, f"{psrr['corners'][corner]:.2f}",
+             "met" if psrr["corners"][corner] >= PSRR_MIN else "missed"] for corner in CORNERS]
+    out += table(["Corner", "PSRR at 1 MHz (dB)", "Row"], rows, [20, 30, 20], "dac10 psrr")
+    whole = psrr["whole"]
+    out += paragraph(
+        f"At {NOMINAL} the IOUTP ripple is {abs(whole):.3f} % of full scale a volt. Each path "
+        "of plan section 3.6 that a rerun can take out is listed in the following table, as "
+        "the difference between the full run and the run without it, in % of full scale a "
+        "volt. The share along the whole ripple is negative where a path cancels part of it. "
+        "The gate path has the high gates on a quiet source at the same level. The VBP and VBC "
+        "paths force those nodes with ideal sources from VDD at their operating point. The sink "
+        "path leaves out the 62.5 Mohm and 50 fF of the IREF sink, and the branch-net path "
+        "removes every capacitor between a branch net and VSS from the extracted netlist.")
+    rows = []
+    total = 0
+    for line in psrr["table"]:
+        budget = "" if line["budget"] is None else f"{line['budget']:.2f}"
+        rows.append([line["what"], f"{line['size']:.3f}", f"{line['along']:+.3f}", budget])
+        if line["name"] not in ("bias",):
+            total += line["phasor"]
+    out += table(["Path", "Size (%/V)", "Along the ripple (%/V)", "Budget (%/V)"], rows,
+                 [46, 16, 22, 16], "psrr paths at tt")
+    scale = 100 / abs(psrr["full"]["ifs"])
+    out += paragraph(
+        f"The separate paths other than the joint VBP and VBC line add up to "
+        f"{abs(total) * scale:.3f} % a volt against the whole {abs(whole):.3f} %. They are "
+        "not independent, because the branch nets carry the VBC error into VBP through their "
+        "capacitance to it, so the joint line is not the sum of its two parts.")
+    out += paragraph(
+        f"One branch of benches/offgate_ripple.sp, run with the cascode and switch sizes of "
+        f"sw_cell, gives an off-gate path of {psrr['branch'] * 1e9:.2f} nA a volt. Scaled by "
+        f"{psrr['branches']:.4g} branches (the binary switches worth 15/16 of one) that is "
+        f"{psrr['branch'] * psrr['branches'] * 1e9:.0f} nA, against {psrr['core'] * 1e9:.0f} nA "
+        f"in the core, {psrr['ratio']:.2f} times the probe.")
+    out += paragraph("The rejection at tt from 10 kHz to 100 MHz is shown in the following "
+                     "picture, with the row's limit dashed and 1 MHz dotted.")
+    out += [".. image:: dac10_psrr.png", "   :width: 80%", ""]
+    return out
 
 
 # ----------------------------------------------------------------------
@@ -432,9 +662,30 @@ def measure(signoff):
              "weight_vsg": weight["reference_vsg_v"], "dc_vsg": own["vsg_v"], "gap": gap,
              "vsd": vsd, "conductance": conductance, "hand": hand}
     picture()
+
+    # supply rejection at tt: paths, the one-branch probe and the sweep
+    runs = simulate(signoff, "psrr", RUNS / "psrr")
+    if (NOMINAL, None, 3.3) not in runs:
+        fail(f"signoff printed no psrr figures at {NOMINAL}")
+    folder = RUNS / "psrr" / "spec" / "psrr" / f"{NOMINAL}_vdd_3.3"
+    full, whole, table = paths(folder)
+    gate = next(line for line in table if line["name"] == "gate")
+    sizes = ((bias_report.build.CASCODE_W * bias_report.build.CASCODE_FINGERS,
+              bias_report.build.CASCODE_L),
+             (bias_report.build.SWITCH_W * bias_report.build.SWITCH_FINGERS,
+              bias_report.build.SWITCH_L))
+    branch = offgate(sizes)
+    branches = THERMO + 15 / 16
+    core = gate["size"] / 100 * abs(full["ifs"])
+    data = sweep(folder)
+    plot_sweep(data)
+    psrr = {"full": full, "whole": whole, "table": table, "branch": branch, "branches": branches,
+            "core": core, "ratio": compare_offgate(core, branch, branches),
+            "corners": {key[0]: value for key, value in values["psrr"].items()},
+            "sweep": data}
     return {"areas": areas(), "plan": floorplan(), "corners": corner_table(values),
-            "drains": binary_drains(raw), "check": check,
-            "commit": commit(ROOT, [REPORT, PICTURE], fail)}
+            "drains": binary_drains(raw), "check": check, "psrr": psrr,
+            "commit": commit(ROOT, [REPORT, PICTURE, SWEEP_PNG], fail)}
 
 
 def main():
@@ -451,7 +702,8 @@ def main():
     print(f"dac10_report: ifs {check['ifs']:.4f} mA against {check['array']:.4f} mA of branch "
           f"current ({check['gap'] * 100:+.2f} %); idd {check['idd']:.4f} mA, "
           f"{check['residue']:+.2f} uA off the balance")
-    print(f"dac10_report: wrote {REPORT.relative_to(ROOT)} and {PICTURE.relative_to(ROOT)}")
+    print(f"dac10_report: wrote {REPORT.relative_to(ROOT)}, {PICTURE.relative_to(ROOT)} and "
+          f"{SWEEP_PNG.relative_to(ROOT)}")
     return 0
 
 

@@ -39,7 +39,7 @@ ECVBC    cvbc   0      vbc    0      1
 ECCN     ccn    0      xsw.cn 0      1
 ECOUT    cout   0      ioutp  0      1
 XRM1     cbr    cvbp   cvdd   cvdd   sky130_fd_pr__pfet_g5v0d10v5 W=1.005 L=6.03
-XRM2     ccn    cvbc   cbr    cvdd   sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5
+XRM2     ccn    cvbc   cbr    cvdd   sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1
 XRM3     cout   0      ccn    ccn    sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5
 
 .control

@@ -26,7 +26,8 @@ def values_file(tmp_path, lines=None, drop=None):
                  f"full_scale,{corner} temp=125 vdd=3.6,1.02,mA,layout",
                  f"supply_current,{corner} vdd=3.3,1.05,mA,layout",
                  f"dc_margin,{corner} temp=-40 vdd=3.0,0.3,V,layout",
-                 f"dc_margin,{corner} temp=125 vdd=3.6,0.2,V,layout"]
+                 f"dc_margin,{corner} temp=125 vdd=3.6,0.2,V,layout",
+                 f"psrr,{corner} vdd=3.3,46.5,dB,layout"]
     rows += lines or []
     path = tmp_path / "values.csv"
     path.write_text("\n".join(rows) + "\n")
@@ -61,7 +62,8 @@ def test_least_margin_in_either_order(tmp_path, first, second):
         rows += [f"full_scale,{corner} temp=27 vdd=3.3,1.0,mA,layout",
                  f"supply_current,{corner},1.05,mA,layout",
                  f"dc_margin,{corner} temp=-40 vdd=3.0,{first},V,layout",
-                 f"dc_margin,{corner} temp=125 vdd=3.0,{second},V,layout"]
+                 f"dc_margin,{corner} temp=125 vdd=3.0,{second},V,layout",
+                 f"psrr,{corner} vdd=3.3,46.5,dB,layout"]
     path.write_text("\n".join(rows) + "\n")
     lines = report.corner_table(report.read_values(path))
     assert lines[0]["margin"] == 0.25
@@ -203,3 +205,80 @@ def test_expected_gap_by_hand():
     # 1 mV more VSG at 0.3 % a mV, 0.1 V less VSD at 2 % a volt
     assert report.expected_gap(1.566, 1.565, 0.9, 1.0, 0.02) == pytest.approx(0.003 - 0.002)
     assert report.expected_gap(1.565, 1.566, 1.0, 0.9, 0.02) == pytest.approx(-0.003 + 0.002)
+
+
+# ---- psrr paths ------------------------------------------------------
+
+DECK = """\
+VDD      vsup   0      DC {vdd} AC 1
+XDUT vsup 0 iref ioutp ioutn 0 0 vsup vsup dac10
+VSINK    iref   sink   DC 0
+ISINK    sink   0      DC {iref}
+RSINK    sink   0      62.5Meg
+CSINK    sink   0      50f
+"""
+CELLS = """\
+Cw1 VSS br12__a_1n2 2e-16
+Cw2 br3__a_4n5 VSS 1e-16
+Cw3 VDD br12__a_1n2 6e-15
+Cw4 VSS vbc__a_1 3e-16
+"""
+OP = {"vdd": 3.3, "vbp": 1.735, "vbc": 0.988}
+
+
+def test_quiet_gates_keep_the_supply_port():
+    deck, cells = report.variant("gate", DECK, CELLS, OP)
+    assert "XDUT vsup 0 iref ioutp ioutn 0 0 vhigh vhigh dac10" in deck
+    assert "VHIGH    vhigh  0      DC {vdd}" in deck
+    assert cells == CELLS
+
+
+@pytest.mark.parametrize("name, forced", [("bias", ("VFVBP", "VFVBC")), ("vbp", ("VFVBP",)),
+                                          ("vbc", ("VFVBC",))])
+def test_forced_biases_sit_at_their_operating_point(name, forced):
+    deck, _ = report.variant(name, DECK, CELLS, OP)
+    assert ("VFVBP    vsup   xdut.vbp DC 1.565000" in deck) == ("VFVBP" in forced)
+    assert ("VFVBC    vsup   xdut.vbc DC 2.312000" in deck) == ("VFVBC" in forced)
+
+
+def test_sink_loses_its_resistor_and_capacitor():
+    deck, _ = report.variant("sink", DECK, CELLS, OP)
+    assert "RSINK" not in deck and "CSINK" not in deck and "ISINK" in deck
+
+
+def test_sink_variant_without_a_sink_fails():
+    with pytest.raises(ReportError, match="sink resistor"):
+        report.variant("sink", DECK.replace("RSINK", "RLOAD"), CELLS, OP)
+
+
+def test_branch_caps_to_vss_go_and_no_other():
+    _, cells = report.variant("brcap", DECK, CELLS, OP)
+    assert cells.splitlines() == ["Cw3 VDD br12__a_1n2 6e-15", "Cw4 VSS vbc__a_1 3e-16"]
+
+
+def test_netlist_without_branch_caps_fails():
+    with pytest.raises(ReportError, match="no branch-net"):
+        report.variant("brcap", DECK, "Cw4 VSS vbc__a_1 3e-16\n", OP)
+
+
+def test_unknown_variant_fails():
+    with pytest.raises(ReportError, match="no psrr variant"):
+        report.variant("nokit", DECK, CELLS, OP)
+
+
+@pytest.mark.parametrize("text", ["", "VSINK a\nVSINK b\n"])
+def test_forced_sources_need_one_place(text):
+    with pytest.raises(ReportError, match="not one"):
+        report.replace_once(text, "VSINK", "X", "the forced biases")
+
+
+# ---- off-gate probe --------------------------------------------------
+
+def test_offgate_within_its_ratio():
+    assert report.compare_offgate(1.0e-6, 1.0e-6 / 64, 64) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("ratio", [0.66, 1.51, 2.0, 0.5])
+def test_offgate_off_by_its_ratio_fails(ratio):
+    with pytest.raises(ReportError, match="times one branch"):
+        report.compare_offgate(ratio * 1.0e-6, 1.0e-6 / 64, 64)

@@ -442,13 +442,14 @@ class SwitchRegion:
         self.vbc = []
         for row in range(2):
             pads = [self.boxes[b]["VBC"][1] for b in range(row, len(self.cells), 2)]
-            thermo = pads[0].center().y
-            self._hline("VBC", "met2", thermo, self.vbc_x, max(p.right for p in pads))
+            # the line runs at the pad nearest the cells' tops, above every gate pad
+            level = max(pad.center().y for pad in pads)
+            self._hline("VBC", "met2", level, self.vbc_x, max(p.right for p in pads))
             for pad in pads:
-                if pad.center().y != thermo:
-                    self._vline("VBC", "met2", pad.center().x, pad.center().y, thermo)
-            self._via2(self.vbc_x, thermo)
-            self.vbc.append(thermo)
+                if pad.center().y != level:
+                    self._vline("VBC", "met2", pad.center().x, pad.center().y, level)
+            self._via2(self.vbc_x, level)
+            self.vbc.append(level)
         draw.box(target, "met3", self.vbc_x - HALF, min(self.vbc) - VIA2_STUB,
                  self.vbc_x + HALF, max(self.vbc) + VIA2_STUB)
 

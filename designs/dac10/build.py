@@ -24,7 +24,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 with open(os.path.join(HERE, "unit.toml"), "rb") as handle:
     UNIT = tomllib.load(handle)
 UNIT_W, UNIT_L = UNIT["w"], UNIT["l"]
-CASCODE_W, CASCODE_L, CASCODE_FINGERS = 2.0, 0.5, 2
+CASCODE_W, CASCODE_L, CASCODE_FINGERS = 4.0, 1.0, 2
 SWITCH_W, SWITCH_L, SWITCH_FINGERS = 1.0, 0.5, 2
 
 PFET = "pfet_g5v0d10v5"
@@ -65,10 +65,10 @@ def dac10_array():
 # cascode and switch (w, l, fingers) of each binary cell, at the current
 # density of the thermometer cell; below the least width L grows instead
 BINARY = {
-    "sw_bit0": ((0.42, 0.84, 1), (0.42, 1.68, 1)),
-    "sw_bit1": ((0.5, 0.5, 1), (0.42, 0.84, 1)),
-    "sw_bit2": ((1.0, 0.5, 1), (0.5, 0.5, 1)),
-    "sw_bit3": ((2.0, 0.5, 1), (1.0, 0.5, 1)),
+    "sw_bit0": ((0.5, 1.0, 1), (0.42, 1.68, 1)),
+    "sw_bit1": ((1.0, 1.0, 1), (0.42, 0.84, 1)),
+    "sw_bit2": ((2.0, 1.0, 1), (0.5, 0.5, 1)),
+    "sw_bit3": ((4.0, 1.0, 1), (1.0, 0.5, 1)),
 }
 
 
@@ -156,13 +156,14 @@ def landing(cell, pin, vertical=False):
 NFET                = "nfet_g5v0d10v5"
 SINK_W, SINK_L      = 5.0, 4.0
 SINK_FINGERS        = 4
-STACK_W, STACK_L    = 2.0, 0.5
+STACK_W, STACK_L    = 4.0, 1.0
 CAP_W, CAP_L        = 10.0, 10.0
 VBP_CAPS            = 4
-VBC_CAP_ROWS        = 4
+VBC_CAP_ROWS        = 8
+VBP_CAP_ROWS        = 4
 VBC_CAP_FINGERS     = 10
 RESISTOR_L          = 27.0
-RESISTOR_SEGMENTS   = 10
+RESISTOR_SEGMENTS   = 7
 
 # ND is the one VSS-referred net of the channel, so its trunk stands apart,
 # nearest the cells and off the well that the others run over
@@ -325,12 +326,12 @@ def dac10_bias(layout):
     vdd_ends += [pins["S"], pins["D"]]
     row_top = max(pins["B"].top, pins["D"].top, box.top)
 
-    # VBC capacitors, one row each
-    for _ in range(VBC_CAP_ROWS):
+    # VBP and VBC capacitors, one row each
+    for net in ["VBP"] * VBP_CAP_ROWS + ["VBC"] * VBC_CAP_ROWS:
         device_y = row_top + ROW_GAP + 1000
         pins = vbc_cap.place(cell, 1200, device_y)
         well_parts.append(pins["B"])
-        connections.append(("VBC", pins["G"].left, pins["G"].center().y, pins["G"]))
+        connections.append((net, pins["G"].left, pins["G"].center().y, pins["G"]))
         draw.tap_strip(cell, pins["B"].left + 330, pins["B"].right - 330, pins["S"].center().y)
         vdd_ends += [pins["S"], pins["D"]]
         row_top = pins["D"].top
@@ -357,11 +358,12 @@ def dac10_bias(layout):
                      row_top)
     for end in vdd_ends:
         draw.box(cell, "met1", end.right - 10, end.bottom, spine_left + 10, end.top)
+    # the well tie crosses the stack on met3, above the N1 route on met2
     tie_y = well_tie.top - 500
     tie = draw.box(cell, "met1", well_tie.left - 60, tie_y - 400, well_tie.right + 60, tie_y + 400)
-    via_stack(cell, tie.center().x, tie.center().y, top="met2")
-    via_stack(cell, spine.center().x, tie.center().y, top="met2")
-    hline(cell, "met2", tie.center().x, spine.center().x, tie.center().y)
+    via_stack(cell, tie.center().x, tie.center().y, top="met3")
+    via_stack(cell, spine.center().x, tie.center().y, top="met3")
+    hline(cell, "met3", tie.center().x, spine.center().x, tie.center().y)
 
     # channel trunks on met3, each only as long as its connections need
     trunk_x = TRUNKS

@@ -43,10 +43,7 @@ XR2    R2   R3   VDD sky130_fd_pr__res_xhigh_po_0p35 l=27
 XR3    R3   R4   VDD sky130_fd_pr__res_xhigh_po_0p35 l=27
 XR4    R4   R5   VDD sky130_fd_pr__res_xhigh_po_0p35 l=27
 XR5    R5   R6   VDD sky130_fd_pr__res_xhigh_po_0p35 l=27
-XR6    R6   R7   VDD sky130_fd_pr__res_xhigh_po_0p35 l=27
-XR7    R7   R8   VDD sky130_fd_pr__res_xhigh_po_0p35 l=27
-XR8    R8   R9   VDD sky130_fd_pr__res_xhigh_po_0p35 l=27
-XR9    R9   VBP  VDD sky130_fd_pr__res_xhigh_po_0p35 l=27
+XR6    R6   VBP  VDD sky130_fd_pr__res_xhigh_po_0p35 l=27
 
 * VBC sink
 XN1_0  ND   ND   VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=5 L=4
@@ -59,7 +56,7 @@ XN2_2  VBC  ND   VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=5 L=4
 XN2_3  VBC  ND   VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=5 L=4
 
 * VBC stack
-XMB    VBC  VBC  N1  VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5
+XMB    VBC  VBC  N1  VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1
 XMA0   N1   VBC  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1.005 L=6.03
 XMA1   N1   VBC  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1.005 L=6.03
 
@@ -68,6 +65,46 @@ XCP0   VDD  VBP  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
 XCP1   VDD  VBP  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
 XCP2   VDD  VBP  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
 XCP3   VDD  VBP  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCP4   VDD  VBP  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCP5   VDD  VBP  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCP6   VDD  VBP  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCP7   VDD  VBP  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCP8   VDD  VBP  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCP9   VDD  VBP  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCP10  VDD  VBP  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCP11  VDD  VBP  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCP12  VDD  VBP  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCP13  VDD  VBP  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCP14  VDD  VBP  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCP15  VDD  VBP  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCP16  VDD  VBP  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCP17  VDD  VBP  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCP18  VDD  VBP  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCP19  VDD  VBP  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCP20  VDD  VBP  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCP21  VDD  VBP  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCP22  VDD  VBP  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCP23  VDD  VBP  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCP24  VDD  VBP  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCP25  VDD  VBP  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCP26  VDD  VBP  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCP27  VDD  VBP  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCP28  VDD  VBP  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCP29  VDD  VBP  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCP30  VDD  VBP  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCP31  VDD  VBP  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCP32  VDD  VBP  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCP33  VDD  VBP  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCP34  VDD  VBP  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCP35  VDD  VBP  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCP36  VDD  VBP  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCP37  VDD  VBP  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCP38  VDD  VBP  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCP39  VDD  VBP  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCP40  VDD  VBP  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCP41  VDD  VBP  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCP42  VDD  VBP  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCP43  VDD  VBP  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
 XCC0   VDD  VBC  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
 XCC1   VDD  VBC  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
 XCC2   VDD  VBC  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
@@ -108,4 +145,44 @@ XCC36  VDD  VBC  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
 XCC37  VDD  VBC  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
 XCC38  VDD  VBC  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
 XCC39  VDD  VBC  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCC40  VDD  VBC  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCC41  VDD  VBC  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCC42  VDD  VBC  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCC43  VDD  VBC  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCC44  VDD  VBC  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCC45  VDD  VBC  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCC46  VDD  VBC  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCC47  VDD  VBC  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCC48  VDD  VBC  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCC49  VDD  VBC  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCC50  VDD  VBC  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCC51  VDD  VBC  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCC52  VDD  VBC  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCC53  VDD  VBC  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCC54  VDD  VBC  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCC55  VDD  VBC  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCC56  VDD  VBC  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCC57  VDD  VBC  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCC58  VDD  VBC  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCC59  VDD  VBC  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCC60  VDD  VBC  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCC61  VDD  VBC  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCC62  VDD  VBC  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCC63  VDD  VBC  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCC64  VDD  VBC  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCC65  VDD  VBC  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCC66  VDD  VBC  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCC67  VDD  VBC  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCC68  VDD  VBC  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCC69  VDD  VBC  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCC70  VDD  VBC  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCC71  VDD  VBC  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCC72  VDD  VBC  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCC73  VDD  VBC  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCC74  VDD  VBC  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCC75  VDD  VBC  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCC76  VDD  VBC  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCC77  VDD  VBC  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCC78  VDD  VBC  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCC79  VDD  VBC  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
 .ends dac10_bias
