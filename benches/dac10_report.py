@@ -7,6 +7,8 @@
 import argparse
 import cmath
 import csv
+import hashlib
+import json
 import math
 import os
 import re
@@ -60,12 +62,24 @@ WIDTH_PX  = 1100
 COLOURS   = {(64, 20): 0xb0b0b0, (65, 20): 0x2ca02c, (66, 20): 0xd62728, (68, 20): 0x1f77b4,
              (69, 20): 0xe377c2, (70, 20): 0x17becf, (71, 20): 0xff7f0e}
 ROWS      = ("full_scale", "supply_current", "dc_margin", "psrr")
+EXTRA_ROWS = ("bias_start",)
 SWEEP_PNG = ROOT / "doc" / "dac10_psrr.png"
 PSRR_MIN  = 46.0
 OFFGATE   = ROOT / "benches" / "offgate_ripple.sp"
 # the one-branch probe of the off-gate path must meet the core's within
 # these ratios once scaled by the branch count
 OFFGATE_RATIO = (0.67, 1.5)
+
+# psrr of the rc extraction at tt, ss, ff, sf and fs, from signoff sim
+# signoff/dac10.toml psrr on trees of commit e8c9576 with each change made
+ATTEMPTS = (
+    ("none, the layout of commit e8c9576", (41.21, 40.72, 41.70, 41.83, 40.09)),
+    ("1. cascode L = 1 um at the same W/L a finger, in every cell and in MB",
+     (43.57, 42.91, 44.12, 43.81, 42.91)),
+    ("2. as 1, with the VBC decoupling doubled to 80 capacitors", (46.23, 45.75, 46.58, 46.05, 45.94)),
+    ("3. as 2, with 44 VBP capacitors and the VBP resistor cut to 7 segments (1.39 Mohm)",
+     (47.69, 47.26, 48.00, 47.54, 47.46)),
+)
 
 # paths of plan section 3.6 that a rerun can take out, with their budget
 # in % of full scale a volt
@@ -94,7 +108,7 @@ def read_values(path):
         if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
             fail(f"{path} has no row, where and value columns")
         for count, line in enumerate(reader, 2):
-            if line["row"] not in ROWS:
+            if line["row"] not in ROWS + EXTRA_ROWS:
                 continue
             match = POINT.fullmatch(line["where"] or "")
             if not match:
@@ -112,6 +126,24 @@ def read_values(path):
             if not any(key[0] == corner for key in rows.get(row, {})):
                 fail(f"{path} holds no {row} value at {corner}")
     return rows
+
+
+def check_inputs(path, root=ROOT):
+    """Fail unless every input that the sign-off run hashed still has that content."""
+    try:
+        inputs = json.loads(Path(path).read_text())["inputs"]
+    except (OSError, ValueError, KeyError) as error:
+        fail(f"cannot read the inputs of the sign-off run from {path}: {error}")
+    if not inputs:
+        fail(f"{path} lists no inputs")
+    for name, digest in inputs.items():
+        try:
+            data = (root / name).read_bytes()
+        except OSError:
+            fail(f"{name}, an input of the sign-off run, is gone")
+        if hashlib.sha256(data).hexdigest() != digest:
+            fail(f"{name} has changed since the sign-off run; run it again")
+    return len(inputs)
 
 
 def corner_table(rows):
@@ -463,10 +495,11 @@ def write_report(context):
         "1.023 mA into IOUTP with every branch steered there. The block measures "
         f"{width:.2f} um by {height:.2f} um.")
     out += paragraph(
-        f"The figures of section 4 come from ``signoff run signoff/dac10.toml`` and the rest from "
-        f"``{COMMAND}``, both at commit {context['commit']}. The report reads the values that "
-        "the sign-off run left, and runs the dc, headroom and weight benches at tt through "
-        "``signoff sim`` for the checks of section 5.")
+        f"The figures of sections 4 and 6 by corner come from ``signoff run signoff/dac10.toml`` "
+        f"at commit {context['run_commit']} and the rest from ``{COMMAND}`` at commit "
+        f"{context['commit']}, whose layout and bench inputs are those of the sign-off run. The "
+        "report reads the values that the sign-off run left, and runs the dc, headroom, weight "
+        "and psrr benches at tt through ``signoff sim`` for the checks of sections 5 and 6.")
 
     # ports
     out += ["1. Ports", "========", ""]
@@ -589,6 +622,23 @@ def psrr_section(psrr):
     rows = [[corner, f"{psrr['corners'][corner]:.2f}",
              "met" if psrr["corners"][corner] >= PSRR_MIN else "missed"] for corner in CORNERS]
     out += table(["Corner", "PSRR at 1 MHz (dB)", "Row"], rows, [20, 30, 20], "dac10 psrr")
+    out += paragraph(
+        "The first layout of dac10 missed the row at every corner. A rerun at tt with each path "
+        "taken out found VBP the largest path (0.73 % a volt), because the branch nets followed "
+        "VDD to only 0.95 and carried their error into VBP through the gate-drain and wiring "
+        "capacitance of the array (559 fF of wiring alone), and VBC next (0.29 %), because it "
+        "followed VDD to only 0.977 and the cascode passed its error and its own drain swing "
+        "on to the branch nets. The fixes therefore go at the branch nets' tracking and at the "
+        "ratio of VBP's and VBC's decoupling to that coupling, one at a time. Each attempt is "
+        "listed in the following table with its rejection in dB at the five corners.")
+    rows = [[change] + [f"{value:.2f}" for value in figures] for change, figures in ATTEMPTS]
+    out += table(["Change"] + list(CORNERS), rows, [40, 12, 12, 12, 12, 12], "psrr attempts")
+    out += paragraph(
+        "Attempt 3 is the design. It keeps the resistor above the 1.2 Mohm of the plan at its "
+        "nominal value, and its RC with the larger VBP capacitance (about 33 us against 25 us "
+        "before) keeps the IREF sink path small. The bias_start row, which the larger "
+        f"capacitance slows, is met at {psrr['start']:.1f} us at its slowest corner against "
+        "300 us.")
     whole = psrr["whole"]
     out += paragraph(
         f"At {NOMINAL} the IOUTP ripple is {abs(whole):.3f} % of full scale a volt. Each path "
@@ -630,8 +680,11 @@ def psrr_section(psrr):
 # measurement
 # ----------------------------------------------------------------------
 
-def measure(signoff):
+def measure(signoff, run_commit=None):
+    check_inputs(SIGNOFF / "report.json")
     values = read_values(SIGNOFF / "spec" / "values.csv")
+    if not values.get("bias_start"):
+        fail("the sign-off run left no bias_start value")
     folder = RUNS / "dc"
     points = simulate(signoff, "dc", folder)
     own = points.get((NOMINAL, None, 3.3))
@@ -682,18 +735,21 @@ def measure(signoff):
     psrr = {"full": full, "whole": whole, "table": table, "branch": branch, "branches": branches,
             "core": core, "ratio": compare_offgate(core, branch, branches),
             "corners": {key[0]: value for key, value in values["psrr"].items()},
+            "start": max(values["bias_start"].values()),
             "sweep": data}
     return {"areas": areas(), "plan": floorplan(), "corners": corner_table(values),
             "drains": binary_drains(raw), "check": check, "psrr": psrr,
-            "commit": commit(ROOT, [REPORT, PICTURE, SWEEP_PNG], fail)}
+            "commit": commit(ROOT, [REPORT, PICTURE, SWEEP_PNG], fail),
+            "run_commit": run_commit or commit(ROOT, [REPORT, PICTURE, SWEEP_PNG], fail)}
 
 
 def main():
     parser = argparse.ArgumentParser(description="dac10 floorplan, ports and dc figures")
     parser.add_argument("--signoff", default="signoff", help="signoff command")
+    parser.add_argument("--run-commit", help="commit of the last signoff run, if not HEAD")
     args = parser.parse_args()
     try:
-        context = measure(args.signoff)
+        context = measure(args.signoff, args.run_commit)
         write_report(context)
     except (ReportError, headroom.HeadroomError) as error:
         print(f"dac10_report: {error}", file=sys.stderr)

@@ -282,3 +282,34 @@ def test_offgate_within_its_ratio():
 def test_offgate_off_by_its_ratio_fails(ratio):
     with pytest.raises(ReportError, match="times one branch"):
         report.compare_offgate(ratio * 1.0e-6, 1.0e-6 / 64, 64)
+
+
+# ---- sign-off inputs -------------------------------------------------
+
+def run_report(tmp_path, inputs):
+    path = tmp_path / "report.json"
+    path.write_text(__import__("json").dumps({"inputs": inputs}))
+    return path
+
+
+def test_unchanged_inputs_pass(tmp_path):
+    (tmp_path / "deck.sp").write_text("title\n")
+    digest = __import__("hashlib").sha256(b"title\n").hexdigest()
+    assert report.check_inputs(run_report(tmp_path, {"deck.sp": digest}), tmp_path) == 1
+
+
+@pytest.mark.parametrize("content, message", [("changed\n", "has changed"), (None, "is gone")])
+def test_changed_or_missing_input_fails(tmp_path, content, message):
+    if content is not None:
+        (tmp_path / "deck.sp").write_text(content)
+    digest = __import__("hashlib").sha256(b"title\n").hexdigest()
+    with pytest.raises(ReportError, match=message):
+        report.check_inputs(run_report(tmp_path, {"deck.sp": digest}), tmp_path)
+
+
+@pytest.mark.parametrize("text", ["", "{}", '{"inputs": {}}'])
+def test_garbled_run_report_fails(tmp_path, text):
+    path = tmp_path / "report.json"
+    path.write_text(text)
+    with pytest.raises(ReportError):
+        report.check_inputs(path, tmp_path)
