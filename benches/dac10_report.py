@@ -65,6 +65,7 @@ ROWS      = ("full_scale", "supply_current", "dc_margin", "psrr")
 EXTRA_ROWS = ("bias_start",)
 SWEEP_PNG = ROOT / "doc" / "dac10_psrr.png"
 PSRR_MIN  = 46.0
+SWEEP_POINTS = 41
 OFFGATE   = ROOT / "benches" / "offgate_ripple.sp"
 # the one-branch probe of the off-gate path must meet the core's within
 # these ratios once scaled by the branch count
@@ -393,16 +394,22 @@ def sweep(folder):
                         'let sweep_i = mag(i(VOUTP))\nprint sweep_f sweep_i',
                         "the sweep print")
     text = ngspice(RUNS / "sweep", deck, cells)
-    ifs = headroom.read(text, ("ifs",))["ifs"]
-    points = re.findall(r"^\d+\s+(\S+)\s+(\S+)$", text, re.M)
+    return sweep_points(text, headroom.read(text, ("ifs",))["ifs"])
+
+
+def sweep_points(text, ifs, count=SWEEP_POINTS):
+    """(frequency, ripple in % of full scale a volt) from the printed table of the sweep."""
     data = []
-    for frequency, magnitude in points:
-        try:
-            data.append((float(frequency), float(magnitude) / abs(ifs) * 100))
-        except ValueError:
-            continue
-    if len(data) < 40:
-        fail(f"the sweep printed {len(data)} points, not 41")
+    for line in text.splitlines():
+        words = line.split()
+        # index, the scale frequency, sweep_f and sweep_i
+        if len(words) == 4 and words[0].isdigit():
+            data.append((number(words[2], "sweep frequency"),
+                         number(words[3], "sweep ripple") / abs(ifs) * 100))
+    if len(data) != count:
+        fail(f"the sweep printed {len(data)} points, not {count}")
+    if ifs == 0 or any(value <= 0 for _, value in data):
+        fail("the sweep has a point without ripple or no full scale")
     return data
 
 

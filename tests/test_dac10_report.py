@@ -313,3 +313,28 @@ def test_garbled_run_report_fails(tmp_path, text):
     path.write_text(text)
     with pytest.raises(ReportError):
         report.check_inputs(path, tmp_path)
+
+
+# ---- sweep -----------------------------------------------------------
+
+SWEEP = """\
+Index   frequency       sweep_f         sweep_i
+--------------------------------------------------------------------------------
+0\t1.000000e+04\t1.000000e+04\t2.603142e-06\t
+1\t1.258925e+04\t1.258925e+04\t2.648928e-06\t
+"""
+
+
+def test_sweep_points_in_percent():
+    points = report.sweep_points(SWEEP, 1.0e-3, count=2)
+    assert points[0] == pytest.approx((1.0e4, 0.2603142))
+
+
+def test_short_sweep_fails():
+    with pytest.raises(ReportError, match="1 points, not 2"):
+        report.sweep_points(SWEEP.rsplit("1\t", 1)[0], 1.0e-3, count=2)
+
+
+def test_sweep_without_ripple_fails():
+    with pytest.raises(ReportError, match="without ripple"):
+        report.sweep_points(SWEEP.replace("2.603142e-06", "0"), 1.0e-3, count=2)
