@@ -67,9 +67,13 @@ SWEEP_PNG = ROOT / "doc" / "dac10_psrr.png"
 PSRR_MIN  = 46.0
 SWEEP_POINTS = 41
 OFFGATE   = ROOT / "benches" / "offgate_ripple.sp"
-# the one-branch probe of the off-gate path must meet the core's within
-# these ratios once scaled by the branch count
-OFFGATE_RATIO = (0.67, 1.5)
+# the one-branch probe of the off-gate path, scaled by the branch count and
+# with the extracted wiring from the high gates added, must meet the
+# core's within these ratios
+OFFGATE_RATIO = (0.8, 1.25)
+FREQUENCY = 1e6
+HIGH_GATE = re.compile(r"SWN\d+(__|$)")
+GATE_VICTIM = re.compile(r"(IOUTP|xsw\d+_cn)(__|$)")
 
 # psrr of the rc extraction at tt, ss, ff, sf and fs, from signoff sim
 # signoff/dac10.toml psrr on trees of commit e8c9576 with each change made
@@ -376,11 +380,28 @@ def offgate(widths):
     return number(found.group(1), "mag(iout_difference)")
 
 
-def compare_offgate(core, branch, branches):
-    ratio = core / (branch * branches)
+def gate_wiring(cells):
+    """Wiring capacitance of the extracted block from the high gates to IOUTP and the common nodes."""
+    total = 0.0
+    for line in cells.splitlines():
+        words = line.split()
+        if len(words) < 4 or not line.startswith("C"):
+            continue
+        first, second = words[1], words[2]
+        if (HIGH_GATE.match(first) and GATE_VICTIM.match(second)) or \
+                (HIGH_GATE.match(second) and GATE_VICTIM.match(first)):
+            total += number(words[3], f"capacitor {words[0]}")
+    return total
+
+
+def compare_offgate(core, branch, branches, wiring):
+    """Ratio of the core's off-gate path to the probe's branches plus the gate wiring's current."""
+    expected = branch * branches + 2 * math.pi * FREQUENCY * wiring
+    ratio = core / expected
     if not OFFGATE_RATIO[0] <= ratio <= OFFGATE_RATIO[1]:
         fail(f"the off-gate path of the core ({core * 1e9:.1f} nA) is {ratio:.2f} times one branch "
-             f"of the probe ({branch * 1e9:.2f} nA) scaled by {branches:g}")
+             f"of the probe ({branch * 1e9:.2f} nA) scaled by {branches:g} with "
+             f"{wiring * 1e15:.1f} fF of gate wiring")
     return ratio
 
 
@@ -675,8 +696,11 @@ def psrr_section(psrr):
         f"One branch of benches/offgate_ripple.sp, run with the cascode and switch sizes of "
         f"sw_cell, gives an off-gate path of {psrr['branch'] * 1e9:.2f} nA a volt. Scaled by "
         f"{psrr['branches']:.4g} branches (the binary switches worth 15/16 of one) that is "
-        f"{psrr['branch'] * psrr['branches'] * 1e9:.0f} nA, against {psrr['core'] * 1e9:.0f} nA "
-        f"in the core, {psrr['ratio']:.2f} times the probe.")
+        f"{psrr['branch'] * psrr['branches'] * 1e9:.0f} nA. The extracted block adds "
+        f"{psrr['wiring'] * 1e15:.1f} fF of wiring from the high gates to IOUTP and the common "
+        f"nodes, {2 * math.pi * FREQUENCY * psrr['wiring'] * 1e9:.0f} nA at 1 MHz, which the "
+        f"probe has not. The core's off-gate path of {psrr['core'] * 1e9:.0f} nA is "
+        f"{psrr['ratio']:.2f} times the sum.")
     out += paragraph("The rejection at tt from 10 kHz to 100 MHz is shown in the following "
                      "picture, with the row's limit dashed and 1 MHz dotted.")
     out += [".. image:: dac10_psrr.png", "   :width: 80%", ""]
@@ -739,8 +763,9 @@ def measure(signoff, run_commit=None):
     core = gate["size"] / 100 * abs(full["ifs"])
     data = sweep(folder)
     plot_sweep(data)
+    wiring = gate_wiring((folder / "cells.spice").read_text())
     psrr = {"full": full, "whole": whole, "table": table, "branch": branch, "branches": branches,
-            "core": core, "ratio": compare_offgate(core, branch, branches),
+            "core": core, "wiring": wiring, "ratio": compare_offgate(core, branch, branches, wiring),
             "corners": {key[0]: value for key, value in values["psrr"].items()},
             "start": max(values["bias_start"].values()),
             "sweep": data}

@@ -3,6 +3,7 @@
 # signoff values, balances and binary drains of the dac10 report
 # ----------------------------------------------------------------------
 
+import math
 import os
 import sys
 
@@ -275,13 +276,27 @@ def test_forced_sources_need_one_place(text):
 # ---- off-gate probe --------------------------------------------------
 
 def test_offgate_within_its_ratio():
-    assert report.compare_offgate(1.0e-6, 1.0e-6 / 64, 64) == pytest.approx(1.0)
+    # 64 branches of 10 nA and 10 fF at 1 MHz, 62.83 nA
+    expected = 64 * 10e-9 + 2 * math.pi * 1e6 * 10e-15
+    assert report.compare_offgate(expected, 10e-9, 64, 10e-15) == pytest.approx(1.0)
 
 
-@pytest.mark.parametrize("ratio", [0.66, 1.51, 2.0, 0.5])
+@pytest.mark.parametrize("ratio", [0.79, 1.26, 2.0, 0.5])
 def test_offgate_off_by_its_ratio_fails(ratio):
     with pytest.raises(ReportError, match="times one branch"):
-        report.compare_offgate(ratio * 1.0e-6, 1.0e-6 / 64, 64)
+        report.compare_offgate(ratio * 640e-9, 10e-9, 64, 0.0)
+
+
+def test_gate_wiring_counts_high_gates_to_outputs_and_common_nodes():
+    cells = "\n".join(["Cw1 SWN3__a_1n2 IOUTP__b 1e-15", "Cw2 xsw3_cn__c SWN3 2e-15",
+                        "Cw3 SWP3 IOUTP 4e-15", "Cw4 SWN3 IOUTN 8e-15", "Cw5 SWN12 VSS 16e-15",
+                        "Cw6 SWN30 IOUTP 32e-15"])
+    assert report.gate_wiring(cells) == pytest.approx(35e-15)
+
+
+def test_garbled_gate_capacitor_fails():
+    with pytest.raises(ReportError, match="Cw1"):
+        report.gate_wiring("Cw1 SWN3 IOUTP x1f")
 
 
 # ---- sign-off inputs -------------------------------------------------
