@@ -159,11 +159,11 @@ SINK_FINGERS        = 4
 STACK_W, STACK_L    = 4.0, 1.0
 CAP_W, CAP_L        = 10.0, 10.0
 VBP_CAPS            = 4
-VBC_CAP_ROWS        = 8
-VBP_CAP_ROWS        = 4
+VBC_CAP_ROWS        = 10
+VBP_CAP_ROWS        = 2
 VBC_CAP_FINGERS     = 10
 RESISTOR_L          = 27.0
-RESISTOR_SEGMENTS   = 7
+RESISTOR_SEGMENTS   = 10
 
 # ND is the one VSS-referred net of the channel, so its trunk stands apart,
 # nearest the cells and off the well that the others run over

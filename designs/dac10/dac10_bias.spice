@@ -43,7 +43,10 @@ XR2    R2   R3   VDD sky130_fd_pr__res_xhigh_po_0p35 l=27
 XR3    R3   R4   VDD sky130_fd_pr__res_xhigh_po_0p35 l=27
 XR4    R4   R5   VDD sky130_fd_pr__res_xhigh_po_0p35 l=27
 XR5    R5   R6   VDD sky130_fd_pr__res_xhigh_po_0p35 l=27
-XR6    R6   VBP  VDD sky130_fd_pr__res_xhigh_po_0p35 l=27
+XR6    R6   R7   VDD sky130_fd_pr__res_xhigh_po_0p35 l=27
+XR7    R7   R8   VDD sky130_fd_pr__res_xhigh_po_0p35 l=27
+XR8    R8   R9   VDD sky130_fd_pr__res_xhigh_po_0p35 l=27
+XR9    R9   VBP  VDD sky130_fd_pr__res_xhigh_po_0p35 l=27
 
 * VBC sink
 XN1_0  ND   ND   VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=5 L=4
@@ -85,26 +88,6 @@ XCP20  VDD  VBP  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
 XCP21  VDD  VBP  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
 XCP22  VDD  VBP  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
 XCP23  VDD  VBP  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
-XCP24  VDD  VBP  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
-XCP25  VDD  VBP  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
-XCP26  VDD  VBP  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
-XCP27  VDD  VBP  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
-XCP28  VDD  VBP  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
-XCP29  VDD  VBP  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
-XCP30  VDD  VBP  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
-XCP31  VDD  VBP  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
-XCP32  VDD  VBP  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
-XCP33  VDD  VBP  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
-XCP34  VDD  VBP  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
-XCP35  VDD  VBP  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
-XCP36  VDD  VBP  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
-XCP37  VDD  VBP  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
-XCP38  VDD  VBP  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
-XCP39  VDD  VBP  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
-XCP40  VDD  VBP  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
-XCP41  VDD  VBP  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
-XCP42  VDD  VBP  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
-XCP43  VDD  VBP  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
 XCC0   VDD  VBC  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
 XCC1   VDD  VBC  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
 XCC2   VDD  VBC  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
@@ -185,4 +168,24 @@ XCC76  VDD  VBC  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
 XCC77  VDD  VBC  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
 XCC78  VDD  VBC  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
 XCC79  VDD  VBC  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCC80  VDD  VBC  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCC81  VDD  VBC  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCC82  VDD  VBC  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCC83  VDD  VBC  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCC84  VDD  VBC  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCC85  VDD  VBC  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCC86  VDD  VBC  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCC87  VDD  VBC  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCC88  VDD  VBC  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCC89  VDD  VBC  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCC90  VDD  VBC  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCC91  VDD  VBC  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCC92  VDD  VBC  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCC93  VDD  VBC  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCC94  VDD  VBC  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCC95  VDD  VBC  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCC96  VDD  VBC  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCC97  VDD  VBC  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCC98  VDD  VBC  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
+XCC99  VDD  VBC  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10
 .ends dac10_bias

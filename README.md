@@ -88,9 +88,9 @@ Side k of the mirror gets `ratio[k]` units, each a copy of the unit's W, L and f
 
 The unit size comes from `transistorgrid.sizing`, which fits the Pelgrom coefficients to Monte Carlo runs of single devices and finds the largest unit spread at which the 30-sample yield rows pass with a probability of 0.99. `transistorgrid.linearity` gives the INL and DNL of the 6+4 DAC from its 67 branch weights.
 
-The bias cell `dac10_bias` is drawn in `designs/dac10/build.py` from these primitives: a `Mirror` of M1 units (16 for the IREF diode, 8 for the source of the VBC stack), an nfet `Mirror` that sinks the stack current, a `PolyResistor` of 1.39 Mohm from IREF to VBP, the two stack devices and MOS capacitors that decouple VBP (44 of 10 x 10 um) and VBC (80) to VDD. Its nets reach a channel of met3 trunks on the left, where VBC, VBP and IREF are labelled, and VDD a met1 spine on the right. The `headroom` bench runs one thermometer branch from it and prints the smallest saturation margin of M1, the cascode and the on switch from replica devices at the node voltages of the extracted block (`benches/headroom.py`), and the `startup` bench ramps VDD from 0 V, with the gates of the rest of the array on VBP, and prints when VBP, VBC and the branch current settle within 1 % (`benches/startup.py`). The rows of the project's own hold the smallest margin at 0.1 V or more at every corner, 3.0 and 3.6 V and -40 and 125 C (`branch_margin`), the bias current at 50 uA or less (`bias_current`), VBC within 1.5 % of the VDD ripple at 1 MHz (`vbc_tracking`) and the settling within 300 us at ss and ff (`bias_start`). Both post scripts fail on a missing or garbled ngspice output.
+The bias cell `dac10_bias` is drawn in `designs/dac10/build.py` from these primitives: a `Mirror` of M1 units (16 for the IREF diode, 8 for the source of the VBC stack), an nfet `Mirror` that sinks the stack current, a `PolyResistor` of 2 Mohm from IREF to VBP, the two stack devices and MOS capacitors that decouple VBP (24 of 10 x 10 um) and VBC (100) to VDD. Its nets reach a channel of met3 trunks on the left, where VBC, VBP and IREF are labelled, and VDD a met1 spine on the right. The `headroom` bench runs one thermometer branch from it and prints the smallest saturation margin of M1, the cascode and the on switch from replica devices at the node voltages of the extracted block (`benches/headroom.py`), and the `startup` bench ramps VDD from 0 V, with the gates of the rest of the array on VBP, and prints when VBP, VBC and the branch current settle within 1 % (`benches/startup.py`). The rows of the project's own hold the smallest margin at 0.1 V or more at every corner, 3.0 and 3.6 V and -40 and 125 C (`branch_margin`), the bias current at 50 uA or less (`bias_current`), VBC within 1.5 % of the VDD ripple at 1 MHz (`vbc_tracking`) and the settling within 300 us at ss and ff (`bias_start`). Both post scripts fail on a missing or garbled ngspice output.
 
-The cascode of every branch has L = 1 um, two fingers of W = 4 um in `sw_cell`. The binary branches have their own cells `sw_bit0` to `sw_bit3`, whose cascode and switch pair run at the current density of `sw_cell`, with a longer L where W would fall below 0.42 um. `designs/dac10/top_netlist.py` writes the schematic of the whole core, `dac10.spice`, with the ports VDD, VSS, IREF, IOUTP, IOUTN, SWP0 to SWP66 and SWN0 to SWN66. The `dc` bench (`benches/dc.sp`, written by `benches/dc_deck.py`) steers every branch to IOUTP and prints the full-scale current, the supply current and the smallest saturation margin of all 67 branches from replica devices (`benches/dc.py`). Its supply node is `vsup` rather than `vdd`, because ngspice read the later `vdd` nodes of the long instance line as the parameter `{vdd}` that signoff defines. The rows `full_scale`, `supply_current` and `dc_margin` run on the rc extraction of `dac10`. The `psrr` bench (`benches/psrr.sp`, written by `benches/psrr_deck.py`) puts 1 V of AC on VDD and on every high switch gate and prints the rejection of the IOUTP ripple against full scale at 1 MHz (`benches/psrr.py`), which fails on a zero or missing AC result.
+The cascode of every branch has L = 1 um, two fingers of W = 4 um in `sw_cell`. The binary branches have their own cells `sw_bit0` to `sw_bit3`, whose cascode and switch pair run at the current density of `sw_cell`, with a longer L where W would fall below 0.42 um. `designs/dac10/top_netlist.py` writes the schematic of the whole core, `dac10.spice`, with the ports VDD, VSS, IREF, IOUTP, IOUTN, SWP0 to SWP66 and SWN0 to SWN66. The `dc` bench (`benches/dc.sp`, written by `benches/dc_deck.py`) steers every branch to IOUTP and prints the full-scale current, the supply current and the smallest saturation margin of all 67 branches from replica devices (`benches/dc.py`). Its supply node is `vsup` rather than `vdd`, because ngspice read the later `vdd` nodes of the long instance line as the parameter `{vdd}` that signoff defines. The rows `full_scale`, `supply_current` and `dc_margin` run on the rc extraction of `dac10`. The `psrr` bench (`benches/psrr.sp`, written by `benches/psrr_deck.py`) puts 1 V of AC on VDD and on every high switch gate and prints the rejection of the IOUTP ripple against full scale at 1 MHz (`benches/psrr.py`), which fails on a zero or missing AC result. The row `psrr_temp` of the project's own holds the same figure at -40 and 125 C.
 
 `SwitchRegion` (`transistorgrid/region.py`) places one cascode and switch cell a branch below the branch pins of an array, in two rows of columns, branch 2c above 2c + 1 in column c. Every cell is drawn cascode up, from a `BranchCell` view that finds its VDD pin on met1 and its VBC, BR, SWP, SWN, IOUTP and IOUTN pins on met2. `fanout(starts, ends)` routes the branch nets from the pins to the columns in a channel of met2 tracks over a met1 VDD plane, filling the tracks from the top by the left-edge rule under the constraint that a net entering above another's exit passes above it. The lower row's branch nets run down the gap beside their column over a met1 VDD shield, each row's outputs run on two met2 trunks over a met1 VSS shield and join at the right end, VBC runs on one met2 line a row, and the gate lines run down on met3 to ports on the lower edge. A `TapRing` of kind `ptap` closes around it. Every branch and gate wire is 0.34 um wide. Branch pins out of order, cell and pin counts that differ, a cell pin missing or on the wrong metal, a cell without nwell, a gap under the 2 um HV nwell spacing, nets closer than 1.1 um in the channel and a cycle of channel constraints are refused with a `RegionError`. `TapRing(cell, inner, kind)` draws the ring of `GuardRing` around any box.
 
