@@ -76,7 +76,8 @@ HIGH_GATE = re.compile(r"SWN\d+(__|$)")
 GATE_VICTIM = re.compile(r"(IOUTP|xsw\d+_cn)(__|$)")
 
 # psrr of the rc extraction at tt, ss, ff, sf and fs, from signoff sim
-# signoff/dac10.toml psrr on trees of commit e8c9576 with each change made
+# signoff/dac10.toml psrr, attempts 1 to 3 on trees of commit e8c9576 with
+# each change made, attempt 4 at commit cf00b81
 ATTEMPTS = (
     ("none, the layout of commit e8c9576", (41.21, 40.72, 41.70, 41.83, 40.09)),
     ("1. cascode L = 1 um at the same W/L a finger, in every cell and in MB",
@@ -84,6 +85,8 @@ ATTEMPTS = (
     ("2. as 1, with the VBC decoupling doubled to 80 capacitors", (46.23, 45.75, 46.58, 46.05, 45.94)),
     ("3. as 2, with 44 VBP capacitors and the VBP resistor cut to 7 segments (1.39 Mohm)",
      (47.69, 47.26, 48.00, 47.54, 47.46)),
+    ("4. as 2, with 24 VBP capacitors on the 10-segment resistor and 100 VBC capacitors",
+     (47.73, 47.33, 48.02, 47.47, 47.58)),
 )
 
 # paths of plan section 3.6 that a rerun can take out, with their budget
@@ -662,11 +665,13 @@ def psrr_section(psrr):
     rows = [[change] + [f"{value:.2f}" for value in figures] for change, figures in ATTEMPTS]
     out += table(["Change"] + list(CORNERS), rows, [40, 12, 12, 12, 12, 12], "psrr attempts")
     out += paragraph(
-        "Attempt 3 is the design. It keeps the resistor above the 1.2 Mohm of the plan at its "
-        "nominal value, and its RC with the larger VBP capacitance (about 33 us against 25 us "
-        "before) keeps the IREF sink path small. The bias_start row, which the larger "
-        f"capacitance slows, is met at {psrr['start']:.1f} us at its slowest corner against "
-        "300 us.")
+        "Attempt 3 met the row but cut the resistor under the plan's 1.2 Mohm at the kit's low "
+        "sheet and 125 C (0.94 Mohm by the model's temperature terms), and a rerun with the "
+        "resistor scaled showed that the cut bought start-up time and no rejection, because "
+        "at 1 MHz the capacitors set the impedance of VBP. Attempt 4 is the design. Its "
+        "resistor keeps 1.34 Mohm at the low sheet and 125 C, fewer VBP capacitors hold the "
+        "start-up, and more VBC capacitors make up the rejection. The bias_start row is met at "
+        f"{psrr['start']:.1f} us at its slowest corner against 300 us.")
     whole = psrr["whole"]
     out += paragraph(
         f"At {NOMINAL} the IOUTP ripple is {abs(whole):.3f} % of full scale a volt. Each path "

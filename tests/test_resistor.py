@@ -137,3 +137,26 @@ def test_limits_themselves_accepted():
     resistor = PolyResistor(w=0.35, l=0.51, segments=1)
     assert (resistor.w, resistor.l, resistor.segments) == (0.35, 0.51, 1)
     assert PolyResistor(w=5.73, l=0.51).w == 5.73
+
+
+# ---- temperature -----------------------------------------------------
+
+def test_temperature_terms_by_hand():
+    resistor = PolyResistor(l=27.0, segments=10)
+    assert resistor.resistance_at(25.0) == pytest.approx(resistor.resistance())
+    # tc1 = -1.47e-3 - 5e-7 * 2000, tc2 = 2.7e-6, 100 K above 25 C
+    factor = 1 - 2.47e-3 * 100 + 2.7e-6 * 100 ** 2
+    assert resistor.resistance_at(125.0) == pytest.approx(resistor.resistance() * factor)
+    assert resistor.resistance_at(-40.0) > resistor.resistance() > resistor.resistance_at(125.0)
+
+
+def test_low_sheet_lowers_the_coefficient():
+    resistor = PolyResistor(l=27.0, segments=10)
+    low = resistor.resistance_at(125.0, 1700.0)
+    assert low == pytest.approx(resistor.resistance(1700.0) * (1 - 2.32e-3 * 100 + 2.7e-6 * 1e4))
+
+
+@pytest.mark.parametrize("segments, passes", [(10, True), (9, True), (8, False), (7, False)])
+def test_bias_resistor_floor(segments, passes):
+    resistor = PolyResistor(l=27.0, segments=segments)
+    assert (resistor.resistance_at(125.0, 1700.0) >= 1.2e6) == passes

@@ -35,6 +35,11 @@ CROWDING      = 0.0672   # width lost to current crowding below 0.69 um
 CROWDING_EDGE = 0.69
 HEAD          = 188.2    # ohm um, each contact head
 HEAD_WIDTH    = 1.41
+# body temperature terms: tc1 = -1.47e-3 - 5e-7 * sheet, tc2 = 2.7e-6, about 25 C;
+# ngspice leaves them out of the behavioural body
+TC1           = (-1.47e-3, -5e-7)
+TC2           = 2.7e-6
+TNOM          = 25.0
 
 
 class ResistorError(ValueError):
@@ -133,6 +138,12 @@ class PolyResistor:
         body = sheet * (self.l - LENGTH_LOSS) / width
         heads = 2 * HEAD / (width + HEAD_WIDTH)
         return self.segments * (body + heads)
+
+    def resistance_at(self, temp, sheet=2000.0):
+        """A to B in ohm at `temp` C, with the body's temperature terms of the kit model."""
+        step = temp - TNOM
+        tc1 = TC1[0] + TC1[1] * sheet
+        return self.resistance(sheet) * (1 + tc1 * step + TC2 * step * step)
 
     def spice_lines(self, name, a, b, body):
         """Schematic lines of the segments from net a to net b over net body."""

@@ -164,6 +164,11 @@ VBP_CAP_ROWS        = 2
 VBC_CAP_FINGERS     = 10
 RESISTOR_L          = 27.0
 RESISTOR_SEGMENTS   = 10
+# the IREF sink path asks 1.2 Mohm at the kit's low sheet (res_low, 1700
+# ohm/sq) and 125 C
+RESISTOR_FLOOR      = 1.2e6
+LOW_SHEET           = 1700.0
+HOT                 = 125.0
 
 # ND is the one VSS-referred net of the channel, so its trunk stands apart,
 # nearest the cells and off the well that the others run over
@@ -243,6 +248,9 @@ def dac10_bias(layout):
     sink = Mirror(unit=Device(NFET, w=SINK_W, l=SINK_L), ratio=(SINK_FINGERS, SINK_FINGERS),
                   common_centroid=True, diode=0, name="bias_sink", line_pitch=LINE_PITCH)
     resistor = PolyResistor(l=RESISTOR_L, segments=RESISTOR_SEGMENTS)
+    if resistor.resistance_at(HOT, LOW_SHEET) < RESISTOR_FLOOR:
+        raise ValueError(f"the VBP resistor falls to {resistor.resistance_at(HOT, LOW_SHEET):.4g} "
+                         f"ohm at the low sheet and {HOT:g} C, under {RESISTOR_FLOOR:.4g}")
     stack_top = Device(PFET, w=UNIT_W, l=UNIT_L, fingers=2)
     stack_bottom = Device(PFET, w=STACK_W, l=STACK_L)
     vbp_cap = Device(PFET, w=CAP_W, l=CAP_L, fingers=VBP_CAPS)
