@@ -661,7 +661,9 @@ def psrr_section(psrr):
         "followed VDD to only 0.977 and the cascode passed its error and its own drain swing "
         "on to the branch nets. The fixes therefore go at the branch nets' tracking and at the "
         "ratio of VBP's and VBC's decoupling to that coupling, one at a time. Each attempt is "
-        "listed in the following table with its rejection in dB at the five corners.")
+        "listed in the following table with its rejection in dB at the five corners, from "
+        "``signoff sim signoff/dac10.toml psrr``, the first three on trees of commit e8c9576 with "
+        "the change made and the fourth at commit cf00b81.")
     rows = [[change] + [f"{value:.2f}" for value in figures] for change, figures in ATTEMPTS]
     out += table(["Change"] + list(CORNERS), rows, [40, 12, 12, 12, 12, 12], "psrr attempts")
     out += paragraph(
@@ -696,7 +698,10 @@ def psrr_section(psrr):
         f"The separate paths other than the joint VBP and VBC line add up to "
         f"{abs(total) * scale:.3f} % a volt against the whole {abs(whole):.3f} %. They are "
         "not independent, because the branch nets carry the VBC error into VBP through their "
-        "capacitance to it, so the joint line is not the sum of its two parts.")
+        "capacitance to it, so the joint line is not the sum of its two parts. The VBP line "
+        "stands well over its budget, which counted capacitance of VBP to VSS only and not the "
+        "array's coupling of VBP to the branch nets, while the whole stays under the 0.45 % a "
+        "volt that the budget sums to.")
     out += paragraph(
         f"One branch of benches/offgate_ripple.sp, run with the cascode and switch sizes of "
         f"sw_cell, gives an off-gate path of {psrr['branch'] * 1e9:.2f} nA a volt. Scaled by "
