@@ -16,7 +16,7 @@ drop X below VDD that keeps M1, the cascode and the on switch in
 saturation at every corner.
 
 Every figure of this report comes from ``make bias-report`` at commit
-39a0ae4. It runs the headroom and startup benches of the sign-off
+dfb619b. It runs the headroom and startup benches of the sign-off
 configuration on the rc extraction of the built cells through ``signoff
 sim``, and one ngspice deck on the schematics for the replica check of
 section 5. The verdict of ``signoff run`` is not part of it.
@@ -72,11 +72,11 @@ The devices of dac10_bias are listed in the following table.
      - triode drop, gate on VBC
    * - CP
      - pfet_g5v0d10v5
-     - 4 x W = 10 um, L = 10 um
+     - 24 x W = 10 um, L = 10 um
      - VBP to VDD
    * - CC
      - pfet_g5v0d10v5
-     - 40 x W = 10 um, L = 10 um
+     - 100 x W = 10 um, L = 10 um
      - VBC to VDD
 
 2. Headroom
@@ -94,7 +94,7 @@ The margins are given in the following table (signoff sim
 signoff/dac10.toml headroom --corner tt,ss,ff,sf,fs --out
 build/bias_report/headroom).
 
-.. list-table:: Saturation margins (commit 39a0ae4)
+.. list-table:: Saturation margins (commit dfb619b)
    :header-rows: 1
    :widths: 8 8 8 8 8 8 8 8 10 10
 
@@ -111,216 +111,216 @@ build/bias_report/headroom).
    * - tt
      - 27
      - 3.3
-     - 0.402
-     - 0.843
+     - 0.319
+     - 0.908
      - 0.893
      - M1
-     - 2.312
-     - 15.91
-     - 16.17
+     - 2.346
+     - 15.88
+     - 16.16
    * - tt
      - -40
      - 3.0
-     - 0.329
-     - 0.670
+     - 0.256
+     - 0.733
      - 1.023
      - M1
-     - 2.220
-     - 15.84
+     - 2.254
+     - 15.81
      - 16.08
    * - tt
      - -40
      - 3.6
-     - 0.353
-     - 1.252
+     - 0.267
+     - 1.326
      - 1.023
      - M1
-     - 2.228
-     - 15.87
+     - 2.262
+     - 15.83
      - 16.24
    * - tt
      - 125
      - 3.0
-     - 0.469
-     - 0.416
-     - 0.704
-     - M2
-     - 2.401
-     - 15.96
-     - 16.09
+     - 0.387
+     - 0.470
+     - 0.703
+     - M1
+     - 2.436
+     - 15.93
+     - 16.08
    * - tt
      - 125
      - 3.6
-     - 0.500
-     - 0.995
+     - 0.405
+     - 1.060
      - 0.704
      - M1
-     - 2.413
-     - 15.97
-     - 16.25
-   * - ss
-     - -40
-     - 3.0
-     - 0.319
-     - 0.582
-     - 1.089
-     - M1
-     - 2.295
-     - 15.83
-     - 16.05
-   * - ss
-     - -40
-     - 3.6
-     - 0.343
-     - 1.166
-     - 1.089
-     - M1
-     - 2.303
-     - 15.85
-     - 16.22
-   * - ss
-     - 125
-     - 3.0
-     - 0.460
-     - 0.310
-     - 0.766
-     - M2
-     - 2.488
+     - 2.448
      - 15.95
+     - 16.24
+   * - ss
+     - -40
+     - 3.0
+     - 0.259
+     - 0.634
+     - 1.088
+     - M1
+     - 2.326
+     - 15.80
      - 16.05
+   * - ss
+     - -40
+     - 3.6
+     - 0.271
+     - 1.226
+     - 1.088
+     - M1
+     - 2.335
+     - 15.82
+     - 16.22
+   * - ss
+     - 125
+     - 3.0
+     - 0.392
+     - 0.357
+     - 0.765
+     - M2
+     - 2.519
+     - 15.93
+     - 16.04
    * - ss
      - 125
      - 3.6
-     - 0.493
-     - 0.889
+     - 0.413
+     - 0.944
      - 0.766
      - M1
-     - 2.502
-     - 15.96
+     - 2.534
+     - 15.94
      - 16.22
    * - ff
      - 125
      - 3.6
-     - 0.509
-     - 1.096
+     - 0.398
+     - 1.173
      - 0.642
      - M1
-     - 2.327
-     - 15.98
+     - 2.365
+     - 15.95
      - 16.27
    * - ff
      - -40
      - 3.0
-     - 0.341
-     - 0.754
+     - 0.253
+     - 0.831
      - 0.957
      - M1
-     - 2.148
-     - 15.86
-     - 16.11
+     - 2.183
+     - 15.82
+     - 16.10
    * - ff
      - -40
      - 3.6
-     - 0.365
-     - 1.335
+     - 0.264
+     - 1.424
      - 0.957
      - M1
-     - 2.155
-     - 15.87
+     - 2.191
+     - 15.83
      - 16.27
    * - ff
      - 125
      - 3.0
-     - 0.479
-     - 0.519
+     - 0.382
+     - 0.582
      - 0.642
      - M1
-     - 2.317
-     - 15.97
+     - 2.354
+     - 15.94
      - 16.12
    * - sf
      - 125
      - 3.0
-     - 0.445
-     - 0.313
+     - 0.378
+     - 0.353
      - 0.816
      - M2
-     - 2.494
-     - 15.93
+     - 2.526
+     - 15.91
+     - 16.05
+   * - sf
+     - -40
+     - 3.0
+     - 0.250
+     - 0.615
+     - 1.135
+     - M1
+     - 2.345
+     - 15.79
      - 16.06
    * - sf
      - -40
-     - 3.0
-     - 0.308
-     - 0.566
-     - 1.136
-     - M1
-     - 2.314
-     - 15.82
-     - 16.07
-   * - sf
-     - -40
      - 3.6
-     - 0.333
-     - 1.147
+     - 0.262
+     - 1.207
      - 1.136
      - M1
-     - 2.322
-     - 15.84
+     - 2.354
+     - 15.81
      - 16.23
    * - sf
      - 125
      - 3.6
-     - 0.478
-     - 0.889
+     - 0.399
+     - 0.940
      - 0.816
      - M1
-     - 2.508
-     - 15.95
+     - 2.541
+     - 15.93
      - 16.23
    * - fs
      - -40
      - 3.6
-     - 0.373
-     - 1.356
+     - 0.272
+     - 1.445
      - 0.910
      - M1
-     - 2.135
-     - 15.89
-     - 16.26
+     - 2.170
+     - 15.85
+     - 16.25
    * - fs
      - -40
      - 3.0
-     - 0.350
-     - 0.774
+     - 0.262
+     - 0.852
      - 0.910
      - M1
-     - 2.127
-     - 15.87
-     - 16.10
+     - 2.162
+     - 15.83
+     - 16.09
    * - fs
      - 125
      - 3.0
-     - 0.493
-     - 0.520
+     - 0.395
+     - 0.589
      - 0.591
      - M1
-     - 2.308
-     - 15.98
+     - 2.345
+     - 15.95
      - 16.11
    * - fs
      - 125
      - 3.6
-     - 0.522
-     - 1.100
+     - 0.411
+     - 1.180
      - 0.591
      - M1
-     - 2.318
-     - 15.99
-     - 16.26
+     - 2.356
+     - 15.96
+     - 16.25
 
-The smallest margin is 0.308 V on M1 at sf, -40 C and 3.0 V. X runs from
-2.127 V to 2.508 V, inside the window of 2.1 V to 2.7 V that the
+The smallest margin is 0.250 V on M1 at sf, -40 C and 3.0 V. X runs from
+2.162 V to 2.541 V, inside the window of 2.1 V to 2.7 V that the
 planning probe found for the common corners.
 
 3. Supply tracking
@@ -334,7 +334,7 @@ comes from a second AC run of the same deck with VDD quiet and 1 uA AC
 drawn from the reference node, as the ripple of VBP over that of the
 reference node.
 
-.. list-table:: Ripple at 1 MHz (commit 39a0ae4)
+.. list-table:: Ripple at 1 MHz (commit dfb619b)
    :header-rows: 1
    :widths: 10 10 10 12 12 12 14
 
@@ -348,43 +348,43 @@ reference node.
    * - tt
      - 27
      - 3.3
-     - 0.9885
-     - 0.99565
-     - 1.395
-     - 0.0614
+     - 0.9951
+     - 0.99885
+     - 0.464
+     - 0.0120
    * - ss
      - -40
      - 3.0
-     - 0.9883
-     - 0.99581
-     - 1.550
-     - 0.0532
+     - 0.9950
+     - 0.99888
+     - 0.513
+     - 0.0104
    * - ff
      - 125
      - 3.6
-     - 0.9887
-     - 0.99538
-     - 1.269
-     - 0.0729
+     - 0.9951
+     - 0.99879
+     - 0.427
+     - 0.0143
    * - sf
      - 125
      - 3.0
-     - 0.9872
-     - 0.99542
-     - 1.244
-     - 0.0618
+     - 0.9945
+     - 0.99880
+     - 0.457
+     - 0.0122
    * - fs
      - -40
      - 3.6
-     - 0.9886
-     - 0.99579
-     - 2.001
-     - 0.0612
+     - 0.9951
+     - 0.99888
+     - 0.502
+     - 0.0120
 
-At tt VBC follows VDD to within 1.1 % and VBP to within 0.43 %. The
+At tt VBC follows VDD to within 0.5 % and VBP to within 0.11 %. The
 branch ripple of this bench is set by the VBP error, because a millivolt
-of VBP against VDD moves an M1 unit by about 0.3 %, and 4.3 mV per volt
-gives about 1.3 % per volt. The VBP error comes from the capacitance of
+of VBP against VDD moves an M1 unit by about 0.3 %, and 1.1 mV per volt
+gives about 0.3 % per volt. The VBP error comes from the capacitance of
 VBP to VSS-referred nodes in the extracted bias and quarter cells, which
 stand alone here, against the 1.3 pF that VBP carries in this bench. The
 schematic of the same bench gives about 0.3 % per volt at tt. In dac10
@@ -398,21 +398,21 @@ sink, which is held to VSS by the diode N1 and picks up ripple through
 its wiring capacitance to IREF and VDD. The ripple on ND moves the sink
 current, and the VBC stack turns that into a VBC error. The met2 lines
 of the reference mirror therefore stand 1.5 um apart rather than 0.42
-um, the ND trunk stands 2.5 um from the others, and VBC carries 40 MOS
+um, the ND trunk stands 2.5 um from the others, and VBC carries 100 MOS
 capacitors, about 11 pF, so that its node impedance at 1 MHz is well
 below that of the stack.
 
 The resistor is 1.989 Mohm by the kit model's equations at 27 C. In the
-bench VBP carries the 4 capacitors and the gates of one branch, 1.31 pF
+bench VBP carries the 24 capacitors and the gates of one branch, 6.93 pF
 with COX = 2.81 fF/um2 and two thirds of a saturated gate, so the RC
-corner lies at 61.3 kHz and the hand attenuation at 1 MHz is 0.0612. The
-bench gives 0.0614 at tt, 1.00 times the hand figure. The resistor's own
+corner lies at 11.6 kHz and the hand attenuation at 1 MHz is 0.0116. The
+bench gives 0.0120 at tt, 1.04 times the hand figure. The resistor's own
 capacitance to its well and the wiring of VBP are not in the hand
 figure.
 
-In dac10 the gates of all 1023 active units join VBP, 12.7 pF in all, so
-the corner falls to 6.28 kHz and the attenuation at 1 MHz to 0.00628
-(-44.0 dB) by the same hand figure. The kit model gives the resistor a
+In dac10 the gates of all 1023 active units join VBP, 18.4 pF in all, so
+the corner falls to 4.36 kHz and the attenuation at 1 MHz to 0.00436
+(-47.2 dB) by the same hand figure. The kit model gives the resistor a
 temperature coefficient of about -0.25 % per K, which ngspice leaves out
 (the extracted resistor measured 1.989 Mohm at both 27 C and 125 C), so
 at 125 C the corner of the real resistor lies about a third higher.
@@ -445,40 +445,40 @@ the other corners are run here only.
    * - tt
      - 27
      - 3.3
-     - 114.20
-     - 11.40
-     - 157.80
+     - 155.40
+     - 20.60
+     - 215.80
    * - ss
      - -40
      - 3.0
-     - 129.40
-     - 11.00
-     - 186.20
+     - 175.40
+     - 19.00
+     - 253.80
    * - ff
      - 125
      - 3.6
-     - 99.00
-     - 12.60
-     - 130.20
+     - 135.00
+     - 23.00
+     - 178.20
    * - sf
      - 125
      - 3.0
-     - 116.20
-     - 13.80
-     - 154.60
+     - 158.20
+     - 23.80
+     - 211.00
    * - fs
      - -40
      - 3.6
-     - 112.60
-     - 9.91
-     - 160.60
+     - 152.60
+     - 17.40
+     - 219.00
 
-VBP settles through the RC of the resistor and the VBP capacitance, 25.3
+VBP settles through the RC of the resistor and the VBP capacitance, 36.5
 us by the hand figures of section 3 with the whole array. The branch
 current settles later, because its 1 % band is a smaller band of VBP, 1
 % of the current over a gm/I of 3 per volt against 1 % of VDD - VBP
 (1.565 V at tt). The gap is then the time constant times the log of
-their ratio, 39.2 us by hand against 43.6 us in the tt run, 1.11 times
+their ratio, 56.5 us by hand against 60.4 us in the tt run, 1.07 times
 the hand figure. The kit's temperature coefficient of the resistor,
 which ngspice leaves out, would raise the resistor by about 17 % at -40
 C and so lengthen the settling at ss by about as much.
@@ -492,7 +492,7 @@ of the headroom deck beside the in-circuit ones, from one ngspice run of
 the deck on the schematic cells at tt, 27 C and 3.3 V. The report
 refuses a difference above 0.02 V.
 
-.. list-table:: Replica against in-circuit margin (commit 39a0ae4)
+.. list-table:: Replica against in-circuit margin (commit dfb619b)
    :header-rows: 1
    :widths: 30 30 30
 
@@ -500,11 +500,11 @@ refuses a difference above 0.02 V.
      - Replica (V)
      - In circuit (V)
    * - M1
-     - 0.4006
-     - 0.4006
+     - 0.3178
+     - 0.3178
    * - M2
-     - 0.8453
-     - 0.8453
+     - 0.9098
+     - 0.9098
    * - switch
-     - 0.8926
-     - 0.8926
+     - 0.8925
+     - 0.8925
