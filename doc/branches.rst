@@ -14,19 +14,19 @@ output conductance gives every unit the same current. Below the least
 width of 0.42 um the length grows instead, which keeps the density but
 not the exact shape of the cascode.
 
-Every figure comes from ``make branch-report`` at commit 475dcd8. It
+Every figure comes from ``make branch-report`` at commit 2de081f. It
 runs one operating point of the schematics of dac10_bias, one
 thermometer branch (four cs_quarter cells and sw_cell) and the four
 binary branches (1, 2, 4 and 8 M1 units with their cells) at tt, 27 C
 and 3.3 V, with every output held at 0.256 V and IREF an ideal 16 uA.
 
-The thermometer branch net sits at 2.3786 V. The following table gives
+The thermometer branch net sits at 2.4612 V. The following table gives
 the branch net of every binary branch, its offset from that of the
 thermometer branch, and the weight error in LSB against its ideal
 weight, simulated and by hand from the offset through M1's output
-conductance (1.92 % of its current per volt).
+conductance (2.30 % of its current per volt).
 
-.. list-table:: Binary branch nets (commit 475dcd8)
+.. list-table:: Binary branch nets (commit 2de081f)
    :header-rows: 1
    :widths: 12 10 14 14 16 16
 
@@ -38,27 +38,27 @@ conductance (1.92 % of its current per volt).
      - Hand (LSB)
    * - bit 0
      - 1
-     - 2.4157
-     - +37.1
-     - -0.00074
-     - -0.00071
+     - 2.4078
+     - -53.5
+     - +0.00115
+     - +0.00123
    * - bit 1
      - 2
-     - 2.3211
-     - -57.5
-     - +0.00210
-     - +0.00221
+     - 2.4172
+     - -44.1
+     - +0.00191
+     - +0.00203
    * - bit 2
      - 4
-     - 2.3427
-     - -35.9
-     - +0.00266
-     - +0.00275
+     - 2.4448
+     - -16.4
+     - +0.00146
+     - +0.00151
    * - bit 3
      - 8
-     - 2.3786
+     - 2.4612
      - +0.0
-     - -0.00001
+     - -0.00002
      - -0.00000
 
 The simulated error also holds the mismatch-free difference of the
