@@ -758,3 +758,19 @@ is built. No row, corner, sample count or fault changes.
 
 The ``linearity``, ``carry`` and ``psrr`` lines remain estimates until
 their benches exist, and the whole run is measured again when they do.
+
+
+11. Supply rejection step
+=========================
+
+The psrr step added the ``psrr`` bench on the rc extraction of ``dac10``
+with the locked ``psrr`` row at the five corners and the project's own
+``psrr_temp`` row at -40 and 125 C, 15 operating points with one AC
+point each. The cascode grew to L = 1 um and the bias to 124 decoupling
+capacitors, which grew its extracted netlist. ``signoff sim
+signoff/dac10.toml psrr`` was timed on a clean clone of commit cf00b81,
+pinned to cores 0 and 1 of a machine of 8 cores, after ``make gds``. It
+took 245 s, 47 s of them for LVS and the extraction of every cell and
+the rest for 15 runs of 22 s to 31 s each (372 CPU seconds). In the
+projection of section 10 the ``psrr`` line of 1.0 minute becomes 3.1
+minutes on 2 cores with both rows, and the total 38.1 minutes.

@@ -16,8 +16,10 @@ the case of the off-switch gates (DR-9), which a simulation of one branch
 confirmed. DR-10 to DR-12 come from a later review of the plan as revised
 after the first step, and all three concern the CI time budget. DR-13 to
 DR-16 come from the review after the array landed, AL-1 from a
-remark of the same review, and TP-1 from drawing the ``dac10`` top. Each finding is listed with its failing case, severity, fix and
-the test or run that covers it. Where the covering part is not built yet,
+remark of the same review, TP-1 from drawing the ``dac10`` top, PS-1
+from the first psrr run on it, and PR-1 to PR-4 from a separate look for
+failing cases of the change that PS-1 made. Each finding is listed with
+its failing case, severity, fix and the test or run that covers it. Where the covering part is not built yet,
 the plan step that builds it is named, and the part stands in
 ``signoff/pending``.
 
@@ -44,8 +46,9 @@ the plan step that builds it is named, and the part stands in
        9.7 % of full scale per volt (20.2 dB) at 1 MHz.
      - blocker
      - VBC comes from a PMOS diode stack from VDD and is decoupled to VDD.
-     - ``psrr`` row at every corner and its comparison with the hand budget
-       at tt (step 8, pending).
+     - ``psrr`` row at every corner on the rc ``dac10`` (47.3 dB to
+       48.0 dB) and its path table against the budget at tt, in the
+       dac10 datasheet, section 6.
    * - DR-3
      - 10 fF from VBP to VSS costs 0.2 % per volt, a 30 fF IREF sink 0.63 %
        per volt, and switch pairs in VDD wells 0.37 % per volt.
@@ -54,8 +57,8 @@ the plan step that builds it is named, and the part stands in
        sink of 62.5 Mohm and 50 fF in the benches, and each switch pair in
        its own nwell tied to the common node.
      - LVS of ``sw_cell`` now holds M3 and M4 with their bulk on the common
-       node. The ``psrr`` row with the non-ideal sink and the extracted
-       VBP capacitance follow in steps 6 and 8 (pending).
+       node. The ``psrr`` row with the non-ideal sink on the rc ``dac10``,
+       whose sink path measures 0.016 % a volt at tt.
    * - DR-4
      - At a unit sigma of 2.3 % the INL yield is 94.7 % and the 30-sample
        row passes with a probability of about 0.52.
@@ -134,7 +137,9 @@ the plan step that builds it is named, and the part stands in
        The supply rejection budget is split again within 0.5 % per volt
        with this path in it when the bench is built.
      - ``benches/offgate_ripple.sp`` (one branch at tt, run below). The
-       ``psrr`` row with the gates on VDD (step 8, pending).
+       ``psrr`` row with the gates on VDD, and the off-gate path of the
+       rc ``dac10`` (0.166 % a volt at tt) against the probe in the
+       dac10 datasheet, section 6.
    * - DR-10
      - Stretch rows are measured in every run, so the ``fft`` and
        ``glitch`` transients run on the extracted ``dac10`` in CI. The
@@ -213,8 +218,9 @@ the plan step that builds it is named, and the part stands in
      - ``sw_cell`` in DRC and LVS, the ``headroom`` bench with the 2 um
        pair, and the bias report. ``dac10`` keeps ``dac10_bias`` as it
        landed (1.989 Mohm over a well on VDD), and LVS of ``dac10``
-       matches the resistor. The psrr path table follows in step 8
-       (pending).
+       matches the resistor. The psrr change kept the 10 segments
+       (PR-1), and the path table in the dac10 datasheet, section 6,
+       gives the IREF sink path at 0.016 % a volt.
    * - AL-1
      - In the review after the array landed, two swapped thermometer pins
        of ``dac10_array`` passed netgen ("Circuits match uniquely") and
@@ -242,6 +248,62 @@ the plan step that builds it is named, and the part stands in
        that LVS catches them.
      - ``test_every_net_reaches_its_own_cell`` and the ``gate_labels``
        fault (``lvs:dac10``).
+   * - PS-1
+     - The first layout of ``dac10`` gave 40.1 dB to 41.8 dB of psrr
+       against 46 dB. With each path taken out at tt, VBP was 0.73 %
+       of full scale a volt and VBC 0.29 %: the branch nets followed VDD
+       to only 0.95, VBC to 0.977, and the array couples the branch nets
+       into VBP through 559 fF of wiring besides the gate-drain
+       capacitance.
+     - blocker
+     - The cascode is L = 1 um at the same W/L a finger in every cell and
+       in MB, VBC has 100 decoupling capacitors of 10 x 10 um against 40,
+       and VBP 24 against 4. The attempts are recorded in the dac10
+       datasheet, section 6.
+     - The ``psrr`` row at every corner and the ``psrr_temp`` row at -40
+       and 125 C, on the rc extraction of ``dac10``; the path table of
+       ``make dac10-report``.
+   * - PR-1
+     - Found by the review of that change: one attempt cut the VBP
+       resistor to 7 segments, 1.18 Mohm at the low sheet and 0.94 Mohm
+       at 125 C by the model's temperature terms, under the plan's
+       1.2 Mohm. Scaling the resistor of the extracted netlist showed
+       that the cut gave start-up time and no rejection (47.95 dB to
+       48.00 dB at ff).
+     - major
+     - The resistor keeps 10 segments, 1.34 Mohm at the low sheet and
+       125 C, and the VBP decoupling is held to 24 capacitors so that
+       start-up stays inside its row. The build refuses a resistor under
+       the floor.
+     - ``test_bias_resistor_floor``, the check in ``dac10_bias`` and the
+       ``bias_start`` row.
+   * - PR-2
+     - ngspice leaves the resistor's temperature terms out of its
+       behavioural body, so the ``startup`` bench runs the -40 C corner
+       with 17 % too little resistance: at ss the review measured 251 us
+       with the terms put in by hand against 226.6 us without.
+     - minor
+     - None in the bench, which simulates the kit as signoff loads it.
+       The margin of the ``bias_start`` row is kept for it: the settling
+       is set by the VBP RC, and the row's 253.8 us at ss times 1.17 is
+       297 us, under the 300 us of the row.
+     - ``bias_start`` at ss and ff, and ``PolyResistor.resistance_at``
+       with its tests.
+   * - PR-3
+     - The locked psrr row holds each corner at its own temperature only,
+       and every corner was found worst cold: sf at -40 C gave 46.94 dB
+       against 47.27 dB for the worst own point.
+     - minor
+     - A row of the project's own, ``psrr_temp``, holds the same figure
+       at -40 and 125 C at every corner.
+     - ``psrr_temp``.
+   * - PR-4
+     - The bias and binary-branch reports still described the cells
+       before the change.
+     - minor
+     - Both reports and the dac10 datasheet were rebuilt after it.
+     - ``make bias-report``, ``make branch-report`` and ``make
+       dac10-report``.
 
 2. Off-gate run
 ===============
