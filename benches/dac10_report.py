@@ -5,11 +5,17 @@
 # ----------------------------------------------------------------------
 
 import argparse
+import cmath
 import csv
+import hashlib
+import json
+import math
+import os
 import re
 import shlex
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -55,7 +61,42 @@ BALANCE_LIMIT = 0.8
 WIDTH_PX  = 1100
 COLOURS   = {(64, 20): 0xb0b0b0, (65, 20): 0x2ca02c, (66, 20): 0xd62728, (68, 20): 0x1f77b4,
              (69, 20): 0xe377c2, (70, 20): 0x17becf, (71, 20): 0xff7f0e}
-ROWS      = ("full_scale", "supply_current", "dc_margin")
+ROWS      = ("full_scale", "supply_current", "dc_margin", "psrr")
+EXTRA_ROWS = ("bias_start",)
+SWEEP_PNG = ROOT / "doc" / "dac10_psrr.png"
+PSRR_MIN  = 46.0
+SWEEP_POINTS = 41
+OFFGATE   = ROOT / "benches" / "offgate_ripple.sp"
+# the one-branch probe of the off-gate path, scaled by the branch count and
+# with the extracted wiring from the high gates added, must meet the
+# core's within these ratios
+OFFGATE_RATIO = (0.8, 1.25)
+FREQUENCY = 1e6
+HIGH_GATE = re.compile(r"SWN\d+(__|$)")
+GATE_VICTIM = re.compile(r"(IOUTP|xsw\d+_cn)(__|$)")
+
+# psrr of the rc extraction at tt, ss, ff, sf and fs, from signoff sim
+# signoff/dac10.toml psrr, attempts 1 to 3 on trees of commit e8c9576 with
+# each change made, attempt 4 at commit cf00b81
+ATTEMPTS = (
+    ("none, the layout of commit e8c9576", (41.21, 40.72, 41.70, 41.83, 40.09)),
+    ("1. cascode L = 1 um at the same W/L a finger, in every cell and in MB",
+     (43.57, 42.91, 44.12, 43.81, 42.91)),
+    ("2. as 1, with the VBC decoupling doubled to 80 capacitors", (46.23, 45.75, 46.58, 46.05, 45.94)),
+    ("3. as 2, with 44 VBP capacitors and the VBP resistor cut to 7 segments (1.39 Mohm)",
+     (47.69, 47.26, 48.00, 47.54, 47.46)),
+    ("4. as 2, with 24 VBP capacitors on the 10-segment resistor and 100 VBC capacitors",
+     (47.73, 47.33, 48.02, 47.47, 47.58)),
+)
+
+# paths of plan section 3.6 that a rerun can take out, with their budget
+# in % of full scale a volt
+PATHS = (("gate", "off switch gates held at VDD by the drivers", 0.11),
+         ("bias", "VBP and VBC ripple against VDD, both taken ideal", None),
+         ("vbp", "VBP ripple against VDD", 0.03),
+         ("vbc", "VBC ripple against VDD, through the branch nets", None),
+         ("sink", "IREF sink, 62.5 Mohm and 50 fF", 0.02),
+         ("brcap", "branch-net wire capacitance to VSS", 0.04))
 POINT     = re.compile(r"(\w+)((?: (?:temp|vdd)=\S+)*)")
 
 
@@ -75,7 +116,7 @@ def read_values(path):
         if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
             fail(f"{path} has no row, where and value columns")
         for count, line in enumerate(reader, 2):
-            if line["row"] not in ROWS:
+            if line["row"] not in ROWS + EXTRA_ROWS:
                 continue
             match = POINT.fullmatch(line["where"] or "")
             if not match:
@@ -93,6 +134,24 @@ def read_values(path):
             if not any(key[0] == corner for key in rows.get(row, {})):
                 fail(f"{path} holds no {row} value at {corner}")
     return rows
+
+
+def check_inputs(path, root=ROOT):
+    """Fail unless every input that the sign-off run hashed still has that content."""
+    try:
+        inputs = json.loads(Path(path).read_text())["inputs"]
+    except (OSError, ValueError, KeyError) as error:
+        fail(f"cannot read the inputs of the sign-off run from {path}: {error}")
+    if not inputs:
+        fail(f"{path} lists no inputs")
+    for name, digest in inputs.items():
+        try:
+            data = (root / name).read_bytes()
+        except OSError:
+            fail(f"{name}, an input of the sign-off run, is gone")
+        if hashlib.sha256(data).hexdigest() != digest:
+            fail(f"{name} has changed since the sign-off run; run it again")
+    return len(inputs)
 
 
 def corner_table(rows):
@@ -213,6 +272,190 @@ def own_log(folder):
 
 
 # ----------------------------------------------------------------------
+# supply rejection paths
+# ----------------------------------------------------------------------
+
+def replace_once(text, old, new, what):
+    if text.count(old) != 1:
+        fail(f"the psrr deck has {text.count(old)} places for {what}, not one")
+    return text.replace(old, new)
+
+
+def variant(name, deck, cells, op):
+    """Deck and netlist of the psrr run with one path taken out."""
+    if name == "gate":
+        # the high gates move to a quiet source at the same level
+        line = re.search(r"^XDUT .*?(?=^VSINK)", deck, re.M | re.S)
+        if not line:
+            fail("the psrr deck has no XDUT line")
+        quiet = line.group(0).replace(" vsup", " vhigh").replace("XDUT vhigh", "XDUT vsup", 1)
+        deck = deck.replace(line.group(0), "VHIGH    vhigh  0      DC {vdd}\n" + quiet)
+    elif name in ("bias", "vbp", "vbc"):
+        forced = []
+        if name in ("bias", "vbp"):
+            forced.append(f"VFVBP    vsup   xdut.vbp DC {op['vdd'] - op['vbp']:.6f}")
+        if name in ("bias", "vbc"):
+            forced.append(f"VFVBC    vsup   xdut.vbc DC {op['vdd'] - op['vbc']:.6f}")
+        deck = replace_once(deck, "VSINK ", "\n".join(forced) + "\nVSINK ", "the forced biases")
+    elif name == "sink":
+        deck = replace_once(deck, "RSINK    sink   0      62.5Meg\n", "", "the sink resistor")
+        deck = replace_once(deck, "CSINK    sink   0      50f\n", "", "the sink capacitor")
+    elif name == "brcap":
+        kept = [line for line in cells.splitlines()
+                if not re.match(r"C\S* (VSS br\d+__\S+|br\d+__\S+ VSS) ", line)]
+        if len(kept) == len(cells.splitlines()):
+            fail("the extracted dac10 has no branch-net capacitance to VSS")
+        cells = "\n".join(kept) + "\n"
+    else:
+        fail(f"no psrr variant {name}")
+    return deck, cells
+
+
+PROBE = ('echo "RAW vdd $&v(vsup)"\necho "RAW vbp $&v(xdut.vbp)"\necho "RAW vbc $&v(xdut.vbc)"\n'
+         'echo "RAW ifs $&i(VOUTP)"')
+
+
+def ngspice(folder, deck, cells):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(deck.replace(".include cells.spice", ".include cells.spice", 1))
+    (folder / "cells.spice").write_text(cells)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                            env=dict(os.environ, OMP_NUM_THREADS="1"))
+    (folder / "run.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        fail(f"ngspice failed in {folder.relative_to(ROOT)}")
+    return result.stdout
+
+
+def phasor(values):
+    return complex(values["ripple_re"], values["ripple_im"])
+
+
+def paths(folder):
+    """Ripple of IOUTP with each path taken out, and each path as the difference."""
+    deck = (folder / "run.sp").read_text()
+    cells = (folder / "cells.spice").read_text()
+    deck = replace_once(deck, 'echo "RAW ifs $&i(VOUTP)"', PROBE, "the operating point probes")
+    needed = ("vdd", "vbp", "vbc", "ifs", "ripple_re", "ripple_im")
+    full = headroom.read(ngspice(RUNS / "paths" / "full", deck, cells), needed)
+
+    def one(name):
+        text, netlist = variant(name, deck, cells, full)
+        return name, headroom.read(ngspice(RUNS / "paths" / name, text, netlist), needed)
+    with ThreadPoolExecutor(max(1, len(os.sched_getaffinity(0)))) as pool:
+        rest = dict(pool.map(one, [name for name, _, _ in PATHS]))
+    scale = 100 / abs(full["ifs"])
+    whole = phasor(full)
+    table = []
+    for name, what, budget in PATHS:
+        path = whole - phasor(rest[name])
+        # share along the whole ripple: negative where a path cancels
+        along = abs(path) * math.cos(cmath.phase(path) - cmath.phase(whole))
+        table.append({"name": name, "what": what, "budget": budget, "left": abs(phasor(rest[name])) * scale,
+                      "size": abs(path) * scale, "along": along * scale, "phasor": path})
+    return full, whole * scale, table
+
+
+def offgate(widths):
+    """Off-gate path of one branch of benches/offgate_ripple.sp at today's sizes, in A a volt."""
+    text = OFFGATE.read_text()
+    text = text.replace("$PDK_ROOT", os.environ.get("PDK_ROOT", ""))
+    (cascode_w, cascode_l), (switch_w, switch_l) = widths
+    for device, size in (("XM2       common vbc  mid     vdd    sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5",
+                          f"XM2       common vbc  mid     vdd    sky130_fd_pr__pfet_g5v0d10v5 "
+                          f"W={cascode_w:g} L={cascode_l:g}"),
+                         ("XM3       ioutp  swp  common  common sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5",
+                          f"XM3       ioutp  swp  common  common sky130_fd_pr__pfet_g5v0d10v5 "
+                          f"W={switch_w:g} L={switch_l:g}"),
+                         ("XM4       ioutn  swn  common  common sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5",
+                          f"XM4       ioutn  swn  common  common sky130_fd_pr__pfet_g5v0d10v5 "
+                          f"W={switch_w:g} L={switch_l:g}")):
+        text = replace_once(text, device, size, "a branch device")
+    folder = RUNS / "offgate"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "offgate.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", "offgate.sp"], cwd=folder, capture_output=True,
+                            text=True, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    (folder / "offgate.log").write_text(result.stdout + result.stderr)
+    found = re.search(r"^mag\(iout_difference\) = (\S+)", result.stdout, re.M)
+    if result.returncode != 0 or not found:
+        fail("benches/offgate_ripple.sp printed no mag(iout_difference)")
+    return number(found.group(1), "mag(iout_difference)")
+
+
+def gate_wiring(cells):
+    """Wiring capacitance of the extracted block from the high gates to IOUTP and the common nodes."""
+    total = 0.0
+    for line in cells.splitlines():
+        words = line.split()
+        if len(words) < 4 or not line.startswith("C"):
+            continue
+        first, second = words[1], words[2]
+        if (HIGH_GATE.match(first) and GATE_VICTIM.match(second)) or \
+                (HIGH_GATE.match(second) and GATE_VICTIM.match(first)):
+            total += number(words[3], f"capacitor {words[0]}")
+    return total
+
+
+def compare_offgate(core, branch, branches, wiring):
+    """Ratio of the core's off-gate path to the probe's branches plus the gate wiring's current."""
+    expected = branch * branches + 2 * math.pi * FREQUENCY * wiring
+    ratio = core / expected
+    if not OFFGATE_RATIO[0] <= ratio <= OFFGATE_RATIO[1]:
+        fail(f"the off-gate path of the core ({core * 1e9:.1f} nA) is {ratio:.2f} times one branch "
+             f"of the probe ({branch * 1e9:.2f} nA) scaled by {branches:g} with "
+             f"{wiring * 1e15:.1f} fF of gate wiring")
+    return ratio
+
+
+def sweep(folder):
+    """IOUTP ripple from 10 kHz to 100 MHz at tt, in % of full scale a volt."""
+    deck = (folder / "run.sp").read_text()
+    cells = (folder / "cells.spice").read_text()
+    deck = replace_once(deck, "ac lin 1 1meg 1meg", "ac dec 10 10k 100meg", "the AC line")
+    deck = replace_once(deck, 'echo "RAW ripple_im $&ripple_im"',
+                        'echo "RAW ripple_im $&ripple_im"\nlet sweep_f = real(frequency)\n'
+                        'let sweep_i = mag(i(VOUTP))\nprint sweep_f sweep_i',
+                        "the sweep print")
+    text = ngspice(RUNS / "sweep", deck, cells)
+    return sweep_points(text, headroom.read(text, ("ifs",))["ifs"])
+
+
+def sweep_points(text, ifs, count=SWEEP_POINTS):
+    """(frequency, ripple in % of full scale a volt) from the printed table of the sweep."""
+    data = []
+    for line in text.splitlines():
+        words = line.split()
+        # index, the scale frequency, sweep_f and sweep_i
+        if len(words) == 4 and words[0].isdigit():
+            data.append((number(words[2], "sweep frequency"),
+                         number(words[3], "sweep ripple") / abs(ifs) * 100))
+    if len(data) != count:
+        fail(f"the sweep printed {len(data)} points, not {count}")
+    if ifs == 0 or any(value <= 0 for _, value in data):
+        fail("the sweep has a point without ripple or no full scale")
+    return data
+
+
+def plot_sweep(data):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    figure, axis = plt.subplots(figsize=(7, 3.6), dpi=110)
+    frequencies = [point[0] for point in data]
+    rejection = [-20 * math.log10(point[1] / 100) for point in data]
+    axis.semilogx(frequencies, rejection, color="#1f77b4")
+    axis.axhline(PSRR_MIN, color="#d62728", linestyle="--", linewidth=1)
+    axis.axvline(1e6, color="#7f7f7f", linestyle=":", linewidth=1)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("PSRR of IOUTP (dB)")
+    axis.grid(True, which="both", linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(SWEEP_PNG)
+    plt.close(figure)
+
+
+# ----------------------------------------------------------------------
 # layout
 # ----------------------------------------------------------------------
 
@@ -283,10 +526,11 @@ def write_report(context):
         "1.023 mA into IOUTP with every branch steered there. The block measures "
         f"{width:.2f} um by {height:.2f} um.")
     out += paragraph(
-        f"The figures of section 4 come from ``signoff run signoff/dac10.toml`` and the rest from "
-        f"``{COMMAND}``, both at commit {context['commit']}. The report reads the values that "
-        "the sign-off run left, and runs the dc, headroom and weight benches at tt through "
-        "``signoff sim`` for the checks of section 5.")
+        f"The figures of sections 4 and 6 by corner come from ``signoff run signoff/dac10.toml`` "
+        f"at commit {context['run_commit']} and the rest from ``{COMMAND}`` at commit "
+        f"{context['commit']}, whose layout and bench inputs are those of the sign-off run. The "
+        "report reads the values that the sign-off run left, and runs the dc, headroom, weight "
+        "and psrr benches at tt through ``signoff sim`` for the checks of sections 5 and 6.")
 
     # ports
     out += ["1. Ports", "========", ""]
@@ -393,15 +637,95 @@ def write_report(context):
         f"the replica of branch 0) over the {check['vsd'] - WEIGHT_VSD:+.3f} V by which the "
         f"branch nets of the dc run ({check['vsd']:.3f} V below VDD) differ from the weight "
         f"bench's give {check['hand'] * 100:+.2f} %.")
+    out += psrr_section(context["psrr"])
     REPORT.write_text("\n".join(out).rstrip() + "\n")
+
+
+def psrr_section(psrr):
+    out = ["6. Supply rejection", "===================", ""]
+    out += paragraph(
+        "The psrr bench steers every branch to IOUTP, puts 1 V of AC on VDD and on every high "
+        "switch gate, because a driver's high output follows its supply, and holds the low gates "
+        "on VSS. The outputs and IREF are loaded as in the dc bench. The psrr row asks for "
+        f"{PSRR_MIN:g} dB or more at 1 MHz, -20 log10 of the IOUTP ripple over full scale for "
+        "1 V on VDD, at every corner at 3.3 V. The figures of the rc extraction of dac10 from "
+        "the sign-off run are listed in the following table.")
+    rows = [[corner, f"{psrr['corners'][corner]:.2f}",
+             "met" if psrr["corners"][corner] >= PSRR_MIN else "missed"] for corner in CORNERS]
+    out += table(["Corner", "PSRR at 1 MHz (dB)", "Row"], rows, [20, 30, 20], "dac10 psrr")
+    out += paragraph(
+        "The first layout of dac10 missed the row at every corner. A rerun at tt with each path "
+        "taken out found VBP the largest path (0.73 % a volt), because the branch nets followed "
+        "VDD to only 0.95 and carried their error into VBP through the gate-drain and wiring "
+        "capacitance of the array (559 fF of wiring alone), and VBC next (0.29 %), because it "
+        "followed VDD to only 0.977 and the cascode passed its error and its own drain swing "
+        "on to the branch nets. The fixes therefore go at the branch nets' tracking and at the "
+        "ratio of VBP's and VBC's decoupling to that coupling, one at a time. Each attempt is "
+        "listed in the following table with its rejection in dB at the five corners, from "
+        "``signoff sim signoff/dac10.toml psrr``, the first three on trees of commit e8c9576 with "
+        "the change made and the fourth at commit cf00b81.")
+    rows = [[change] + [f"{value:.2f}" for value in figures] for change, figures in ATTEMPTS]
+    out += table(["Change"] + list(CORNERS), rows, [40, 12, 12, 12, 12, 12], "psrr attempts")
+    out += paragraph(
+        "Attempt 3 met the row but cut the resistor under the plan's 1.2 Mohm at the kit's low "
+        "sheet and 125 C (0.94 Mohm by the model's temperature terms), and a rerun with the "
+        "resistor scaled showed that the cut bought start-up time and no rejection, because "
+        "at 1 MHz the capacitors set the impedance of VBP. Attempt 4 is the design. Its "
+        "resistor keeps 1.34 Mohm at the low sheet and 125 C, fewer VBP capacitors hold the "
+        "start-up, and more VBC capacitors make up the rejection. The bias_start row is met at "
+        f"{psrr['start']:.1f} us at its slowest corner against 300 us.")
+    whole = psrr["whole"]
+    out += paragraph(
+        f"At {NOMINAL} the IOUTP ripple is {abs(whole):.3f} % of full scale a volt. Each path "
+        "of plan section 3.6 that a rerun can take out is listed in the following table, as "
+        "the difference between the full run and the run without it, in % of full scale a "
+        "volt. The share along the whole ripple is negative where a path cancels part of it. "
+        "The gate path has the high gates on a quiet source at the same level. The VBP and VBC "
+        "paths force those nodes with ideal sources from VDD at their operating point. The sink "
+        "path leaves out the 62.5 Mohm and 50 fF of the IREF sink, and the branch-net path "
+        "removes every capacitor between a branch net and VSS from the extracted netlist.")
+    rows = []
+    total = 0
+    for line in psrr["table"]:
+        budget = "" if line["budget"] is None else f"{line['budget']:.2f}"
+        rows.append([line["what"], f"{line['size']:.3f}", f"{line['along']:+.3f}", budget])
+        if line["name"] not in ("bias",):
+            total += line["phasor"]
+    out += table(["Path", "Size (%/V)", "Along the ripple (%/V)", "Budget (%/V)"], rows,
+                 [46, 16, 22, 16], "psrr paths at tt")
+    scale = 100 / abs(psrr["full"]["ifs"])
+    out += paragraph(
+        f"The separate paths other than the joint VBP and VBC line add up to "
+        f"{abs(total) * scale:.3f} % a volt against the whole {abs(whole):.3f} %. They are "
+        "not independent, because the branch nets carry the VBC error into VBP through their "
+        "capacitance to it, so the joint line is not the sum of its two parts. The VBP line "
+        "stands well over its budget, which counted capacitance of VBP to VSS only and not the "
+        "array's coupling of VBP to the branch nets, while the whole stays under the 0.45 % a "
+        "volt that the budget sums to.")
+    out += paragraph(
+        f"One branch of benches/offgate_ripple.sp, run with the cascode and switch sizes of "
+        f"sw_cell, gives an off-gate path of {psrr['branch'] * 1e9:.2f} nA a volt. Scaled by "
+        f"{psrr['branches']:.4g} branches (the binary switches worth 15/16 of one) that is "
+        f"{psrr['branch'] * psrr['branches'] * 1e9:.0f} nA. The extracted block adds "
+        f"{psrr['wiring'] * 1e15:.1f} fF of wiring from the high gates to IOUTP and the common "
+        f"nodes, {2 * math.pi * FREQUENCY * psrr['wiring'] * 1e9:.0f} nA at 1 MHz, which the "
+        f"probe has not. The core's off-gate path of {psrr['core'] * 1e9:.0f} nA is "
+        f"{psrr['ratio']:.2f} times the sum.")
+    out += paragraph("The rejection at tt from 10 kHz to 100 MHz is shown in the following "
+                     "picture, with the row's limit dashed and 1 MHz dotted.")
+    out += [".. image:: dac10_psrr.png", "   :width: 80%", ""]
+    return out
 
 
 # ----------------------------------------------------------------------
 # measurement
 # ----------------------------------------------------------------------
 
-def measure(signoff):
+def measure(signoff, run_commit=None):
+    check_inputs(SIGNOFF / "report.json")
     values = read_values(SIGNOFF / "spec" / "values.csv")
+    if not values.get("bias_start"):
+        fail("the sign-off run left no bias_start value")
     folder = RUNS / "dc"
     points = simulate(signoff, "dc", folder)
     own = points.get((NOMINAL, None, 3.3))
@@ -432,17 +756,42 @@ def measure(signoff):
              "weight_vsg": weight["reference_vsg_v"], "dc_vsg": own["vsg_v"], "gap": gap,
              "vsd": vsd, "conductance": conductance, "hand": hand}
     picture()
+
+    # supply rejection at tt: paths, the one-branch probe and the sweep
+    runs = simulate(signoff, "psrr", RUNS / "psrr")
+    if (NOMINAL, None, 3.3) not in runs:
+        fail(f"signoff printed no psrr figures at {NOMINAL}")
+    folder = RUNS / "psrr" / "spec" / "psrr" / f"{NOMINAL}_vdd_3.3"
+    full, whole, table = paths(folder)
+    gate = next(line for line in table if line["name"] == "gate")
+    sizes = ((bias_report.build.CASCODE_W * bias_report.build.CASCODE_FINGERS,
+              bias_report.build.CASCODE_L),
+             (bias_report.build.SWITCH_W * bias_report.build.SWITCH_FINGERS,
+              bias_report.build.SWITCH_L))
+    branch = offgate(sizes)
+    branches = THERMO + 15 / 16
+    core = gate["size"] / 100 * abs(full["ifs"])
+    data = sweep(folder)
+    plot_sweep(data)
+    wiring = gate_wiring((folder / "cells.spice").read_text())
+    psrr = {"full": full, "whole": whole, "table": table, "branch": branch, "branches": branches,
+            "core": core, "wiring": wiring, "ratio": compare_offgate(core, branch, branches, wiring),
+            "corners": {key[0]: value for key, value in values["psrr"].items()},
+            "start": max(values["bias_start"].values()),
+            "sweep": data}
     return {"areas": areas(), "plan": floorplan(), "corners": corner_table(values),
-            "drains": binary_drains(raw), "check": check,
-            "commit": commit(ROOT, [REPORT, PICTURE], fail)}
+            "drains": binary_drains(raw), "check": check, "psrr": psrr,
+            "commit": commit(ROOT, [REPORT, PICTURE, SWEEP_PNG], fail),
+            "run_commit": run_commit or commit(ROOT, [REPORT, PICTURE, SWEEP_PNG], fail)}
 
 
 def main():
     parser = argparse.ArgumentParser(description="dac10 floorplan, ports and dc figures")
     parser.add_argument("--signoff", default="signoff", help="signoff command")
+    parser.add_argument("--run-commit", help="commit of the last signoff run, if not HEAD")
     args = parser.parse_args()
     try:
-        context = measure(args.signoff)
+        context = measure(args.signoff, args.run_commit)
         write_report(context)
     except (ReportError, headroom.HeadroomError) as error:
         print(f"dac10_report: {error}", file=sys.stderr)
@@ -451,7 +800,8 @@ def main():
     print(f"dac10_report: ifs {check['ifs']:.4f} mA against {check['array']:.4f} mA of branch "
           f"current ({check['gap'] * 100:+.2f} %); idd {check['idd']:.4f} mA, "
           f"{check['residue']:+.2f} uA off the balance")
-    print(f"dac10_report: wrote {REPORT.relative_to(ROOT)} and {PICTURE.relative_to(ROOT)}")
+    print(f"dac10_report: wrote {REPORT.relative_to(ROOT)}, {PICTURE.relative_to(ROOT)} and "
+          f"{SWEEP_PNG.relative_to(ROOT)}")
     return 0
 
 

@@ -3,6 +3,7 @@
 # signoff values, balances and binary drains of the dac10 report
 # ----------------------------------------------------------------------
 
+import math
 import os
 import sys
 
@@ -26,7 +27,8 @@ def values_file(tmp_path, lines=None, drop=None):
                  f"full_scale,{corner} temp=125 vdd=3.6,1.02,mA,layout",
                  f"supply_current,{corner} vdd=3.3,1.05,mA,layout",
                  f"dc_margin,{corner} temp=-40 vdd=3.0,0.3,V,layout",
-                 f"dc_margin,{corner} temp=125 vdd=3.6,0.2,V,layout"]
+                 f"dc_margin,{corner} temp=125 vdd=3.6,0.2,V,layout",
+                 f"psrr,{corner} vdd=3.3,46.5,dB,layout"]
     rows += lines or []
     path = tmp_path / "values.csv"
     path.write_text("\n".join(rows) + "\n")
@@ -61,7 +63,8 @@ def test_least_margin_in_either_order(tmp_path, first, second):
         rows += [f"full_scale,{corner} temp=27 vdd=3.3,1.0,mA,layout",
                  f"supply_current,{corner},1.05,mA,layout",
                  f"dc_margin,{corner} temp=-40 vdd=3.0,{first},V,layout",
-                 f"dc_margin,{corner} temp=125 vdd=3.0,{second},V,layout"]
+                 f"dc_margin,{corner} temp=125 vdd=3.0,{second},V,layout",
+                 f"psrr,{corner} vdd=3.3,46.5,dB,layout"]
     path.write_text("\n".join(rows) + "\n")
     lines = report.corner_table(report.read_values(path))
     assert lines[0]["margin"] == 0.25
@@ -203,3 +206,150 @@ def test_expected_gap_by_hand():
     # 1 mV more VSG at 0.3 % a mV, 0.1 V less VSD at 2 % a volt
     assert report.expected_gap(1.566, 1.565, 0.9, 1.0, 0.02) == pytest.approx(0.003 - 0.002)
     assert report.expected_gap(1.565, 1.566, 1.0, 0.9, 0.02) == pytest.approx(-0.003 + 0.002)
+
+
+# ---- psrr paths ------------------------------------------------------
+
+DECK = """\
+VDD      vsup   0      DC {vdd} AC 1
+XDUT vsup 0 iref ioutp ioutn 0 0 vsup vsup dac10
+VSINK    iref   sink   DC 0
+ISINK    sink   0      DC {iref}
+RSINK    sink   0      62.5Meg
+CSINK    sink   0      50f
+"""
+CELLS = """\
+Cw1 VSS br12__a_1n2 2e-16
+Cw2 br3__a_4n5 VSS 1e-16
+Cw3 VDD br12__a_1n2 6e-15
+Cw4 VSS vbc__a_1 3e-16
+"""
+OP = {"vdd": 3.3, "vbp": 1.735, "vbc": 0.988}
+
+
+def test_quiet_gates_keep_the_supply_port():
+    deck, cells = report.variant("gate", DECK, CELLS, OP)
+    assert "XDUT vsup 0 iref ioutp ioutn 0 0 vhigh vhigh dac10" in deck
+    assert "VHIGH    vhigh  0      DC {vdd}" in deck
+    assert cells == CELLS
+
+
+@pytest.mark.parametrize("name, forced", [("bias", ("VFVBP", "VFVBC")), ("vbp", ("VFVBP",)),
+                                          ("vbc", ("VFVBC",))])
+def test_forced_biases_sit_at_their_operating_point(name, forced):
+    deck, _ = report.variant(name, DECK, CELLS, OP)
+    assert ("VFVBP    vsup   xdut.vbp DC 1.565000" in deck) == ("VFVBP" in forced)
+    assert ("VFVBC    vsup   xdut.vbc DC 2.312000" in deck) == ("VFVBC" in forced)
+
+
+def test_sink_loses_its_resistor_and_capacitor():
+    deck, _ = report.variant("sink", DECK, CELLS, OP)
+    assert "RSINK" not in deck and "CSINK" not in deck and "ISINK" in deck
+
+
+def test_sink_variant_without_a_sink_fails():
+    with pytest.raises(ReportError, match="sink resistor"):
+        report.variant("sink", DECK.replace("RSINK", "RLOAD"), CELLS, OP)
+
+
+def test_branch_caps_to_vss_go_and_no_other():
+    _, cells = report.variant("brcap", DECK, CELLS, OP)
+    assert cells.splitlines() == ["Cw3 VDD br12__a_1n2 6e-15", "Cw4 VSS vbc__a_1 3e-16"]
+
+
+def test_netlist_without_branch_caps_fails():
+    with pytest.raises(ReportError, match="no branch-net"):
+        report.variant("brcap", DECK, "Cw4 VSS vbc__a_1 3e-16\n", OP)
+
+
+def test_unknown_variant_fails():
+    with pytest.raises(ReportError, match="no psrr variant"):
+        report.variant("nokit", DECK, CELLS, OP)
+
+
+@pytest.mark.parametrize("text", ["", "VSINK a\nVSINK b\n"])
+def test_forced_sources_need_one_place(text):
+    with pytest.raises(ReportError, match="not one"):
+        report.replace_once(text, "VSINK", "X", "the forced biases")
+
+
+# ---- off-gate probe --------------------------------------------------
+
+def test_offgate_within_its_ratio():
+    # 64 branches of 10 nA and 10 fF at 1 MHz, 62.83 nA
+    expected = 64 * 10e-9 + 2 * math.pi * 1e6 * 10e-15
+    assert report.compare_offgate(expected, 10e-9, 64, 10e-15) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("ratio", [0.79, 1.26, 2.0, 0.5])
+def test_offgate_off_by_its_ratio_fails(ratio):
+    with pytest.raises(ReportError, match="times one branch"):
+        report.compare_offgate(ratio * 640e-9, 10e-9, 64, 0.0)
+
+
+def test_gate_wiring_counts_high_gates_to_outputs_and_common_nodes():
+    cells = "\n".join(["Cw1 SWN3__a_1n2 IOUTP__b 1e-15", "Cw2 xsw3_cn__c SWN3 2e-15",
+                        "Cw3 SWP3 IOUTP 4e-15", "Cw4 SWN3 IOUTN 8e-15", "Cw5 SWN12 VSS 16e-15",
+                        "Cw6 SWN30 IOUTP 32e-15"])
+    assert report.gate_wiring(cells) == pytest.approx(35e-15)
+
+
+def test_garbled_gate_capacitor_fails():
+    with pytest.raises(ReportError, match="Cw1"):
+        report.gate_wiring("Cw1 SWN3 IOUTP x1f")
+
+
+# ---- sign-off inputs -------------------------------------------------
+
+def run_report(tmp_path, inputs):
+    path = tmp_path / "report.json"
+    path.write_text(__import__("json").dumps({"inputs": inputs}))
+    return path
+
+
+def test_unchanged_inputs_pass(tmp_path):
+    (tmp_path / "deck.sp").write_text("title\n")
+    digest = __import__("hashlib").sha256(b"title\n").hexdigest()
+    assert report.check_inputs(run_report(tmp_path, {"deck.sp": digest}), tmp_path) == 1
+
+
+@pytest.mark.parametrize("content, message", [("changed\n", "has changed"), (None, "is gone")])
+def test_changed_or_missing_input_fails(tmp_path, content, message):
+    if content is not None:
+        (tmp_path / "deck.sp").write_text(content)
+    digest = __import__("hashlib").sha256(b"title\n").hexdigest()
+    with pytest.raises(ReportError, match=message):
+        report.check_inputs(run_report(tmp_path, {"deck.sp": digest}), tmp_path)
+
+
+@pytest.mark.parametrize("text", ["", "{}", '{"inputs": {}}'])
+def test_garbled_run_report_fails(tmp_path, text):
+    path = tmp_path / "report.json"
+    path.write_text(text)
+    with pytest.raises(ReportError):
+        report.check_inputs(path, tmp_path)
+
+
+# ---- sweep -----------------------------------------------------------
+
+SWEEP = """\
+Index   frequency       sweep_f         sweep_i
+--------------------------------------------------------------------------------
+0\t1.000000e+04\t1.000000e+04\t2.603142e-06\t
+1\t1.258925e+04\t1.258925e+04\t2.648928e-06\t
+"""
+
+
+def test_sweep_points_in_percent():
+    points = report.sweep_points(SWEEP, 1.0e-3, count=2)
+    assert points[0] == pytest.approx((1.0e4, 0.2603142))
+
+
+def test_short_sweep_fails():
+    with pytest.raises(ReportError, match="1 points, not 2"):
+        report.sweep_points(SWEEP.rsplit("1\t", 1)[0], 1.0e-3, count=2)
+
+
+def test_sweep_without_ripple_fails():
+    with pytest.raises(ReportError, match="without ripple"):
+        report.sweep_points(SWEEP.replace("2.603142e-06", "0"), 1.0e-3, count=2)
