@@ -94,7 +94,7 @@ The cascode of every branch has L = 1 um, two fingers of W = 4 um in `sw_cell`. 
 
 `SwitchRegion` (`transistorgrid/region.py`) places one cascode and switch cell a branch below the branch pins of an array, in two rows of columns, branch 2c above 2c + 1 in column c. Every cell is drawn cascode up, from a `BranchCell` view that finds its VDD pin on met1 and its VBC, BR, SWP, SWN, IOUTP and IOUTN pins on met2. `fanout(starts, ends)` routes the branch nets from the pins to the columns in a channel of met2 tracks over a met1 VDD plane, filling the tracks from the top by the left-edge rule under the constraint that a net entering above another's exit passes above it. The lower row's branch nets run down the gap beside their column over a met1 VDD shield, each row's outputs run on two met2 trunks over a met1 VSS shield and join at the right end, VBC runs on one met2 line a row, and the gate lines run down on met3 to ports on the lower edge. A `TapRing` of kind `ptap` closes around it. Every branch and gate wire is 0.34 um wide. Branch pins out of order, cell and pin counts that differ, a cell pin missing or on the wrong metal, a cell without nwell, a gap under the 2 um HV nwell spacing, nets closer than 1.1 um in the channel and a cycle of channel constraints are refused with a `RegionError`. `TapRing(cell, inner, kind)` draws the ring of `GuardRing` around any box.
 
-`dac10` is built by `designs/dac10/build.py` from `dac10_array`, the switch region of `sw_cell` and `sw_bit0` to `sw_bit3` below it, and `dac10_bias` on its left, mirrored so that its trunks face the array. VDD enters on a met4 strap above the array that feeds both sides of its grid, and the other ports are on the lower edge. `make dac10-report` reads the values of the last `signoff run`, runs the dc, headroom and weight benches at tt and rewrites `doc/dac10.rst` and its picture, the datasheet start with the ports, floorplan, binary branch nets, dc figures at every corner and their checks, and the supply rejection at every corner with the path table at tt, the one-branch comparison and the sweep from 10 kHz to 100 MHz (`doc/dac10_psrr.png`, drawn with matplotlib, which the target installs into the venv). It takes about six minutes and is not part of CI. `benches/dac10_timing.py` times a 160 ns transient of `dac10` on its schematic and on its rc extraction, for the CI time budget.
+`dac10` is built by `designs/dac10/build.py` from `dac10_array`, the switch region of `sw_cell` and `sw_bit0` to `sw_bit3` below it, and `dac10_bias` on its left, mirrored so that its trunks face the array. VDD enters on a met4 strap above the array that feeds both sides of its grid, and the other ports are on the lower edge. `make dac10-report` reads the values of the last `signoff run`, runs the dc, headroom and weight benches at tt and rewrites `doc/dac10.rst` and its picture, the datasheet start with the ports, floorplan, binary branch nets, dc figures at every corner and their checks, and the supply rejection at every corner with the path table at tt, the one-branch comparison and the sweep from 10 kHz to 100 MHz (`doc/dac10_psrr.png`, drawn with matplotlib, which the target installs into the venv). It takes about twelve minutes on 6 cores and is not part of CI. `benches/dac10_timing.py` times a 160 ns transient of `dac10` on its schematic and on its rc extraction, for the CI time budget.
 
 ## 4. Layout of the repository
 
