@@ -13,11 +13,15 @@ DECK = ROOT / "benches" / "dc.sp"
 MODEL = "sky130_fd_pr__pfet_g5v0d10v5"
 
 
-def load_build():
-    spec = importlib.util.spec_from_file_location("dac10_build", ROOT / "designs" / "dac10" / "build.py")
+def load_module(name, file):
+    spec = importlib.util.spec_from_file_location(name, ROOT / "designs" / "dac10" / file)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
+
+
+def load_build():
+    return load_module("dac10_build", "build.py")
 
 
 def sizes(build):
@@ -28,6 +32,19 @@ def sizes(build):
         cascode, switch = build.BINARY[name]
         result.append((cascode[:2], switch[:2]))
     return result
+
+
+# IREF sunk by 16 uA in parallel with 62.5 Mohm and 50 fF, 250 ohm loads
+SINK_AND_LOADS = ["VSINK    iref   sink   DC 0", "ISINK    sink   0      DC {iref}",
+                  "RSINK    sink   0      62.5Meg", "CSINK    sink   0      50f",
+                  "VOUTP    ioutp  loadp  DC 0", "RLOADP   loadp  0      {load}",
+                  "VOUTN    ioutn  loadn  DC 0", "RLOADN   loadn  0      {load}"]
+
+
+def instance(count):
+    """XDUT of dac10 with every branch on IOUTP: SWP on ground, SWN on vsup."""
+    words = ["vsup", "0", "iref", "ioutp", "ioutn"] + ["0"] * count + ["vsup"] * count + ["dac10"]
+    return load_module("dac10_top_netlist", "top_netlist.py").wrapped(words, "XDUT")
 
 
 def deck():
@@ -51,19 +68,8 @@ def deck():
              "",
              "* ---- supply, sink and loads ------------------------------------------",
              "VDD      vsup   0      DC {vdd}"]
-    words = ["vsup", "0", "iref", "ioutp", "ioutn"] + ["0"] * count + ["vsup"] * count + ["dac10"]
-    line = "XDUT"
-    for word in words:
-        if len(line) + len(word) + 1 > 100:
-            lines.append(line)
-            line = "+"
-        line += " " + word
-    lines.append(line)
-    lines += ["VSINK    iref   sink   DC 0", "ISINK    sink   0      DC {iref}",
-              "RSINK    sink   0      62.5Meg", "CSINK    sink   0      50f",
-              "VOUTP    ioutp  loadp  DC 0", "RLOADP   loadp  0      {load}",
-              "VOUTN    ioutn  loadn  DC 0", "RLOADN   loadn  0      {load}", "",
-              "* ---- replicas --------------------------------------------------------",
+    lines += instance(count) + SINK_AND_LOADS
+    lines += ["", "* ---- replicas --------------------------------------------------------",
               "ECVDD    cvdd   0      vsup   0      1",
               "ECVBP    cvbp   0      xdut.vbp 0    1",
               "ECVBC    cvbc   0      xdut.vbc 0    1",

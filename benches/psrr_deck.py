@@ -7,6 +7,10 @@
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import dc_deck  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "psrr.sp"
 BRANCHES = 67
@@ -30,19 +34,8 @@ def deck(branches=BRANCHES):
              "",
              "* ---- supply, sink and loads ------------------------------------------",
              "VDD      vsup   0      DC {vdd} AC 1"]
-    words = ["vsup", "0", "iref", "ioutp", "ioutn"] + ["0"] * branches + ["vsup"] * branches
-    words.append("dac10")
-    line = "XDUT"
-    for word in words:
-        if len(line) + len(word) + 1 > 100:
-            lines.append(line)
-            line = "+"
-        line += " " + word
-    lines.append(line)
-    lines += ["VSINK    iref   sink   DC 0", "ISINK    sink   0      DC {iref}",
-              "RSINK    sink   0      62.5Meg", "CSINK    sink   0      50f",
-              "VOUTP    ioutp  loadp  DC 0", "RLOADP   loadp  0      {load}",
-              "VOUTN    ioutn  loadn  DC 0", "RLOADN   loadn  0      {load}", "",
+    lines += dc_deck.instance(branches) + dc_deck.SINK_AND_LOADS
+    lines += ["",
               ".control", "set num_threads=1", "op",
               'echo "RAW ifs $&i(VOUTP)"',
               f"ac lin 1 {FREQUENCY} {FREQUENCY}",
