@@ -9,7 +9,8 @@ import sys
 import klayout.db as kdb
 import pytest
 
-from transistorgrid import ArrayError, CentroidArray, CentroidError, Device, DummyRing
+from transistorgrid import (ArrayError, CentroidArray, CentroidError, Device, DummyRing,
+                            GuardRing, Router)
 from transistorgrid import array as placer
 
 ROOT = os.path.join(os.path.dirname(__file__), "..")
@@ -205,7 +206,7 @@ def test_unplaced_refused():
 
 def test_placement_written_before_gds(tmp_path):
     path = str(tmp_path / "array.gds")
-    small_array().place().write_gds(path)
+    small_array().place().write_gds(path, unrouted=True)
     report = placer.placement_path(path)
     assert os.path.getmtime(report) <= os.path.getmtime(path)
     layout = kdb.Layout()
@@ -232,9 +233,9 @@ def test_placement_written_before_gds(tmp_path):
     ([15] * 63 + [1, 2, 4, 8], {}, "cannot be split"),
     ([20] * 63 + [1, 2, 4, 8], {}, "cannot be split"),
     ([16] * 62 + [12, 1, 2, 4, 8], {}, "cannot be split"),
-    ([16] * 62 + [16.0, 1, 2, 4, 8], {}, "whole number"),
-    ([16] * 63 + [1, 2.5, 4, 8], {}, "whole number"),
-    ([16] * 63 + [True, 2, 4, 8], {}, "whole number"),
+    ([16] * 62 + [16.0, 1, 2, 4, 8], {}, "size 16.0; give a group size as an integer"),
+    ([16] * 63 + [1, 2.5, 4, 8], {}, "integer number of units"),
+    ([16] * 63 + [True, 2, 4, 8], {}, "integer number of units"),
     ([16] * 63 + [0, 2, 4, 8], {}, "at least one"),
     ([], {}, "no groups"),
     (DAC, {"grid": (16, 14)}, "square"),
@@ -313,3 +314,128 @@ def test_even_group_one_step_off():
     site.transform(kdb.Trans(5, 0))
     entry = array.check_centroids()["BR0"]
     assert not entry["exact"] and not entry["ok"]
+
+
+# ---- writing ---------------------------------------------------------
+
+def routed_small():
+    array = CentroidArray(unit=Device("pfet_g5v0d10v5", w=1.005, l=6.03),
+                          groups=[16] * 3 + [1, 2, 4, 8], grid=(4, 4)).place()
+    GuardRing(array)
+    Router(array).route()
+    return array
+
+
+def test_unrouted_array_refused_without_asking(tmp_path):
+    path = tmp_path / "array.gds"
+    with pytest.raises(ArrayError, match="not routed"):
+        small_array().place().write_gds(path)
+    assert list(tmp_path.iterdir()) == []
+    small_array().place().write_gds(path, unrouted=True)
+    assert path.is_file()
+
+
+def test_path_object_and_oasis(tmp_path):
+    array = routed_small()
+    assert array.write_gds(tmp_path / "array.oas") == str(tmp_path / "array.oas")
+    layout = kdb.Layout()
+    layout.read(str(tmp_path / "array.oas"))
+    assert [cell.name for cell in layout.top_cells()] == ["centroid_array"]
+    with open(tmp_path / "array.oas", "rb") as handle:
+        assert handle.read(13) == b"%SEMI-OASIS\r\n"
+
+
+@pytest.mark.parametrize("name", ["array.gdsx", "array", "array.txt"])
+def test_other_extensions_refused(tmp_path, name):
+    with pytest.raises(ArrayError, match=".gds or .oas"):
+        routed_small().write_gds(tmp_path / name)
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("path", ["", None, 12])
+def test_no_path_refused(path):
+    with pytest.raises(ArrayError, match="no layout path"):
+        routed_small().write_gds(path)
+
+
+@pytest.mark.parametrize("folder", ["array.gds", "array.place.json"])
+def test_folder_in_the_way_leaves_nothing(tmp_path, folder):
+    (tmp_path / folder).mkdir()
+    with pytest.raises(ArrayError, match="is a folder"):
+        routed_small().write_gds(tmp_path / "array.gds")
+    assert sorted(item.name for item in tmp_path.iterdir()) == [folder]
+
+
+def test_unwritable_folder_leaves_nothing(tmp_path, monkeypatch):
+    def refuse(self, path, options):
+        raise RuntimeError(f"Unable to open file: {path} (errno=13)")
+    monkeypatch.setattr(kdb.Layout, "write", refuse)
+    with pytest.raises(ArrayError, match="cannot write .*array.gds: Unable to open file"):
+        routed_small().write_gds(tmp_path / "array.gds")
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_summary_and_repr():
+    array = small_array()
+    assert "not placed" in repr(array)
+    array.place()
+    assert "(not routed)" in array.summary()
+    routed = routed_small()
+    assert "routed" in repr(routed)
+    assert routed.summary().startswith("centroid_array: ")
+    assert routed.summary().endswith(f"{len(routed.groups) + 2} pins")
+
+
+# ---- module order ----------------------------------------------------
+
+def imported(module):
+    import ast
+    import transistorgrid
+    path = os.path.join(os.path.dirname(transistorgrid.__file__), module + ".py")
+    with open(path) as handle:
+        tree = ast.parse(handle.read())
+    found = set()
+    for node in ast.walk(tree):
+        if isinstance(node, ast.ImportFrom) and node.level == 1:
+            found.add(node.module)
+    return found
+
+
+def test_array_imports_no_ring_or_router():
+    assert not imported("array") & {"rings", "router"}
+    assert "array" in imported("rings")
+
+
+# ---- netlist of the drawing ------------------------------------------
+
+def test_spice_lists_what_was_drawn():
+    array = CentroidArray(unit=Device("pfet_g5v0d10v5", w=2.0, l=12.0),
+                          groups=[16] * 3 + [1, 2, 4, 8], grid=(4, 4), name="small").place()
+    text = array.spice(["* small"])
+    lines = text.splitlines()
+    assert lines[0] == "* small"
+    assert lines[1] == ".subckt small VDD VBP " + " ".join(f"BR{index}" for index in range(7))
+    devices = [line for line in lines if line.startswith("XM")]
+    for index, size in enumerate([16] * 3 + [1, 2, 4, 8]):
+        group = [line for line in devices if line.startswith(f"XMBR{index}_")]
+        assert len(group) == size
+        assert all(line.endswith("sky130_fd_pr__pfet_g5v0d10v5 W=2 L=12") for line in group)
+    # the dummy ring of 20 sites is left out, the one free slot is not
+    assert len(devices) == 3 * 16 + 15 + 1
+    assert lines[-1] == ".ends small"
+
+
+def test_spice_needs_a_placed_array():
+    with pytest.raises(ArrayError, match="place"):
+        small_array().spice()
+
+
+def test_write_spice_leaves_nothing_on_failure(tmp_path):
+    folder = tmp_path / "netlist.spice"
+    folder.mkdir()
+    with pytest.raises(ArrayError, match="cannot write"):
+        small_array().place().write_spice(folder)
+    assert sorted(item.name for item in tmp_path.iterdir()) == ["netlist.spice"]
+    path = small_array().place().write_spice(tmp_path / "array.spice")
+    with open(path) as handle:
+        assert handle.read() == small_array().place().spice()

@@ -129,7 +129,7 @@ def test_other_gds_refused(copy):
     array = CentroidArray(unit=Device(PFET, w=1.005, l=6.03), groups=DAC, grid=(16, 16),
                           name="dac10_array")
     other = copy.replace(".gds", "_other.gds")
-    array.place().write_gds(other)
+    array.place().write_gds(other, unrouted=True)
     os.replace(other, copy)
     later(copy, 20)
     with pytest.raises(gradient.GradientError, match="not the GDS written with"):
@@ -375,7 +375,7 @@ def test_every_site_one_source_net(tmp_path):
     array = CentroidArray(unit=Device(PFET, w=1.0, l=0.5), groups=[16] * 3 + [1, 2, 4, 8],
                           grid=(4, 4))
     path = str(tmp_path / "small.gds")
-    array.place().write_gds(path)
+    array.place().write_gds(path, unrouted=True)
     _, devices = gradient.extract(path)
     nets = {}
     for device in devices:
@@ -396,7 +396,7 @@ def test_unrouted_array_refused(tmp_path):
     array = CentroidArray(unit=Device(PFET, w=1.005, l=6.03), groups=DAC, grid=(16, 16),
                           name="dac10_array")
     path = str(tmp_path / "dac10_array.gds")
-    array.place().write_gds(path)
+    array.place().write_gds(path, unrouted=True)
     with pytest.raises(gradient.GradientError, match="no unit reaches a branch pin"):
         gradient.measure(path)
 

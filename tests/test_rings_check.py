@@ -41,7 +41,7 @@ def draw_case(folder, placed=None, ringed=None, routed=None, route=True):
     if routed:
         routed(array)
     path = os.path.join(str(folder), CELL + ".gds")
-    array.write_gds(path)
+    array.write_gds(path, unrouted=not route)
     return path
 
 

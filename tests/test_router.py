@@ -225,3 +225,16 @@ def test_every_site_fed_from_the_grid(dac):
     assert grid.count() == 1
     sites = sum(1 for _ in array.cell.each_inst())
     assert (via3 & grid).count() >= 2 * sites
+
+
+# ---- met2 notches ----------------------------------------------------
+
+def test_no_met2_notch_at_a_long_unit():
+    # at L = 12 um a drain pad and a trunk pad ended 15 nm apart
+    array = CentroidArray(unit=Device("pfet_g5v0d10v5", w=1.005, l=12.0),
+                          groups=[16] * 63 + [1, 2, 4, 8], grid=(16, 16)).place()
+    GuardRing(array)
+    Router(array).route()
+    metal = kdb.Region(array.cell.begin_shapes_rec(array.layout.layer(69, 20))).merged()
+    assert metal.space_check(140).is_empty()
+    assert metal.notch_check(140).is_empty()

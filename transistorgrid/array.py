@@ -25,6 +25,7 @@ BINARY = (1, 2, 4, 8)
 BINARY_SLOTS = ((8, 8, 4, 2), (8, 8, 1, 4), (4, None, 8, 8), (2, 4, 8, 8))
 TAG = 1
 NET = "BR{}"
+FORMATS = {".gds": "GDS2", ".oas": "OASIS"}
 SITE_NAMES = ("cs_quarter", "cs_dummy")
 
 # nsdm spacing is the widest rule between the outer shapes of two sites
@@ -184,7 +185,8 @@ class Site:
 
 def _size(index, value):
     if isinstance(value, bool) or not isinstance(value, numbers.Integral):
-        raise ArrayError(f"group {index} has size {value!r}; a group size is a whole number of units")
+        raise ArrayError(f"group {index} has size {value!r}; give a group size as an integer "
+                         "number of units")
     if value < 1:
         raise ArrayError(f"group {index} has size {value}; a group holds at least one unit")
     return int(value)
@@ -382,8 +384,6 @@ class CentroidArray:
 
     def place(self, dummy_ring=1):
         """Draw every site; a DummyRing of `dummy_ring` sites unless it is 0."""
-        from .rings import DummyRing
-
         self.layout = draw.new_layout()
         self.cell = self.layout.create_cell(self.name)
         self.sites = {}
@@ -568,29 +568,147 @@ class CentroidArray:
                            for index, net in enumerate(self.names())},
                 "sites": sites}
 
-    def write_gds(self, path):
-        """Write the placement report (path.place.json) and the GDS, in that order."""
+    def write_gds(self, path, unrouted=False):
+        """Write the placement report (path.place.json) and the layout, in that order.
+
+        `.gds` writes GDS2 and `.oas` OASIS. An array that is not routed
+        has no pins, so it is written only with `unrouted=True`. Nothing
+        is left behind when a write fails.
+        """
         if self.cell is None:
             raise ArrayError("place() has not been run")
+        if not isinstance(path, (str, os.PathLike)) or not os.fspath(path):
+            raise ArrayError(f"no layout path given ({path!r})")
+        path = os.fspath(path)
+        extension = os.path.splitext(path)[1].lower()
+        if extension not in FORMATS:
+            raise ArrayError(f"{path}: the extension must be .gds or .oas, which name the format")
+        if self.routed is None and not unrouted:
+            raise ArrayError(f"{path}: the array is not routed, so its layout would have no pins; "
+                             "route it, or pass unrouted=True to write it without them")
+        report_path = placement_path(path)
+        for target in (path, report_path):
+            if os.path.isdir(target):
+                raise ArrayError(f"{target} is a folder")
         directory = os.path.dirname(path)
-        if directory:
-            os.makedirs(directory, exist_ok=True)
-        # the report carries the GDS digest, so the GDS is written aside and
-        # moved in and touched after the report
-        part = path + ".part"
-        options = kdb.SaveLayoutOptions()
-        options.select_cell(self.cell.cell_index())
-        self.layout.write(part, options)
-        with open(part, "rb") as handle:
-            digest = hashlib.sha256(handle.read()).hexdigest()
-        report = self.placement()
-        report["gds_sha256"] = digest
-        with open(placement_path(path), "w") as handle:
-            json.dump(report, handle, indent=1)
-            handle.write("\n")
-        os.replace(part, path)
-        os.utime(path)
+        # the report carries the layout digest, so both are written aside, the
+        # report moved in first, and the layout moved in and touched after it
+        parts = [path + ".part", report_path + ".part"]
+        try:
+            if directory:
+                os.makedirs(directory, exist_ok=True)
+            options = kdb.SaveLayoutOptions()
+            options.format = FORMATS[extension]
+            options.select_cell(self.cell.cell_index())
+            self.layout.write(parts[0], options)
+            with open(parts[0], "rb") as handle:
+                digest = hashlib.sha256(handle.read()).hexdigest()
+            report = self.placement()
+            report["gds_sha256"] = digest
+            with open(parts[1], "w") as handle:
+                json.dump(report, handle, indent=1)
+                handle.write("\n")
+            os.replace(parts[1], report_path)
+            os.replace(parts[0], path)
+            os.utime(path)
+        except (OSError, RuntimeError) as error:
+            for part in parts:
+                if os.path.exists(part):
+                    os.remove(part)
+            cause = getattr(error, "strerror", None) or str(error).splitlines()[0]
+            raise ArrayError(f"cannot write {path}: {cause}") from None
         return path
+
+    def spice(self, header=()):
+        """SPICE subcircuit of the drawn units, pins VDD, VBP and the groups in order.
+
+        Units of the dummy ring have drain, gate and source on VDD, so LVS
+        drops them, and they are not listed. A free slot inside the grid
+        keeps its gate on VBP with its drain on VDD and is listed as a dummy.
+        """
+        if self.cell is None:
+            raise ArrayError("place() has not been run")
+        count = {}
+        for net, _, _ in self.units():
+            count[net] = count.get(net, 0) + 1
+        free = 0
+        for instance in self.cell.each_inst():
+            column, row = self.site_index(instance.trans.disp)
+            if 0 <= column < self.side and 0 <= row < self.side:
+                free += instance.property(TAG).split().count("-")
+        names = self.names()
+        size = f"W={self.unit.w:g} L={self.unit.l:g}"
+        model = f"sky130_fd_pr__{self.unit.name}"
+        lines = list(header) + [f".subckt {self.name} VDD VBP " + " ".join(names)]
+        for net in names:
+            lines += [f"XM{net}_{index} {net} VBP VDD VDD {model} {size}"
+                      for index in range(count.get(net, 0))]
+        lines += [f"XMDUMMY_{index} VDD VBP VDD VDD {model} {size}" for index in range(free)]
+        lines.append(f".ends {self.name}")
+        return "\n".join(lines) + "\n"
+
+    def write_spice(self, path, header=()):
+        """Write spice() to `path` whole, or nothing when the write fails."""
+        text = self.spice(header)
+        path = os.fspath(path)
+        part = path + ".part"
+        try:
+            with open(part, "w") as handle:
+                handle.write(text)
+            os.replace(part, path)
+        except OSError as error:
+            if os.path.exists(part):
+                os.remove(part)
+            raise ArrayError(f"cannot write {path}: {error.strerror}") from None
+        return path
+
+    def summary(self):
+        """One line: cell name, size, area, groups and pins."""
+        if self.cell is None:
+            return f"{self.name}: not placed, {len(self.groups)} groups of a {self.unit.name}"
+        box = self.cell.dbbox()
+        pins = len(self.names()) + 2 if self.routed is not None else 0
+        return (f"{self.name}: {box.width():.3f} x {box.height():.3f} um, "
+                f"{box.width() * box.height():.0f} um2, {len(self.groups)} groups, "
+                f"{pins} pins" + ("" if self.routed is not None else " (not routed)"))
+
+    def __repr__(self):
+        state = "routed" if self.routed is not None else "placed" if self.cell is not None \
+            else "not placed"
+        return (f"CentroidArray({self.name!r}, {self.unit.name} w={self.unit.w:g} "
+                f"l={self.unit.l:g}, {len(self.groups)} groups on {self.side} x {self.side}, "
+                f"{state})")
+
+
+# ---- dummy ring ------------------------------------------------------
+
+class DummyRing:
+    """Rings of dummy sites around the grid of a placed CentroidArray.
+
+    A dummy site is drawn exactly like an active one, with its gates,
+    drains and sources on VDD, so every active unit sees the same
+    surroundings.
+    """
+
+    def __init__(self, array, width=1):
+        if isinstance(width, bool) or not isinstance(width, numbers.Integral) or width < 1:
+            raise ArrayError(f"dummy ring width must be a whole number of sites of 1 or more, "
+                             f"not {width!r}")
+        if getattr(array, "cell", None) is None:
+            raise ArrayError("place the array before adding its dummy ring")
+        if array.ring:
+            raise ArrayError("the array already has a dummy ring")
+        self.array = array
+        self.width = int(width)
+        side = array.side
+        self.sites = [(column, row)
+                      for row in range(-self.width, side + self.width)
+                      for column in range(-self.width, side + self.width)
+                      if not (0 <= column < side and 0 <= row < side)]
+        for column, row in self.sites:
+            array._put(column, row, [None] * SLOTS)
+        array.ring = self.width
+        array.draw_well()
 
 
 def placement_path(gds):

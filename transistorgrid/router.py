@@ -23,6 +23,7 @@ HALF      = WIDTH // 2
 VIA_STUB  = 320   # half length of a met2 stub over two via cuts
 VIA2_STUB = 385   # half length of a met2 stub under two via2 cuts
 PAD       = 260   # met1 width under a via
+M2_SPACE  = 140   # met2 spacing (m2.2)
 
 
 class RouteError(ArrayError):
@@ -238,6 +239,10 @@ class Router:
 
             trunk = plan.lane(column, self.trunks[(column, net)])
             self._wire(net, "met2", min(drain, trunk) - HALF, y - HALF, max(drain, trunk) + HALF, y + HALF)
+            # pads that nearly meet leave notches above and below the jog
+            if 0 < abs(trunk - drain) - 2 * HALF < M2_SPACE:
+                draw.box(cell, "met2", min(drain, trunk) - HALF, y - VIA_STUB,
+                         max(drain, trunk) + HALF, y + VIA_STUB)
             self._wire(net, "met2", trunk - HALF, y - VIA2_STUB, trunk + HALF, y + VIA2_STUB)
             cuts["via2"] = draw.cut_pair(cell, "via2", trunk, y)
             key = (column, net)

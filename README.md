@@ -6,14 +6,23 @@ The library is proved on `dac10`, the analog core of a 10-bit current-steering D
 
 ## 1. Commands
 
-Both commands do their own set-up on a fresh machine.
+Both main commands do their own set-up on a fresh machine: they make the Python environment `build/venv`, which sees the system's klayout and numpy and installs pytest, and the library is imported from the project's root. The make targets and their run times on 2 cores are listed in the following table (doc/ci_budget.rst gives the measurements).
 
-| Command | What it does |
-|---|---|
-| `make dac10` | builds the GDS of every cell and runs DRC, LVS and extraction through `signoff` |
-| `make test` | runs the unit tests, builds every layout from source and runs the whole sign-off |
+| Command | What it does | Time on 2 cores |
+|---|---|---|
+| `make dac10` | builds the GDS of every cell and runs DRC, LVS and extraction through `signoff` | about 1.5 min |
+| `make test` | runs the unit tests, builds every layout from source and runs the whole sign-off, as CI does | about 15 min (912 s at commit 7f306ab, before the psrr bench) |
+| `make unit` | the unit tests alone | about 1 min |
+| `make gds` | the layouts alone, into `build/gds/` | 5 s |
+| `make dac10-report` | the dac10 datasheet start, `doc/dac10.rst` (needs a `signoff run` first) | about 12 min on 6 cores |
+| `make bias-report`, `make branch-report`, `make array-report` | the bias, binary branch and array reports | 1 to 5 min |
+| `make sizing`, `make placement`, `make ci-budget` | the unit sizing study, the placement study and the core timing study | 1 to 2 min |
 
-The layouts are written to `build/gds/`, and the sign-off logs and `report.json` to `build/signoff/dac10/`. `make sizing` reruns the mismatch study that sets the M1 unit and rewrites `doc/sizing.rst` and `designs/dac10/unit.toml`. It takes about two minutes and is not part of CI. `make placement` rewrites `doc/placement.rst` and its picture, the gradient study of the array placement. `make array-report` runs the `weight` bench on the rc-extracted array at every corner and rewrites `doc/array.rst`, the report on branch weights, branch-net loads and the VDD grid. It takes about five minutes and is not part of CI. `make bias-report` runs the `headroom` and `startup` benches on the rc-extracted bias at every corner and rewrites `doc/bias.rst`, the report on saturation margins, supply tracking and start-up of `dac10_bias`. It takes about a minute and is not part of CI. `make branch-report` runs one operating point of the bias, a thermometer branch and the four binary branches on their schematics at tt and rewrites `doc/branches.rst`, the branch-net offsets of the binary cells `sw_bit0` to `sw_bit3` and the weight errors that they cause.
+`make dac10` ends with `SIGNOFF PARTIAL`, because it runs DRC, LVS and extraction only. `make test` ends with the verdict of the whole run. `SIGNOFF PASS` means that every check passed and is the only verdict that signs the design off. `SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`, so the design is not signed off yet. `SIGNOFF FAIL` means that a check failed that is not on that list. The list also names every row, cell, bench and fault of the plan that is not built yet: today the linearity, carry, fft, glitch and Monte Carlo benches, the W-cut fault, and the whole of phase 2 (bandgap, bias mirror, decoder and latches).
+
+To use the library from another folder, install it into a Python that has klayout, for example the project's own: `build/venv/bin/python -m pip install -e .` from the project's root, after which `import transistorgrid` works anywhere with that Python.
+
+The layouts are written to `build/gds/`, and the sign-off logs and `report.json` to `build/signoff/dac10/`. `make sizing` reruns the mismatch study that sets the M1 unit and rewrites `doc/sizing.rst` and `designs/dac10/unit.toml`. `make placement` rewrites `doc/placement.rst` and its picture, the gradient study of the array placement. `make array-report` runs the `weight` bench on the rc-extracted array at every corner and rewrites `doc/array.rst`, the report on branch weights, branch-net loads and the VDD grid. `make bias-report` runs the `headroom` and `startup` benches on the rc-extracted bias at every corner and rewrites `doc/bias.rst`, the report on saturation margins, supply tracking and start-up of `dac10_bias`. `make branch-report` runs one operating point of the bias, a thermometer branch and the four binary branches on their schematics at tt and rewrites `doc/branches.rst`, the branch-net offsets of the binary cells `sw_bit0` to `sw_bit3` and the weight errors that they cause. None of these studies is part of CI.
 
 ## 2. Tools
 
@@ -47,14 +56,15 @@ The current-source array is placed as follows.
 from transistorgrid import CentroidArray, Device, GuardRing, Router
 
 unit = Device('pfet_g5v0d10v5', w=1.005, l=6.03)
-arr = CentroidArray(unit=unit, groups=[16]*63 + [1, 2, 4, 8], split=4, grid=(16, 16))
+arr = CentroidArray(unit=unit, groups=[16]*63 + [1, 2, 4, 8], split=4, grid=(16, 16),
+                    name="dac10_array")
 arr.place().check_centroids()
 GuardRing(arr, kind='ntap')
 Router(arr).route()
 arr.write_gds('build/gds/dac10_array.gds')
 ```
 
-Each group of 16 units is split into four sites of 4 units at 90 degree rotations about the grid centre, and the binary groups share the four central sites. The groups are the branches in switching order, and their drain nets are labelled BR0 to BR66. `place()` surrounds the grid with a `DummyRing` of one site unless `dummy_ring=0` is given. `check_centroids()` returns the offset of every group from the grid centre and raises a `CentroidError` only with `strict=True`. `write_gds()` writes the placement report (`.place.json`) and then the GDS. A group list that does not fill the grid or is out of order (split groups first, then the bits in order), a group that cannot be split, a grid that is too small or not square, a group size that is not a whole number and a unit that is not a pfet are refused with an `ArrayError`.
+Each group of 16 units is split into four sites of 4 units at 90 degree rotations about the grid centre, and the binary groups share the four central sites. The groups are the branches in switching order, and their drain nets are labelled BR0 to BR66. `place()` surrounds the grid with a `DummyRing` of one site unless `dummy_ring=0` is given. `check_centroids()` returns the offset of every group from the grid centre and raises a `CentroidError` only with `strict=True`. `write_gds(path)` writes the placement report (`.place.json`) and then the layout, GDS2 for `.gds` and OASIS for `.oas`, and refuses any other extension, a path that is a folder and an array that is not routed (its layout would have no pins) unless `unrouted=True` is given; a write that fails leaves nothing behind. `spice()` and `write_spice(path)` give the SPICE subcircuit of exactly what was drawn, with the pins VDD, VBP and the groups in order; `designs/dac10/dac10_array.spice` is written by it. `summary()` and `repr()` say what the array holds. A group list that does not fill the grid or is out of order (split groups first, then the bits in order), a group that cannot be split, a grid that is too small or not square, a group size that is not a whole number and a unit that is not a pfet are refused with an `ArrayError`.
 
 `GuardRing` closes a ring of tap, implant, licon, li and met1 around the array, leaving room for the routing inside it. An `ntap` ring sits in the array nwell and is tied to VDD, and the cell ends at the nwell just outside it. A `ptap` ring is the substrate ring of an NMOS block, drawn outside the nwell and labelled VSS. The contacts of the ring and of the site taps stand at most 2 um apart, because every contact is a node of the rc extraction. The ring contacts run evenly from corner to corner, and the corner contacts of the upper and lower sides stand 40 nm in, so that the li reaches its li.5 enclosure past them. An unknown kind, an array that is not placed, a second ring or a ring added after routing is refused with an `ArrayError`.
 
