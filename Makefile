@@ -12,7 +12,7 @@ ARRAYS      := dac10_array
 GDS         := $(CELLS:%=build/gds/%.gds) $(ARRAYS:%=build/gds/%.gds) $(ARRAYS:%=build/gds/%.place.json)
 LIBRARY     := $(wildcard transistorgrid/*.py)
 
-.PHONY: dac10 test unit gds sizing placement array-report bias-report branch-report dac10-report ci-budget clean
+.PHONY: dac10 test unit gds sizing placement array-report bias-report branch-report dac10-report sweep ci-budget clean
 
 # ---- main job --------------------------------------------------------
 
@@ -58,6 +58,10 @@ branch-report: | $(VENV)/.done
 # reads the values of the last signoff run, so run that first
 dac10-report: $(GDS) | $(VENV)/.plot
 	$(PYTHON) benches/dac10_report.py --signoff "$(SIGNOFF)"
+
+# the array at every unit size of the sweep, DRC and LVS two at a time
+sweep: | $(VENV)/.done
+	$(PYTHON) benches/sweep.py --signoff "$(SIGNOFF)"
 
 ci-budget: | $(VENV)/.done
 	$(PYTHON) benches/core_timing.py
