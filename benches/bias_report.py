@@ -68,8 +68,7 @@ GM_PER_I  = 3.0
 # a replica margin against the in-circuit one on the schematic, in V
 AGREE     = 0.02
 
-SUMMARY = re.compile(r"(\w+) (\w+)(?: temp=(\S+) vdd=(\S+))?: (.*)")
-ITEM    = re.compile(r"(\w+)=(\S+)")
+POINT   = re.compile(r"(\w+)((?: (?:temp|vdd)=\S+)*)")
 PROBES  = {"m1": "xq0.xm1a", "m2": "xsw.xm2a", "m3": "xsw.xm3a"}
 MODEL   = "sky130_fd_pr__pfet_g5v0d10v5"
 
@@ -97,26 +96,30 @@ def number(text, where):
 # ----------------------------------------------------------------------
 
 def parse_sim(text, bench):
-    """Points of one bench as {(corner, temp, vdd): figures}; temp and vdd None at the corner's own."""
+    """Lines 'BENCH CORNER [temp=T] [vdd=V]: name=number, ...' as {(corner, temp, vdd): figures}.
+
+    temp or vdd is None where the line does not give it, as at a corner's own point.
+    """
     points = {}
     for count, raw in enumerate(text.splitlines(), 1):
         line = raw.strip()
         if not line.startswith(f"{bench} "):
             continue
-        match = SUMMARY.fullmatch(line)
-        if not match:
+        head, _, tail = line.partition(": ")
+        match = POINT.fullmatch(head[len(bench) + 1:])
+        if not match or not tail:
             fail(f"signoff output line {count}: '{line}' is not '{bench} CORNER: name=number, ...'")
-        corner, temp, vdd = match.group(2), match.group(3), match.group(4)
-        key = (corner, None if temp is None else number(temp, f"line {count}"),
-               None if vdd is None else number(vdd, f"line {count}"))
+        at = dict(item.split("=") for item in match.group(2).split())
+        key = (match.group(1),) + tuple(None if name not in at else number(at[name], f"line {count}")
+                                        for name in ("temp", "vdd"))
         if key in points:
             fail(f"signoff output line {count}: a second line for {key}")
         figures = {}
-        for item in match.group(5).split(", "):
-            found = ITEM.fullmatch(item.strip())
-            if not found:
+        for item in tail.split(", "):
+            name, equal, value = item.partition("=")
+            if not equal or not name.isidentifier():
                 fail(f"signoff output line {count}: '{item}' is not name=number")
-            figures[found.group(1)] = number(found.group(2), f"line {count}, {found.group(1)}")
+            figures[name] = number(value, f"line {count}, {name}")
         points[key] = figures
     if not points:
         fail(f"signoff printed no {bench} figures")

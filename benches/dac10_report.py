@@ -12,7 +12,6 @@ import json
 import math
 import os
 import re
-import shlex
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -166,45 +165,8 @@ def corner_table(rows):
     return lines
 
 
-def parse_points(text, bench):
-    """Lines 'BENCH CORNER [temp=T] [vdd=V]: name=number, ...' as {(corner, temp, vdd): figures}."""
-    points = {}
-    for count, raw in enumerate(text.splitlines(), 1):
-        line = raw.strip()
-        if not line.startswith(f"{bench} "):
-            continue
-        head, _, tail = line.partition(": ")
-        match = POINT.fullmatch(head[len(bench) + 1:])
-        if not match or not tail:
-            fail(f"signoff output line {count}: '{line}' is not '{bench} CORNER: name=number, ...'")
-        at = dict(item.split("=") for item in match.group(2).split())
-        key = (match.group(1),) + tuple(None if name not in at else number(at[name], f"line {count}")
-                                        for name in ("temp", "vdd"))
-        if key in points:
-            fail(f"signoff output line {count}: a second line for {key}")
-        figures = {}
-        for item in tail.split(", "):
-            name, equal, value = item.partition("=")
-            if not equal or not name.isidentifier():
-                fail(f"signoff output line {count}: '{item}' is not name=number")
-            figures[name] = number(value, f"line {count}, {name}")
-        points[key] = figures
-    if not points:
-        fail(f"signoff printed no {bench} figures")
-    return points
-
-
 def simulate(signoff, bench, folder):
-    command = shlex.split(signoff) + ["sim", bias_report.CONFIG, bench, "--corner", NOMINAL,
-                                      "--out", str(folder.relative_to(ROOT))]
-    try:
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    except FileNotFoundError:
-        fail(f"{command[0]} is not on the PATH")
-    if result.returncode != 0:
-        tail = (result.stdout + result.stderr).strip().splitlines()[-3:]
-        fail(f"signoff sim {bench} failed with exit status {result.returncode}: {' / '.join(tail)}")
-    return parse_points(result.stdout, bench)
+    return bias_report.run_sim(signoff, bench, [NOMINAL], folder)
 
 
 # ----------------------------------------------------------------------

@@ -12,6 +12,7 @@ import pytest
 ROOT = os.path.join(os.path.dirname(__file__), "..")
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
+import bias_report  # noqa: E402
 import dac10_report as report  # noqa: E402
 from bias_report import ReportError  # noqa: E402
 
@@ -183,10 +184,10 @@ row full_scale, met: 1.01325 mA (at least 0.9207, at most 1.1253) at tt temp=-40
 
 
 def test_points_with_and_without_crossing():
-    points = report.parse_points(OUTPUT, "dc")
+    points = bias_report.parse_sim(OUTPUT, "dc")
     assert points[("tt", -40.0, 3.0)]["ifs_ma"] == 1.0132
     assert points[("tt", None, 3.3)]["idd_ma"] == 1.0496
-    assert report.parse_points(OUTPUT, "weight")[("tt", None, None)]["worst_branch"] == 30
+    assert bias_report.parse_sim(OUTPUT, "weight")[("tt", None, None)]["worst_branch"] == 30
 
 
 @pytest.mark.parametrize("text, message", [
@@ -199,7 +200,7 @@ def test_points_with_and_without_crossing():
 ])
 def test_garbled_output_fails(text, message):
     with pytest.raises(ReportError, match=message):
-        report.parse_points(text, "dc")
+        bias_report.parse_sim(text, "dc")
 
 
 def test_expected_gap_by_hand():
