@@ -42,24 +42,32 @@ def snap(value):
 PORTS = ("VDD", "VBC", "BR", "SWP", "SWN", "IOUTP", "IOUTN")
 
 
+def pins_of(cell, metals=("met1", "met2", "met3", "met4")):
+    """Pin boxes of a cell by label, {name: [(metal, box), ...]}."""
+    layout = cell.layout()
+    found = {}
+    for metal in metals:
+        label = draw.layer_index(layout, metal + ".label")
+        shapes = [shape.box for shape in cell.shapes(draw.layer_index(layout, metal + ".pin")).each()
+                  if shape.is_box()]
+        for text in cell.shapes(label).each():
+            if not text.is_text():
+                continue
+            point = kdb.Point(text.text.x, text.text.y)
+            for box in shapes:
+                if box.contains(point):
+                    found.setdefault(text.text.string, []).append((metal, box))
+                    break
+    return found
+
+
 class BranchCell:
     """Pins, well and metal extents of one cascode and switch cell, in its own nm."""
 
     def __init__(self, cell):
         layout = cell.layout()
         self.cell = cell
-        self.pins = {}
-        for metal in ("met1", "met2"):
-            label = draw.layer_index(layout, metal + ".label")
-            pin = draw.layer_index(layout, metal + ".pin")
-            shapes = [shape.box for shape in cell.shapes(pin).each() if shape.is_box()]
-            for text in cell.shapes(label).each():
-                if not text.is_text():
-                    continue
-                point = kdb.Point(text.text.x, text.text.y)
-                found = [box for box in shapes if box.contains(point)]
-                if found:
-                    self.pins[text.text.string] = (metal, found[0])
+        self.pins = {name: entries[0] for name, entries in pins_of(cell, ("met1", "met2")).items()}
         missing = [name for name in PORTS if name not in self.pins]
         if missing:
             raise RegionError(f"cell {cell.name} has no pin {', '.join(missing)}")

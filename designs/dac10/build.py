@@ -12,7 +12,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 
 from transistorgrid import (CentroidArray, Device, GuardRing, Mirror,   # noqa: E402
                             PolyResistor, Router)
-from transistorgrid.region import BranchCell, SwitchRegion, copy_flat  # noqa: E402
+from transistorgrid.region import BranchCell, SwitchRegion, copy_flat, pins_of  # noqa: E402
 from transistorgrid.array import Site, format_centroids  # noqa: E402
 from transistorgrid import draw                          # noqa: E402
 from transistorgrid.tech import nm, rule                 # noqa: E402
@@ -405,25 +405,6 @@ BIAS_GAP    = 3000    # array nwell to bias nwell, and bias to the ring
 VDD_STRAP   = 4000    # met4 VDD strap above the array
 PORT        = 500     # port pin length at the cell edge
 THERMOMETER = 63
-
-
-def pins_of(cell):
-    """Pin boxes of a cell by label, {name: [(metal, box), ...]}."""
-    layout = cell.layout()
-    found = {}
-    for metal in ("met1", "met2", "met3", "met4"):
-        label = draw.layer_index(layout, metal + ".label")
-        shapes = [shape.box for shape in cell.shapes(draw.layer_index(layout, metal + ".pin")).each()
-                  if shape.is_box()]
-        for text in cell.shapes(label).each():
-            if not text.is_text():
-                continue
-            point = draw.kdb.Point(text.text.x, text.text.y)
-            for box in shapes:
-                if box.contains(point):
-                    found.setdefault(text.text.string, []).append((metal, box))
-                    break
-    return found
 
 
 def branch_cells(layout):
