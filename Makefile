@@ -9,7 +9,9 @@ PYTHON      := $(VENV)/bin/python
 SIGNOFF     ?= signoff
 CELLS       := cs_quarter sw_cell sw_bit0 sw_bit1 sw_bit2 sw_bit3 dac10_bias dac10
 ARRAYS      := dac10_array
-GDS         := $(CELLS:%=build/gds/%.gds) $(ARRAYS:%=build/gds/%.gds) $(ARRAYS:%=build/gds/%.place.json)
+SWEEP_ENDS  := sweep_w0p42_l0p5 sweep_w5_l20
+GDS         := $(CELLS:%=build/gds/%.gds) $(ARRAYS:%=build/gds/%.gds) $(ARRAYS:%=build/gds/%.place.json) \
+               $(SWEEP_ENDS:%=build/gds/%.gds)
 LIBRARY     := $(wildcard transistorgrid/*.py)
 
 .PHONY: dac10 test unit gds sizing placement array-report bias-report branch-report dac10-report sweep ci-budget clean
@@ -27,6 +29,10 @@ build/gds/%.gds: designs/dac10/build.py designs/dac10/unit.toml $(LIBRARY) | $(V
 # an array's GDS and its placement report are written together
 build/gds/dac10_array.gds build/gds/dac10_array.place.json &: designs/dac10/build.py designs/dac10/unit.toml $(LIBRARY) | $(VENV)/.done
 	$(PYTHON) designs/dac10/build.py --out build/gds dac10_array
+
+# the smallest and the largest unit of the size sweep, signed off with dac10
+build/gds/sweep_%.gds: designs/sweep/sweep_cells.py $(LIBRARY) | $(VENV)/.done
+	$(PYTHON) designs/sweep/sweep_cells.py --out build/gds sweep_$*
 
 # ---- tests -----------------------------------------------------------
 

@@ -16,10 +16,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "designs" / "sweep"))
 
 from rst import commit, heading, paragraph, table                   # noqa: E402
-from transistorgrid import (ArrayError, CentroidArray, Device,      # noqa: E402
-                            DeviceError, GuardRing, Router)
+from transistorgrid import ArrayError, DeviceError                  # noqa: E402
+import sweep_cells as sizes                                             # noqa: E402
 
 # ----------------------------------------------------------------------
 # settings
@@ -27,8 +28,7 @@ from transistorgrid import (ArrayError, CentroidArray, Device,      # noqa: E402
 
 WIDTHS   = (0.42, 1.005, 2.0, 5.0)
 LENGTHS  = (0.5, 1.0, 6.03, 12.0, 20.0)
-GROUPS   = [16] * 63 + [1, 2, 4, 8]
-DEVICE   = "pfet_g5v0d10v5"
+DEVICE   = sizes.DEVICE
 FOLDER   = ROOT / "build" / "sweep"
 REPORT   = ROOT / "doc" / "sizes.rst"
 COMMAND  = "make sweep"
@@ -40,8 +40,7 @@ class SweepError(RuntimeError):
     pass
 
 
-def name_of(w, l):
-    return f"sweep_w{w:g}_l{l:g}".replace(".", "p")
+name_of = sizes.name_of
 
 
 # ----------------------------------------------------------------------
@@ -52,14 +51,11 @@ def build(w, l):
     """Layout, netlist and sign-off configuration of one size, or the reason it was refused."""
     name = name_of(w, l)
     try:
-        array = CentroidArray(unit=Device(DEVICE, w=w, l=l), groups=GROUPS, split=4,
-                              grid=(16, 16), name=name).place()
-        GuardRing(array, kind="ntap")
-        Router(array).route()
+        array = sizes.array(w, l)
     except (ArrayError, DeviceError) as error:
         return {"name": name, "w": w, "l": l, "refused": str(error)}
     gds = array.write_gds(FOLDER / f"{name}.gds")
-    spice = array.write_spice(FOLDER / f"{name}.spice", [f"* {name}, written by sweep.py"])
+    spice = array.write_spice(FOLDER / f"{name}.spice", sizes.header(name))
     config = FOLDER / f"{name}.toml"
     config.write_text("\n".join([
         "# ----------------------------------------------------------------------",
@@ -76,7 +72,8 @@ def build(w, l):
         ""]))
     box = array.cell.dbbox()
     return {"name": name, "w": w, "l": l, "config": config, "width": box.width(),
-            "height": box.height()}
+            "height": box.height(), "pitch": array.pitch[0] / 1000,
+            "site": array.sites["cs_quarter"].pitch()[0] / 1000}
 
 
 # ----------------------------------------------------------------------
@@ -127,23 +124,33 @@ def write_report(entries, head):
         f"{DEVICE} over its legal range, and each build goes through DRC and LVS against the "
         "netlist that the library writes of the same drawing. Every figure comes from "
         f"``{COMMAND}`` at commit {head}, two sign-off runs at a time.")
+    out += paragraph(
+        "A site holds two rows of two units, and the met3 trunks of its column run over it. "
+        "Where a short unit leaves a column fewer lanes than it has branches, the router "
+        "widens the site pitch to the smallest that holds them before the guard ring is "
+        "drawn, and the pitch column gives the routed pitch with the drawn one in "
+        "parentheses. The two sizes at the ends of the sweep are also signed off in CI, "
+        "with extraction, as cells of the dac10 configuration.")
     out += heading("1. Results")
     out += paragraph("The sizes and their results are listed in the following table.")
     rows = []
     for entry in entries:
         size = [f"{entry['w']:g}", f"{entry['l']:g}"]
         if "refused" in entry:
-            rows.append(size + ["", "", "", "refused", "refused", entry["refused"]])
+            rows.append(size + ["", "", "", "", "refused", "refused", entry["refused"]])
             continue
         checks = entry["checks"]
-        rows.append(size + [f"{entry['width']:.2f}", f"{entry['height']:.2f}",
+        pitch = f"{entry['pitch']:.2f}" + (f" ({entry['site']:.2f})"
+                                           if entry["pitch"] != entry["site"] else "")
+        rows.append(size + [pitch, f"{entry['width']:.2f}", f"{entry['height']:.2f}",
                             f"{entry['width'] * entry['height']:,.0f}",
                             "pass" if checks["drc"][0] else "fail",
                             "pass" if checks["lvs"][0] else "fail",
                             f"{entry['seconds']:.0f} s" + (f"; {entry['details']}"
                                                            if entry["details"] else "")])
-    out += table(["W (um)", "L (um)", "Width (um)", "Height (um)", "Area (um2)", "DRC", "LVS",
-                  "Run time and findings"], rows, [7, 7, 10, 10, 10, 7, 7, 42], "array sizes")
+    out += table(["W (um)", "L (um)", "Site pitch (um)", "Width (um)", "Height (um)",
+                  "Area (um2)", "DRC", "LVS", "Run time and findings"], rows,
+                 [6, 6, 12, 9, 9, 9, 6, 6, 37], "array sizes")
     REPORT.write_text("\n".join(out).rstrip() + "\n")
 
 

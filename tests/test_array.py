@@ -386,6 +386,23 @@ def test_summary_and_repr():
     assert routed.summary().endswith(f"{len(routed.groups) + 2} pins")
 
 
+def test_centroid_report_summary(dac):
+    report = dac.check_centroids()
+    box = dac.cell.dbbox()
+    assert str(report) == (f"centroid_array: {box.width():.3f} x {box.height():.3f} um, "
+                           f"{box.width() * box.height():.0f} um2, 67 groups, 0 pins (not routed); "
+                           "66 of 67 centroids exact, 1 within tolerance (BR63)")
+    assert report == dac.centroids and list(report) == dac.names()
+
+
+def test_centroid_summary_counts_a_group_off():
+    array = small_array().place()
+    instance = next(inst for inst in array.cell.each_inst() if "BR1" in inst.property(1))
+    instance.transform(kdb.Trans(10, 0))
+    assert str(array.check_centroids()).endswith(
+        "5 of 7 centroids exact, 1 within tolerance (BR3), 1 off (BR1)")
+
+
 # ---- module order ----------------------------------------------------
 
 def imported(module):

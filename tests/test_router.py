@@ -139,12 +139,80 @@ def test_route_needs_placed_array():
         Router(array)
 
 
-def test_too_many_trunks_refused():
-    # a short unit leaves a site too narrow for the trunks of its column
-    narrow = Device(PFET, w=1.005, l=0.5)
-    array = CentroidArray(unit=narrow, groups=DAC, grid=(16, 16)).place()
-    with pytest.raises(RouteError, match=r"column \d+ needs \d+ trunks and its sites offer \d+ met3 lanes"):
+@pytest.fixture(scope="module")
+def short():
+    # at L = 0.5 um a site is 3.4 um wide, three lanes for fifteen trunks
+    array = CentroidArray(unit=Device(PFET, w=0.42, l=0.5), groups=DAC, grid=(16, 16)).place()
+    drawn = array.pitch
+    GuardRing(array)
+    return array, drawn, Router(array).route()
+
+
+def test_short_unit_widened_to_the_least_pitch(short):
+    array, drawn, _ = short
+    assert drawn[0] == 3405
+    assert array.pitch == (13890, drawn[1])
+    found = router.drains(array)
+    router.assign(array, found, array.pitch[0])
+    # one lane less fails, in column 8, whose 18 trunks include split drains
+    with pytest.raises(RouteError, match=r"column 8 needs 18 trunks and its sites offer 19 met3 lanes"):
+        router.assign(array, found, array.pitch[0] - 640)
+    assert router.fitting_pitch(array) == array.pitch[0]
+
+
+def test_short_unit_routed_and_centred(short):
+    array, _, routed = short
+    assert len(routed.pins) == len(DAC)
+    report = array.check_centroids(strict=True)
+    assert sum(entry["exact"] for entry in report.values()) == len(DAC) - 1
+    for layer in ((69, 20), (70, 20)):
+        metal = kdb.Region(array.cell.begin_shapes_rec(array.layout.layer(*layer))).merged()
+        assert metal.space_check(140 if layer[0] == 69 else 300).is_empty()
+        # the pin lanes of a wide gap once reached past the VBP spine and the ring
+        inside = array.guard.outer if layer[0] == 69 else array.well
+        assert (metal - kdb.Region(inside)).is_empty()
+    assert router.routing_area(array).inside(array.guard.inner)
+    pins = [(x, text) for text, x, _ in labels(array, "met3.label") if text.startswith("BR")]
+    assert [text for _, text in sorted(pins)] == array.names()
+
+
+def test_widened_lanes_clear_of_the_site_stacks(short):
+    array, _, _ = short
+    plan = router.Plan(array)
+    pad = plan.vdd_pad
+    for x in plan.slots:
+        assert x + router.HALF + 300 <= pad[0]
+        assert x - router.HALF - 300 >= pad[1] - array.pitch[0]
+
+
+def test_spread_refused_once_ringed(short):
+    array, _, _ = short
+    with pytest.raises(ArrayError, match="only before the guard ring"):
+        array.widen(array.pitch[0] + 640)
+
+
+@pytest.mark.parametrize("pitch", [3400, 3407, 3405.0, True])
+def test_spread_pitch_refused(pitch):
+    array = CentroidArray(unit=Device(PFET, w=0.42, l=0.5), groups=SMALL, grid=(4, 4)).place()
+    with pytest.raises(ArrayError, match="off the 5 nm grid or below the drawn 3405 nm"):
+        array.widen(pitch)
+
+
+def test_refusal_names_the_fitting_pitch():
+    # a ring drawn around the narrow sites leaves the router no room to widen them
+    from types import SimpleNamespace
+
+    array = CentroidArray(unit=Device(PFET, w=0.42, l=1.0), groups=DAC, grid=(16, 16)).place()
+    array.guard = SimpleNamespace(inner=kdb.Box(-10 ** 8, -10 ** 8, 10 ** 8, 10 ** 8))
+    with pytest.raises(RouteError, match=r"column 0 needs 15 trunks and its sites offer 5 met3 "
+                                         r"lanes; a site pitch of 13\.89 um fits, against the "
+                                         r"4\.39 um drawn"):
         Router(array)
+
+
+def test_pitch_of_the_dac_unit_kept(dac):
+    array, _ = dac
+    assert array.pitch == array.sites["cs_quarter"].pitch()
 
 
 def test_routed_twice_refused():

@@ -41,6 +41,45 @@ def test_names_keep_every_size_apart():
     assert sweep.name_of(1.005, 6.03) == "sweep_w1p005_l6p03"
 
 
-def test_refused_size_is_recorded():
+def test_smallest_size_builds(tmp_path, monkeypatch):
+    # the router widens the 3.4 um sites of L = 0.5 um for fifteen trunks a column
+    monkeypatch.setattr(sweep, "FOLDER", tmp_path)
+    monkeypatch.setattr(sweep, "ROOT", tmp_path)
     entry = sweep.build(0.42, 0.5)
-    assert "refused" in entry and "met3 lanes" in entry["refused"]
+    assert "refused" not in entry
+    assert (entry["width"], entry["height"]) == (243.125, 132.34)
+    assert (tmp_path / "sweep_w0p42_l0p5.spice").read_text().count("XMBR0_") == 16
+
+
+@pytest.mark.parametrize("w, l, message", [
+    (0.415, 6.03, "w = 0.415 um is below the minimum of 0.42 um"),
+    (1.0, 0.495, "l = 0.495 um is below the minimum of 0.5 um"),
+    (1.0, 20.205, "l = 20.205 um is above the largest model bin of 20.2 um")])
+def test_size_past_a_legal_bound_refused(w, l, message):
+    entry = sweep.build(w, l)
+    assert message in entry["refused"]
+
+
+# ---- sweep ends in CI ------------------------------------------------
+
+@pytest.mark.parametrize("size", sweep.sizes.ENDS)
+def test_end_netlist_matches_its_generator(size):
+    name = sweep.name_of(*size)
+    with open(os.path.join(ROOT, "designs", "sweep", f"{name}.spice")) as handle:
+        assert handle.read() == sweep.sizes.array(*size).spice(sweep.sizes.header(name))
+
+
+def test_end_names_read_back():
+    assert [sweep.sizes.size_of(sweep.name_of(*size)) for size in sweep.sizes.ENDS] == \
+        [(0.42, 0.5), (5.0, 20.0)]
+
+
+@pytest.mark.parametrize("name", ["sweep_w0p42", "sweep_w0.42_l0p5", "dac10_array", ""])
+def test_garbled_end_name_refused(name):
+    with pytest.raises(ValueError, match="not a sweep cell name"):
+        sweep.sizes.size_of(name)
+
+
+def test_ends_are_the_sweep_corners():
+    assert sweep.sizes.ENDS == ((min(sweep.WIDTHS), min(sweep.LENGTHS)),
+                                (max(sweep.WIDTHS), max(sweep.LENGTHS)))

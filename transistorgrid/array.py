@@ -387,15 +387,18 @@ class CentroidArray:
         self.layout = draw.new_layout()
         self.cell = self.layout.create_cell(self.name)
         self.sites = {}
-        self.guard = None
-        self.routed = None
-        names = self.names()
-        assignment = self.assignment()
         quarter = Site(self.unit, ("a",) * SLOTS)
         quarter.draw(self.layout)
         self.sites[quarter.name] = quarter
         self.pitch = quarter.pitch()
-        for (column, row), slots in sorted(assignment.items(), key=lambda item: item[0][::-1]):
+        self._fill(dummy_ring)
+        return self
+
+    def _fill(self, dummy_ring):
+        self.guard = None
+        self.routed = None
+        names = self.names()
+        for (column, row), slots in sorted(self.assignment().items(), key=lambda item: item[0][::-1]):
             self._put(column, row, [None if g is None else names[g] for g in slots])
         self.ring = 0
         self._label_supplies()
@@ -403,6 +406,25 @@ class CentroidArray:
             DummyRing(self, width=dummy_ring)
         else:
             self.draw_well()
+
+    def widen(self, pitch_x):
+        """Place every site again on a lattice `pitch_x` nm wide, for routing lanes.
+
+        The extra width lies between each site and its left neighbour, so
+        every site, dummies included, keeps the same surroundings.
+        """
+        if self.cell is None:
+            raise ArrayError("place() has not been run")
+        if self.guard is not None or self.routed is not None:
+            raise ArrayError("the sites can be spread only before the guard ring and the routing")
+        if isinstance(pitch_x, bool) or not isinstance(pitch_x, numbers.Integral) or \
+                pitch_x < self.pitch[0] or snap(pitch_x) != pitch_x:
+            raise ArrayError(f"a site pitch of {pitch_x!r} nm is off the 5 nm grid or below "
+                             f"the drawn {self.pitch[0]} nm")
+        ring = self.ring
+        self.cell.clear()
+        self.pitch = (int(pitch_x), self.pitch[1])
+        self._fill(ring)
         return self
 
     def _label_supplies(self):
@@ -518,7 +540,7 @@ class CentroidArray:
         for net, x2, y2 in units:
             members.setdefault(net, []).append((x2, y2))
         tolerance = (self.pitch[0] / 2, self.pitch[1] / 2)
-        report = {}
+        report = CentroidReport()
         for net in self.names():
             points = members.get(net, [])
             size = self.groups[self.names().index(net)]
@@ -539,6 +561,7 @@ class CentroidArray:
                            "offset_um": (float(offset[0]) / 1000, float(offset[1]) / 1000),
                            "tolerance_um": limit, "exact": exact, "ok": ok and placed}
         self.centre = (float(centre[0]), float(centre[1]))
+        report.summary = self.summary() + "; " + report.count()
         self.centroids = report
         bad = [net for net, entry in report.items() if not entry["ok"]]
         if strict and bad:
@@ -678,6 +701,28 @@ class CentroidArray:
         return (f"CentroidArray({self.name!r}, {self.unit.name} w={self.unit.w:g} "
                 f"l={self.unit.l:g}, {len(self.groups)} groups on {self.side} x {self.side}, "
                 f"{state})")
+
+
+# ---- centroid report -------------------------------------------------
+
+class CentroidReport(dict):
+    """Group name -> centroid entry, in group order; str() is a one-line summary."""
+
+    summary = ""
+
+    def count(self):
+        exact = [net for net, entry in self.items() if entry["ok"] and entry["exact"]]
+        within = [net for net, entry in self.items() if entry["ok"] and not entry["exact"]]
+        bad = [net for net, entry in self.items() if not entry["ok"]]
+        text = f"{len(exact)} of {len(self)} centroids exact"
+        if within:
+            text += f", {len(within)} within tolerance ({', '.join(within[:4])})"
+        if bad:
+            text += f", {len(bad)} off ({', '.join(bad[:4])}{', ...' if len(bad) > 4 else ''})"
+        return text
+
+    def __str__(self):
+        return self.summary or self.count()
 
 
 # ---- dummy ring ------------------------------------------------------

@@ -32,12 +32,149 @@ class RouteError(ArrayError):
 
 # ---- plan ------------------------------------------------------------
 
+def vdd_stack(site):
+    """Centre and met2/met3 pad span of the via stack on a site's VDD strap corner."""
+    centre = site.strap.left - 105
+    return centre, (centre - 395, centre + 395)
+
+
+def _ends(site, pitch_x):
+    """Centres of the leftmost and rightmost trunk lane a column can hold."""
+    _, pad = vdd_stack(site)
+    return pad[1] - pitch_x + 300 + HALF, pad[0] - 300 - HALF
+
+
+def lanes(site, pitch_x):
+    """Trunk lanes over a column's sites and pin lanes in its gap, x in nm of the site.
+
+    The trunk lanes run from the VDD stack of the left neighbour to the
+    site's own, so a wider pitch adds lanes on the left.
+    """
+    left, right = _ends(site, pitch_x)
+    slots = [left + LANE * index for index in range((right - left) // LANE + 1)]
+    gap = []
+    x = slots[-1] + LANE
+    while x + LANE <= left + pitch_x:
+        gap.append(x)
+        x += LANE
+    return slots, gap
+
+
+def drains(array):
+    """(net, column, row, pad, level) of every drain connection of the placed sites."""
+    found = []
+    for instance in array.cell.each_inst():
+        site = array.sites[instance.cell.name]
+        letters = {}
+        for letter, net in zip(site.pattern, instance.property(1).split()):
+            if net != "-":
+                letters[letter] = net
+        column, row = array.site_index(instance.trans.disp)
+        for letter, pad, level in site.connections:
+            found.append((letters[letter], column, row, pad, level))
+    return found
+
+
+def assign(array, found, pitch_x):
+    """Trunk slot of every (column, net) and pin lane x of every net at `pitch_x`.
+
+    A net whose drains lie left of the middle takes a left lane and one on
+    the right a right lane, so the two jogs of a split drain row never
+    overlap. Only the net, column and pad of each drain in `found` enter.
+    Raises RouteError when the lanes run out.
+    """
+    site = array.sites["cs_quarter"]
+    slots, gap = lanes(site, pitch_x)
+    middle = site.connections[0][1].center().x
+    split = [pad.center().x for other in array.sites.values()
+             for _, pad, _ in other.connections if pad.center().x != middle]
+    low = (middle + min(split, default=middle - 2)) / 2
+    high = (middle + max(split, default=middle + 2)) / 2
+    names = array.names()
+    order = {net: index for index, net in enumerate(names)}
+    by_column = {}
+    for net, column, _, pad, _ in found:
+        by_column.setdefault(column, {}).setdefault(net, []).append(pad.center().x)
+
+    trunks = {}
+    for column, nets in sorted(by_column.items()):
+        if len(nets) > len(slots):
+            raise RouteError(f"column {column} needs {len(nets)} trunks and its sites "
+                             f"offer {len(slots)} met3 lanes")
+
+        def side(net):
+            mean = sum(nets[net]) / len(nets[net])
+            return -1 if mean < low else 1 if mean > high else 0
+        ranked = sorted(nets, key=lambda net: (side(net), order[net]))
+        left = [net for net in ranked if side(net) < 0]
+        right = [net for net in ranked if side(net) > 0]
+        centre = [net for net in ranked if side(net) == 0]
+        chosen = {}
+        for index, net in enumerate(left):
+            chosen[net] = index
+        for index, net in enumerate(reversed(right)):
+            chosen[net] = len(slots) - 1 - index
+        free = list(range(len(left) + 1, len(slots) - len(right) - 1))
+        if len(free) < len(centre):
+            raise RouteError(f"column {column} needs {len(nets)} trunks and its sites "
+                             f"offer {len(slots)} met3 lanes beside its split drains")
+        for index, net in enumerate(centre):
+            pick = round(index * (len(free) - 1) / (len(centre) - 1)) if len(centre) > 1 \
+                else len(free) // 2
+            chosen[net] = free[pick]
+        for net, slot in chosen.items():
+            trunks[(column, net)] = slot
+
+    # pin lanes right of the VBP spine, which a wide gap would reach
+    used = {(column, slot) for (column, _), slot in trunks.items()}
+    spine = -array.ring * pitch_x + site.content.left - SPINE
+    free_lanes = []
+    for column in range(-array.ring, array.side + array.ring):
+        free_lanes += [column * pitch_x + x for slot, x in enumerate(slots)
+                       if (column, slot) not in used]
+        free_lanes += [column * pitch_x + x for x in gap]
+    free_lanes = sorted(x for x in free_lanes if x >= spine + LANE)
+    count = len(names)
+    if len(free_lanes) < count:
+        raise RouteError(f"{count} groups need as many pin lanes in the channel and "
+                         f"the grid offers {len(free_lanes)}")
+    picks = [round(index * (len(free_lanes) - 1) / (count - 1)) for index in range(count)] \
+        if count > 1 else [len(free_lanes) // 2]
+    return trunks, {net: free_lanes[pick] for net, pick in zip(names, picks)}
+
+
+def fitting_pitch(array, found=None):
+    """Smallest site pitch in nm, from the drawn one up, at which every column routes."""
+    found = drains(array) if found is None else found
+    site = array.sites["cs_quarter"]
+    pitch_x = array.pitch[0]
+    # every step adds one lane a column, and no column needs more lanes than
+    # the groups and two spares, nor the channel more pin lanes than groups
+    for _ in range(len(array.names()) + 3):
+        try:
+            assign(array, found, pitch_x)
+            return pitch_x
+        except RouteError:
+            left, right = _ends(site, pitch_x)
+            pitch_x += LANE - (right - left) % LANE
+    raise RouteError(f"no site pitch up to {pitch_x / 1000:g} um routes the array")
+
+
 class Plan:
-    """Lanes, bands and channel of a placed array, in nm of the top cell."""
+    """Lanes, bands and channel of a placed array, in nm of the top cell.
+
+    Before the guard ring and the routing are drawn, a site pitch whose
+    columns lack lanes for their trunks is widened to the smallest that has
+    them.
+    """
 
     def __init__(self, array):
         if getattr(array, "cell", None) is None:
             raise RouteError("place the array before routing it")
+        if array.guard is None and array.routed is None:
+            pitch_x = fitting_pitch(array)
+            if pitch_x > array.pitch[0]:
+                array.widen(pitch_x)
         self.array = array
         self.pitch = array.pitch
         site = array.sites["cs_quarter"]
@@ -53,26 +190,15 @@ class Plan:
         self.upper = site.mirror_y - self.lower
         self.vbp = site.gate.center().y
         self.bus = site.source.center().y
-        strap = site.strap
         # via, via2 and via3 pairs stacked on the corner of bus and strap
-        self.vdd_centre = strap.left - 105
-        self.vdd_pad = (self.vdd_centre - 395, self.vdd_centre + 395)
+        self.vdd_centre, self.vdd_pad = vdd_stack(site)
         if self.lower + VIA2_STUB + 140 > site.gate.center().y - VIA_STUB or \
                 self.bus + 165 + 140 > self.lower - VIA2_STUB:
             raise RouteError(f"a unit of W = {device.w} um leaves no room for the drain stacks "
                              "between the source bus and the VBP line")
 
         # met3 lanes of a column, clear of the VDD stacks on both sides
-        left = self.vdd_pad[1] - self.pitch[0] + 300 + HALF
-        right = self.vdd_pad[0] - 300 - HALF
-        self.slots = [left + LANE * index for index in range((right - left) // LANE + 1)]
-        next_left = left + self.pitch[0]
-        gap = []
-        x = self.slots[-1] + LANE
-        while x + LANE <= next_left:
-            gap.append(x)
-            x += LANE
-        self.gap_lanes = gap
+        self.slots, self.gap_lanes = lanes(site, self.pitch[0])
 
         # channel of one met2 track a group below the sites
         count = len(array.groups)
@@ -119,76 +245,21 @@ class Router:
     # ---- assignment ---------------------------------------------------
 
     def _drains(self):
-        """(net, column, row, site x of the drain, band y, pad) of every drain."""
+        """(net, column, row, pad, band y) of every drain connection."""
         plan = self.plan
-        found = []
-        for instance in self.array.cell.each_inst():
-            site = self.array.sites[instance.cell.name]
-            nets = instance.property(1).split()
-            letters = {}
-            for letter, net in zip(site.pattern, nets):
-                if net != "-":
-                    letters[letter] = net
-            column, row = self.array.site_index(instance.trans.disp)
-            for letter, pad, level in site.connections:
-                band = plan.lower if level == 0 else plan.upper
-                found.append((letters[letter], column, row, pad, band))
-        return found
+        return [(net, column, row, pad, plan.lower if level == 0 else plan.upper)
+                for net, column, row, pad, level in drains(self.array)]
 
     def _assign(self):
         plan = self.plan
-        names = self.array.names()
-        order = {net: index for index, net in enumerate(names)}
-        by_column = {}
         self.drains = self._drains()
-        half = plan.pitch[0] // 2
-        for net, column, row, pad, band in self.drains:
-            by_column.setdefault(column, {}).setdefault(net, []).append(pad.center().x)
-
-        self.trunks = {}
-        for column, nets in sorted(by_column.items()):
-            if len(nets) > len(plan.slots):
-                raise RouteError(f"column {column} needs {len(nets)} trunks and its sites "
-                                 f"offer {len(plan.slots)} met3 lanes")
-            # drains on the left take the left lanes, drains on the right the right ones
-            def side(net):
-                mean = sum(nets[net]) / len(nets[net])
-                return -1 if mean < half / 2 else 1 if mean > 3 * half / 2 else 0
-            ranked = sorted(nets, key=lambda net: (side(net), order[net]))
-            left = [net for net in ranked if side(net) < 0]
-            right = [net for net in ranked if side(net) > 0]
-            middle = [net for net in ranked if side(net) == 0]
-            slots = list(range(len(plan.slots)))
-            chosen = {}
-            for index, net in enumerate(left):
-                chosen[net] = slots[index]
-            for index, net in enumerate(reversed(right)):
-                chosen[net] = slots[-1 - index]
-            free = [slot for slot in slots[len(left) + 1:len(slots) - len(right) - 1]]
-            if len(free) < len(middle):
-                raise RouteError(f"column {column} needs {len(nets)} trunks and its sites "
-                                 f"offer {len(plan.slots)} met3 lanes beside its split drains")
-            for index, net in enumerate(middle):
-                pick = 0 if len(middle) == 1 else round(index * (len(free) - 1) / (len(middle) - 1))
-                chosen[net] = free[pick] if len(middle) > 1 else free[len(free) // 2]
-            for net, slot in chosen.items():
-                self.trunks[(column, net)] = slot
-
-        used = {(column, slot) for (column, net), slot in self.trunks.items()}
-        lanes = []
-        for column in plan.columns:
-            for slot in range(len(plan.slots)):
-                if (column, slot) not in used:
-                    lanes.append(plan.lane(column, slot))
-            lanes += [column * plan.pitch[0] + x for x in plan.gap_lanes]
-        lanes.sort()
-        count = len(names)
-        if len(lanes) < count:
-            raise RouteError(f"{count} groups need as many pin lanes in the channel and "
-                             f"the grid offers {len(lanes)}")
-        picks = [round(index * (len(lanes) - 1) / (count - 1)) for index in range(count)] \
-            if count > 1 else [len(lanes) // 2]
-        self.pins = {net: lanes[pick] for net, pick in zip(names, picks)}
+        try:
+            self.trunks, self.pins = assign(self.array, self.drains, plan.pitch[0])
+        except RouteError as error:
+            fits = fitting_pitch(self.array, self.drains)
+            raise RouteError(f"{error}; a site pitch of {fits / 1000:g} um fits, against the "
+                             f"{plan.pitch[0] / 1000:g} um drawn, and the router widens the "
+                             "sites itself only before the guard ring is drawn") from None
 
     # ---- drawing ------------------------------------------------------
 
@@ -224,11 +295,13 @@ class Router:
         cell = self.cell
         px, py = plan.pitch
         tops = {}
+        # the drain of a right split row lands at its right end, clear of the gate strap
+        middle = plan.site.connections[0][1].center().x
         for index, (net, column, row, pad, band) in enumerate(self.drains):
             x0 = column * px
             y = row * py + band
             drain = x0 + pad.center().x
-            if pad.center().x > px // 2:
+            if pad.center().x > middle:
                 metal = (x0 + pad.right - PAD, x0 + pad.right)
             else:
                 metal = (drain - PAD // 2, drain + PAD // 2)
