@@ -140,7 +140,7 @@ def write_report(entries, head):
             rows.append(size + ["", "", "", "", "refused", "refused", entry["refused"]])
             continue
         checks = entry["checks"]
-        pitch = f"{entry['pitch']:.2f}" + (f" ({entry['site']:.2f})"
+        pitch = f"{entry['pitch']:.3f}" + (f" ({entry['site']:.3f})"
                                            if entry["pitch"] != entry["site"] else "")
         rows.append(size + [pitch, f"{entry['width']:.2f}", f"{entry['height']:.2f}",
                             f"{entry['width'] * entry['height']:,.0f}",

@@ -306,3 +306,35 @@ def test_no_met2_notch_at_a_long_unit():
     metal = kdb.Region(array.cell.begin_shapes_rec(array.layout.layer(69, 20))).merged()
     assert metal.space_check(140).is_empty()
     assert metal.notch_check(140).is_empty()
+
+
+def test_widened_array_keeps_its_rings_and_gradient(short, tmp_path):
+    # both checks read the pitch from the placement report, so a widened lattice must reach it
+    from transistorgrid import gradient, rings_check
+
+    array, _, _ = short
+    path = array.write_gds(tmp_path / "short.gds")
+    rings = rings_check.measure(path, array.name)
+    assert (rings["guard_ring_ok"], rings["dummy_ring_ok"]) == (1, 1), rings
+    figures = gradient.measure(path)
+    assert figures["units"] == 1023
+    assert figures["gradient_inl_lsb"] < figures["rowfill_inl_lsb"] / 10
+
+
+def test_widen_needs_a_placed_array():
+    with pytest.raises(ArrayError, match="place"):
+        CentroidArray(unit=unit(), groups=SMALL, grid=(4, 4)).widen(20000)
+
+
+def test_widened_dummy_site_with_an_extra_cut_fails(tmp_path):
+    from transistorgrid import rings_check
+
+    array = CentroidArray(unit=Device(PFET, w=0.42, l=0.5), groups=DAC, grid=(16, 16)).place()
+    GuardRing(array)
+    Router(array).route()
+    content = array.sites["cs_dummy"].content
+    x, y = -array.pitch[0] + content.center().x, 5 * array.pitch[1] + content.bottom + 100
+    draw.box(array.cell, "licon", x - 85, y - 85, x + 85, y + 85)
+    rings = rings_check.measure(array.write_gds(tmp_path / "cut.gds"), array.name)
+    assert rings["dummy_ring_ok"] == 0
+    assert rings["dummy_reasons"] == ["site (-1, 5) differs from an active site on licon"]

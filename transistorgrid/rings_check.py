@@ -19,6 +19,7 @@ WELL_MARGIN = nm(rule("difftap.19"))  # nm, nwell past the outer edge of the rin
 NEEDED = ("nwell", "diff", "tap", "poly", "licon", "li", "mcon", "met1", "via", "met2",
           "via2", "met3", "via3", "met4", "nsdm", "psdm", "hvi")
 SITE_LAYERS = ("diff", "tap", "poly", "licon", "li", "nsdm", "psdm", "npc")
+SITE_MARGIN = 190                     # nm, half the least space between the shapes of two sites
 REASONS_SHOWN = 20
 
 # the ring on each layer, its least width, and the cuts that join it to the next
@@ -184,10 +185,11 @@ def _common(values, what):
     return max(counts, key=lambda value: (counts[value], str(value)))
 
 
-def site_shapes(flat, sites, origin, pitch):
+def site_shapes(flat, sites, origin, pitch, window=None):
     """Device layers of each site, moved to the site corner, by layer name.
 
-    A shape belongs to the site that holds the centre of its box.
+    A shape belongs to the site that holds the centre of its box, and with
+    `window`, a box about the site corner, only when the centre lies in it.
     """
     wanted = set(sites)
     found = {site: {name: [] for name in SITE_LAYERS} for site in wanted}
@@ -195,7 +197,11 @@ def site_shapes(flat, sites, origin, pitch):
         for polygon in flat[name].each():
             centre = polygon.bbox().center()
             site = _site((centre.x, centre.y), origin, pitch)
-            if site in wanted:
+            if site not in wanted:
+                continue
+            corner = _corner(site, origin, pitch)
+            if window is None or window.contains(kdb.Point(round(centre.x - corner[0]),
+                                                           round(centre.y - corner[1]))):
                 found[site][name].append(polygon)
     shapes = {}
     for site, layers in found.items():
@@ -262,7 +268,17 @@ def dummy_ring(found, placement, supply_ids):
 
     ring = [(column, row) for row in range(-1, rows + 1) for column in range(-1, columns + 1)
             if not (0 <= column < columns and 0 <= row < rows)]
-    shapes = site_shapes(found.flat, active + ring, origin, pitch)
+    # A widened lattice leaves room between the sites, where the cuts of
+    # the guard ring fall into the cells of the outer sites. Each site is
+    # therefore judged inside the outline of an active one.
+    shapes = site_shapes(found.flat, active, origin, pitch)
+    reference = _common((tuple(shapes[site].items()) for site in active), "site")
+    outline = kdb.Box()
+    for _, drawn in reference:
+        for text in drawn:
+            outline += kdb.Polygon.from_s(text).bbox()
+    window = outline.enlarged(SITE_MARGIN, SITE_MARGIN)
+    shapes = site_shapes(found.flat, active + ring, origin, pitch, window)
     reference = _common((tuple(shapes[site].items()) for site in active), "site")
 
     reasons = []

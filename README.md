@@ -17,13 +17,13 @@ Both main commands do their own set-up on a fresh machine: they make the Python 
 | `make dac10-report` | the dac10 datasheet start, `doc/dac10.rst` (needs a `signoff run` first) | about 12 min on 6 cores |
 | `make bias-report`, `make branch-report`, `make array-report` | the bias, binary branch and array reports | 1 to 5 min |
 | `make sizing`, `make placement`, `make ci-budget` | the unit sizing study, the placement study and the core timing study | 1 to 2 min |
-| `make sweep` | the array at 20 unit sizes (W 0.42 to 5 um, L 0.5 to 20 um), DRC and LVS of each, `doc/sizes.rst` | about 3 min on 4 cores |
+| `make sweep` | the array at 20 unit sizes (W 0.42 to 5 um, L 0.5 to 20 um), DRC and LVS of each, `doc/sizes.rst` | SWEEPTIME |
 
 `make dac10` ends with `SIGNOFF PARTIAL`, because it runs DRC, LVS and extraction only. `make test` ends with the verdict of the whole run. `SIGNOFF PASS` means that every check passed and is the only verdict that signs the design off. `SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`, so the design is not signed off yet. `SIGNOFF FAIL` means that a check failed that is not on that list. The list also names every row, cell, bench and fault of the plan that is not built yet: today the linearity, carry, fft, glitch and Monte Carlo benches, the W-cut fault, and the whole of phase 2 (bandgap, bias mirror, decoder and latches).
 
 To use the library from another folder, install it into a Python that has klayout, for example the project's own: `build/venv/bin/python -m pip install -e .` from the project's root, after which `import transistorgrid` works anywhere with that Python.
 
-The layouts are written to `build/gds/`, and the sign-off logs and `report.json` to `build/signoff/dac10/`. `make sizing` reruns the mismatch study that sets the M1 unit and rewrites `doc/sizing.rst` and `designs/dac10/unit.toml`. `make placement` rewrites `doc/placement.rst` and its picture, the gradient study of the array placement. `make array-report` runs the `weight` bench on the rc-extracted array at every corner and rewrites `doc/array.rst`, the report on branch weights, branch-net loads and the VDD grid. `make bias-report` runs the `headroom` and `startup` benches on the rc-extracted bias at every corner and rewrites `doc/bias.rst`, the report on saturation margins, supply tracking and start-up of `dac10_bias`. `make branch-report` runs one operating point of the bias, a thermometer branch and the four binary branches on their schematics at tt and rewrites `doc/branches.rst`, the branch-net offsets of the binary cells `sw_bit0` to `sw_bit3` and the weight errors that they cause. None of these studies is part of CI.
+The layouts are written to `build/gds/`, and the sign-off logs and `report.json` to `build/signoff/dac10/`. Beside the dac10 cells, `make gds` builds the array at the two ends of the size sweep, `sweep_w0p42_l0p5` (W = 0.42 um, L = 0.5 um) and `sweep_w5_l20` (W = 5 um, L = 20 um), with `designs/sweep/sweep_cells.py`, and `signoff/dac10.toml` takes them through DRC, LVS and extraction against their netlists in `designs/sweep/`. `make sweep` builds all 20 sizes into `build/sweep/` and rewrites `doc/sizes.rst`. `make sizing` reruns the mismatch study that sets the M1 unit and rewrites `doc/sizing.rst` and `designs/dac10/unit.toml`. `make placement` rewrites `doc/placement.rst` and its picture, the gradient study of the array placement. `make array-report` runs the `weight` bench on the rc-extracted array at every corner and rewrites `doc/array.rst`, the report on branch weights, branch-net loads and the VDD grid. `make bias-report` runs the `headroom` and `startup` benches on the rc-extracted bias at every corner and rewrites `doc/bias.rst`, the report on saturation margins, supply tracking and start-up of `dac10_bias`. `make branch-report` runs one operating point of the bias, a thermometer branch and the four binary branches on their schematics at tt and rewrites `doc/branches.rst`, the branch-net offsets of the binary cells `sw_bit0` to `sw_bit3` and the weight errors that they cause. None of these studies is part of CI.
 
 ## 2. Tools
 
@@ -65,11 +65,11 @@ Router(arr).route()
 arr.write_gds('build/gds/dac10_array.gds')
 ```
 
-Each group of 16 units is split into four sites of 4 units at 90 degree rotations about the grid centre, and the binary groups share the four central sites. The groups are the branches in switching order, and their drain nets are labelled BR0 to BR66. `place()` surrounds the grid with a `DummyRing` of one site unless `dummy_ring=0` is given. `check_centroids()` returns the offset of every group from the grid centre and raises a `CentroidError` only with `strict=True`. `write_gds(path)` writes the placement report (`.place.json`) and then the layout, GDS2 for `.gds` and OASIS for `.oas`, and refuses any other extension, a path that is a folder and an array that is not routed (its layout would have no pins) unless `unrouted=True` is given; a write that fails leaves nothing behind. `spice()` and `write_spice(path)` give the SPICE subcircuit of exactly what was drawn, with the pins VDD, VBP and the groups in order; `designs/dac10/dac10_array.spice` is written by it. `summary()` and `repr()` say what the array holds. A group list that does not fill the grid or is out of order (split groups first, then the bits in order), a group that cannot be split, a grid that is too small or not square, a group size that is not a whole number and a unit that is not a pfet are refused with an `ArrayError`.
+Each group of 16 units is split into four sites of 4 units at 90 degree rotations about the grid centre, and the binary groups share the four central sites. The groups are the branches in switching order, and their drain nets are labelled BR0 to BR66. `place()` surrounds the grid with a `DummyRing` of one site unless `dummy_ring=0` is given. `check_centroids()` returns the offset of every group from the grid centre, group by group, and its `str()` is a one-line summary (cell name, width, height, area, pins, and how many centroids are exact, within tolerance or off); it raises a `CentroidError` only with `strict=True`. `write_gds(path)` writes the placement report (`.place.json`) and then the layout, GDS2 for `.gds` and OASIS for `.oas`, and refuses any other extension, a path that is a folder and an array that is not routed (its layout would have no pins) unless `unrouted=True` is given; a write that fails leaves nothing behind. `spice()` and `write_spice(path)` give the SPICE subcircuit of exactly what was drawn, with the pins VDD, VBP and the groups in order; `designs/dac10/dac10_array.spice` is written by it. `summary()` and `repr()` say what the array holds. A group list that does not fill the grid or is out of order (split groups first, then the bits in order), a group that cannot be split, a grid that is too small or not square, a group size that is not a whole number and a unit that is not a pfet are refused with an `ArrayError`.
 
 `GuardRing` closes a ring of tap, implant, licon, li and met1 around the array, leaving room for the routing inside it. An `ntap` ring sits in the array nwell and is tied to VDD, and the cell ends at the nwell just outside it. A `ptap` ring is the substrate ring of an NMOS block, drawn outside the nwell and labelled VSS. The contacts of the ring and of the site taps stand at most 2 um apart, because every contact is a node of the rc extraction. The ring contacts run evenly from corner to corner, and the corner contacts of the upper and lower sides stand 40 nm in, so that the li reaches its li.5 enclosure past them. An unknown kind, an array that is not placed, a second ring or a ring added after routing is refused with an `ArrayError`.
 
-`Router(arr).route()` wires each drain through two via cuts to a met2 jog and two via2 cuts to a met3 trunk of its branch in that column. The trunks run down out of the sites into a channel of one met2 track a branch, and each track drops on met3 to its pin on the lower edge, BR0 to BR66 from left to right. Every branch wire is 0.34 um wide, and all of it lies over the array nwell. VBP reaches every active gate through a met2 line a row and a met3 spine to its pin at the lower left corner. Every site has a via stack from its VDD strap to a met4 grid of one strap a row and one a column gap, with spines and VDD pins on the left and right sides. An array that is not placed, a column whose drains need more trunks than its sites have lanes, too few pin lanes in the channel, or a second routing is refused with a `RouteError` that gives the counts.
+`Router(arr).route()` wires each drain through two via cuts to a met2 jog and two via2 cuts to a met3 trunk of its branch in that column. The trunks run down out of the sites into a channel of one met2 track a branch, and each track drops on met3 to its pin on the lower edge, BR0 to BR66 from left to right. Every branch wire is 0.34 um wide, and all of it lies over the array nwell. VBP reaches every active gate through a met2 line a row and a met3 spine to its pin at the lower left corner. Every site has a via stack from its VDD strap to a met4 grid of one strap a row and one a column gap, with spines and VDD pins on the left and right sides. A short unit leaves a site too narrow for the trunks of its column (at L = 0.5 um a site is 3.4 um wide, three lanes for fifteen branches), so the first `GuardRing` or `Router` on a placed array widens the site pitch to the smallest at which every column has its lanes and the channel its pin lanes. The extra width lies between each site and its left neighbour, dummies included, and the placement report gives the pitch used. `arr.widen(pitch)` does the same by hand, before the ring. An array that is not placed or a second routing is refused with a `RouteError`, and a column that lacks lanes once a ring is drawn is refused with the counts and the smallest site pitch that fits.
 
 `python -m transistorgrid.gradient GDS` extracts the pfet gates of a GDS and the nets at their terminals through every contact and metal up to met4, named by the met3 and met4 pins of the top cell. It rebuilds every branch from the units whose drains reach its pin BR0 to BR66, so the met1 labels on the drain pads do not count. It refuses a GDS older than its placement report, another GDS than the one the report was written with, a branch whose units are not the placement's (the error names the branch), and a report whose units, grid or centre disagree with the drawing. It prints the worst INL under a linear gradient of 1 % across the grid at 12 angles (`gradient_inl_lsb`), and the same for a row-by-row fill of the same sites (`rowfill_inl_lsb`).
 
@@ -115,6 +115,7 @@ The folders are listed in the following table.
 |---|---|
 | `transistorgrid/` | the library |
 | `designs/dac10/` | layout build script, SPICE schematics of the cells (`dac10.spice` written by `top_netlist.py`) and the unit size |
+| `designs/sweep/` | the array of dac10's groups at any unit size, and the netlists of the two ends of the size sweep that CI signs off |
 | `benches/` | ngspice decks and studies |
 | `signoff/` | `dac10.toml`, the locked `dac10.limits.toml` and `pending` |
 | `doc/` | dac10 datasheet start, design review table, CI time budget, unit sizing report, placement study, array, bias and binary branch reports |
