@@ -12,7 +12,7 @@ groups on its 16 x 16 grid, with guard ring and routing, at every unit
 size of a sweep of the pfet_g5v0d10v5 over its legal range, and each
 build goes through DRC and LVS against the netlist that the library
 writes of the same drawing. Every figure comes from ``make sweep`` at
-commit 45d7d87, two sign-off runs at a time.
+commit 07fc534 plus uncommitted changes, two sign-off runs at a time.
 
 A site holds two rows of two units, and the met3 trunks of its column
 run over it. Where a short unit leaves a column fewer lanes than it has
@@ -42,181 +42,181 @@ The sizes and their results are listed in the following table.
      - Run time and findings
    * - 0.42
      - 0.5
-     - 13.89 (3.40)
+     - 13.890 (3.405)
      - 243.12
      - 132.34
      - 32,175
      - pass
      - pass
-     - 9 s
+     - 17 s
    * - 0.42
      - 1
-     - 13.89 (4.39)
+     - 13.890 (4.390)
      - 244.11
      - 132.34
      - 32,306
      - pass
      - pass
-     - 9 s
+     - 17 s
    * - 0.42
      - 6.03
-     - 14.45
+     - 14.450
      - 263.69
      - 132.34
      - 34,897
      - pass
      - pass
-     - 12 s
+     - 29 s
    * - 0.42
      - 12
-     - 26.39
+     - 26.390
      - 478.61
      - 132.34
      - 63,339
      - pass
      - pass
-     - 17 s
+     - 36 s
    * - 0.42
      - 20
-     - 42.39
+     - 42.390
      - 766.61
      - 132.34
      - 101,453
      - pass
      - pass
-     - 25 s
+     - 53 s
    * - 1.005
      - 0.5
-     - 13.89 (3.40)
+     - 13.890 (3.405)
      - 243.12
      - 153.40
      - 37,295
      - pass
      - pass
-     - 8 s
+     - 22 s
    * - 1.005
      - 1
-     - 13.89 (4.39)
+     - 13.890 (4.390)
      - 244.11
      - 153.40
      - 37,446
      - pass
      - pass
-     - 9 s
+     - 19 s
    * - 1.005
      - 6.03
-     - 14.45
+     - 14.450
      - 263.69
      - 153.40
      - 40,450
      - pass
      - pass
-     - 13 s
+     - 28 s
    * - 1.005
      - 12
-     - 26.39
+     - 26.390
      - 478.61
      - 153.40
      - 73,419
      - pass
      - pass
-     - 17 s
+     - 46 s
    * - 1.005
      - 20
-     - 42.39
+     - 42.390
      - 766.61
      - 153.40
      - 117,598
      - pass
      - pass
-     - 27 s
+     - 49 s
    * - 2
      - 0.5
-     - 13.89 (3.40)
+     - 13.890 (3.405)
      - 243.12
      - 189.22
      - 46,004
      - pass
      - pass
-     - 11 s
+     - 18 s
    * - 2
      - 1
-     - 13.89 (4.39)
+     - 13.890 (4.390)
      - 244.11
      - 189.22
      - 46,190
      - pass
      - pass
-     - 11 s
+     - 25 s
    * - 2
      - 6.03
-     - 14.45
+     - 14.450
      - 263.69
      - 189.22
      - 49,895
      - pass
      - pass
-     - 13 s
+     - 33 s
    * - 2
      - 12
-     - 26.39
+     - 26.390
      - 478.61
      - 189.22
      - 90,563
      - pass
      - pass
-     - 18 s
+     - 37 s
    * - 2
      - 20
-     - 42.39
+     - 42.390
      - 766.61
      - 189.22
      - 145,058
      - pass
      - pass
-     - 23 s
+     - 61 s
    * - 5
      - 0.5
-     - 13.89 (3.40)
+     - 13.890 (3.405)
      - 243.12
      - 297.22
      - 72,262
      - pass
      - pass
-     - 12 s
+     - 33 s
    * - 5
      - 1
-     - 13.89 (4.39)
+     - 13.890 (4.390)
      - 244.11
      - 297.22
      - 72,554
      - pass
      - pass
-     - 11 s
+     - 38 s
    * - 5
      - 6.03
-     - 14.45
+     - 14.450
      - 263.69
      - 297.22
      - 78,374
      - pass
      - pass
-     - 14 s
+     - 39 s
    * - 5
      - 12
-     - 26.39
+     - 26.390
      - 478.61
      - 297.22
      - 142,252
      - pass
      - pass
-     - 19 s
+     - 55 s
    * - 5
      - 20
-     - 42.39
+     - 42.390
      - 766.61
      - 297.22
      - 227,852
      - pass
      - pass
-     - 27 s
+     - 73 s
