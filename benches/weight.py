@@ -7,7 +7,6 @@
 import math
 import os
 import re
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -15,7 +14,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from transistorgrid import linearity                   # noqa: E402
+from transistorgrid import linearity, ngspice          # noqa: E402
 
 # ----------------------------------------------------------------------
 # settings
@@ -24,8 +23,7 @@ from transistorgrid import linearity                   # noqa: E402
 UNIT_FILE  = ROOT / "designs" / "dac10" / "unit.toml"
 CELL       = "dac10_array"
 MODEL      = "sky130_fd_pr__pfet_g5v0d10v5"
-DECK       = "weight.sp"
-LOG        = "weight.log"
+NAME       = "weight"
 ENVIRON    = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
 
 REFERENCE  = 16
@@ -43,11 +41,6 @@ OPTIONS    = "klu reltol=1e-5"
 
 NETS       = [f"BR{index}" for index in range(linearity.BRANCHES)]
 PINS       = ["VDD", "VBP"] + NETS
-
-SUFFIXES   = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
-              "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-NUMBER     = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*")
-PRINTED    = re.compile(r"(\S+) = (\S+)")
 
 
 class WeightError(ValueError):
@@ -89,16 +82,6 @@ def unit_size(path=UNIT_FILE):
     return w, l
 
 
-def spice_number(text):
-    match = NUMBER.fullmatch(text.lower())
-    if not match:
-        raise ValueError(text)
-    value = float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
-    if not math.isfinite(value):
-        raise ValueError(text)
-    return value
-
-
 # ----------------------------------------------------------------------
 # netlist
 # ----------------------------------------------------------------------
@@ -138,8 +121,8 @@ def read_netlist(path, cell=CELL):
                 if len(words) < 4:
                     raise WeightError(f"{path} line {number}: capacitor with no value")
                 try:
-                    value = spice_number(words[3])
-                except ValueError:
+                    value = ngspice.number(words[3])
+                except ngspice.NgspiceError:
                     raise WeightError(f"{path} line {number}: capacitor value "
                                       f"'{words[3]}' is not a number") from None
                 caps.append((words[1].lower(), words[2].lower(), value))
@@ -227,56 +210,23 @@ def deck(header, netlist, vdd, ports, size, pieces):
 
 
 def simulate(folder, text):
-    folder = Path(folder)
-    (folder / ".spiceinit").write_text("set ng_nomodcheck\nset num_threads=1\n")
-    (folder / DECK).write_text(text)
+    """Run the deck as weight.sp in `folder`; the path of weight.log."""
     try:
-        result = subprocess.run(["ngspice", "-b", DECK], cwd=folder, capture_output=True,
-                                text=True, env=dict(os.environ, OMP_NUM_THREADS="1"))
-    except FileNotFoundError:
-        raise WeightError("ngspice is not on the PATH") from None
-    (folder / LOG).write_text(result.stdout + result.stderr)
-    errors = [line.strip() for line in (result.stdout + result.stderr).splitlines()
-              if re.match(r"\s*error", line, re.I)]
-    if result.returncode != 0 or errors:
-        first = errors[0] if errors else f"exit status {result.returncode}"
-        raise WeightError(f"ngspice failed ({first}); see {folder / LOG}")
-    return folder / LOG
+        return ngspice.run(folder, text, name=NAME)
+    except ngspice.NgspiceError as error:
+        raise WeightError(str(error)) from None
 
 
 def read_output(path, names):
+    """Values of `names` printed in the ngspice log at `path`, each exactly once."""
     try:
-        with open(path) as handle:
-            text = handle.read()
+        text = Path(path).read_text()
     except OSError as error:
         raise WeightError(f"no ngspice output at {path}: {error.strerror}") from None
-    return parse_output(text, names)
-
-
-def parse_output(text, names):
-    """Values of `names` from ngspice's 'name = value' lines, each exactly once."""
-    wanted = set(names)
-    values = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        match = PRINTED.fullmatch(line.strip())
-        if not match or match.group(1) not in wanted:
-            continue
-        name, word = match.groups()
-        if name in values:
-            raise WeightError(f"ngspice output line {number}: {name} printed twice")
-        try:
-            value = float(word)
-        except ValueError:
-            raise WeightError(f"ngspice output line {number}: {name} = '{word}' "
-                              "is not a number") from None
-        if not math.isfinite(value):
-            raise WeightError(f"ngspice output line {number}: {name} = {word}")
-        values[name] = value
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise WeightError(f"ngspice printed no {', '.join(missing[:6])}"
-                          f"{' ...' if len(missing) > 6 else ''}")
-    return values
+    try:
+        return ngspice.values(text, names, where=str(path))
+    except ngspice.NgspiceError as error:
+        raise WeightError(str(error)) from None
 
 
 # ----------------------------------------------------------------------

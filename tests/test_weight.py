@@ -141,23 +141,29 @@ def test_missing_output_fails(tmp_path):
         weight.read_output(tmp_path / "weight.log", PROBES)
 
 
-def test_missing_current_fails():
+def read_log(folder, text):
+    path = folder / "weight.log"
+    path.write_text(text)
+    return weight.read_output(path, PROBES)
+
+
+def test_missing_current_fails(tmp_path):
     text = re.sub(r"^i\(vbr5\) = .*\n", "", output_text(), flags=re.M)
-    with pytest.raises(weight.WeightError, match=r"printed no i\(vbr5\)"):
-        weight.parse_output(text, PROBES)
+    with pytest.raises(weight.WeightError, match=r"weight.log holds no value for i\(vbr5\)"):
+        read_log(tmp_path, text)
 
 
 @pytest.mark.parametrize("word", ["1.58766.1e-05", "nan", "-inf", "1.5e-05x"])
-def test_garbled_current_fails(word):
+def test_garbled_current_fails(tmp_path, word):
     text = re.sub(r"^i\(vbr12\) = .*$", f"i(vbr12) = {word}", output_text(), flags=re.M)
-    with pytest.raises(weight.WeightError, match=r"i\(vbr12\)"):
-        weight.parse_output(text, PROBES)
+    with pytest.raises(weight.WeightError, match=r"weight.log line \d+: i\(vbr12\)"):
+        read_log(tmp_path, text)
 
 
-def test_current_printed_twice_fails():
+def test_current_printed_twice_fails(tmp_path):
     text = output_text() + "i(vbr3) = 1.0e-05\n"
     with pytest.raises(weight.WeightError, match="twice"):
-        weight.parse_output(text, PROBES)
+        read_log(tmp_path, text)
 
 
 def test_failing_ngspice_stops(tmp_path):
@@ -202,8 +208,10 @@ def test_pins_must_be_the_array_pins():
 
 @pytest.mark.parametrize("text, value", [("1.5e-16", 1.5e-16), ("0.4f", 0.4e-15), ("1p", 1e-12),
                                          ("2meg", 2e6), ("1m", 1e-3), ("3fF", 3e-15)])
-def test_spice_numbers(text, value):
-    assert weight.spice_number(text) == pytest.approx(value)
+def test_cap_values_in_spice_numbers(tmp_path, text, value):
+    path = tmp_path / "cells.spice"
+    path.write_text(f".subckt dac10_array VDD BR0\nC1 BR0 untied_substrate {text}\n.ends\n")
+    assert weight.read_netlist(path)["caps"] == [("br0", "untied_substrate", pytest.approx(value))]
 
 
 # ---- branch capacitance ----------------------------------------------
