@@ -17,7 +17,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from transistorgrid import sizing                      # noqa: E402
+from transistorgrid import ngspice, sizing             # noqa: E402
 
 # ----------------------------------------------------------------------
 # settings
@@ -89,18 +89,14 @@ def deck_for(corner, size, seed):
 def run(name, corner, size, seed):
     folder = BUILD / name
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set ng_nomodcheck\nset num_threads=1\n")
-    (folder / "deck.sp").write_text(deck_for(corner, size, seed))
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
-                            text=True, env=dict(os.environ, OMP_NUM_THREADS="1"))
-    output = result.stdout + result.stderr
-    (folder / "run.log").write_text(output)
-    if result.returncode != 0 or re.search(r"^\s*error", output, re.I | re.M):
-        raise SystemExit(f"sizing: ngspice failed in {folder}, see run.log")
+    try:
+        log = ngspice.run(folder, deck_for(corner, size, seed), name="run")
+    except ngspice.NgspiceError as error:
+        raise SystemExit(f"sizing: {error}") from None
     expected = {group: DEVICES for group in GROUPS}
     expected["xref"] = REFERENCE
     try:
-        devices, figures = sizing.read_show(folder / "run.log", expected)
+        devices, figures = sizing.read_show(log, expected)
         points = {}
         for group, bias in GROUPS.items():
             if FIGURES[group] not in figures:

@@ -54,6 +54,17 @@ def test_garbled_number_fails():
         sizing.parse_show(text, GROUPS)
 
 
+def test_figure_printed_twice_fails():
+    text = small_text().replace("vsg_high = 1.700000e+00", "vsg_high = 1.700000e+00\nvsg_low = 1.5")
+    with pytest.raises(sizing.SizingError, match="line 18: vsg_low printed twice"):
+        sizing.parse_show(text, GROUPS)
+
+
+def test_garbled_figure_fails():
+    with pytest.raises(sizing.SizingError, match="pelgrom_small.out line 17: vsg_high: '1.7x' is not"):
+        sizing.parse_show(small_text().replace("1.700000e+00", "1.7x"), GROUPS, where="pelgrom_small.out")
+
+
 def test_short_row_fails():
     text = small_text().replace("           1.44838e-06", "")
     with pytest.raises(sizing.SizingError, match="'id' values"):

@@ -10,7 +10,7 @@ from statistics import NormalDist
 
 import numpy as np
 
-from . import linearity
+from . import linearity, ngspice
 
 INL_LIMIT = 1.0
 DNL_LIMIT = 0.5
@@ -41,17 +41,17 @@ def read_show(path, expected):
             text = handle.read()
     except OSError as error:
         raise SizingError(f"cannot read the Monte Carlo results {path}: {error.strerror}") from None
-    return parse_show(text, expected)
+    return parse_show(text, expected, where=str(path))
 
 
-def parse_show(text, expected):
+def parse_show(text, expected, where="ngspice output"):
     """Device values from the output of 'show m : id vth gm vdsat'.
 
     `expected` maps each group (the top instance name, lower case) to its
     device count. Returns {group: {row: array}} and the printed 'name =
     value' figures. Anything that does not parse is an error.
     """
-    groups, figures, seen = {}, {}, set()
+    groups, printed, seen = {}, [], set()
     block = None
     for number, line in enumerate(text.splitlines(), 1):
         words = line.split()
@@ -62,10 +62,10 @@ def parse_show(text, expected):
             block = _close(block, groups, seen)
             block = {"line": number}
             continue
-        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
         if block is None:
-            if match:
-                figures[match.group(1)] = _number(match.group(2), number)
+            match = ngspice.EQUALS.fullmatch(line.strip())
+            if match and match.group(1) not in printed:
+                printed.append(match.group(1))
             continue
         key = words[0]
         if key == "device":
@@ -73,11 +73,18 @@ def parse_show(text, expected):
         elif key == "model":
             block["model"] = words[1:]
         elif key in SHOW_ROWS:
-            block[key] = [_number(word, number) for word in words[1:]]
+            block[key] = [_number(word, f"{where} line {number}") for word in words[1:]]
         else:
             raise SizingError(f"line {number}: unexpected row '{key}' in a device block")
     _close(block, groups, seen)
 
+    # figures
+    try:
+        figures = ngspice.values(text, printed, where=where)
+    except ngspice.NgspiceError as error:
+        raise SizingError(str(error)) from None
+
+    # device groups
     if not groups:
         raise SizingError("no device block found: the run printed no 'show' table")
     for name, count in expected.items():
@@ -91,14 +98,11 @@ def parse_show(text, expected):
              for name, rows in groups.items()}, figures)
 
 
-def _number(word, line):
+def _number(word, place):
     try:
-        value = float(word)
-    except ValueError:
-        raise SizingError(f"line {line}: '{word}' is not a number") from None
-    if not math.isfinite(value):
-        raise SizingError(f"line {line}: '{word}' is not a finite number")
-    return value
+        return ngspice.number(word)
+    except ngspice.NgspiceError as error:
+        raise SizingError(f"{place}: {error}") from None
 
 
 def _close(block, groups, seen):
