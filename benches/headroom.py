@@ -4,10 +4,14 @@
 # saturation margins and tracking of one branch
 # ----------------------------------------------------------------------
 
-import math
 import os
 import sys
 from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from transistorgrid import ngspice                      # noqa: E402
 
 # ----------------------------------------------------------------------
 # settings
@@ -30,28 +34,10 @@ class HeadroomError(ValueError):
 
 def read(text, needed=NEEDED):
     """RAW name value lines of the deck, each needed name exactly once."""
-    values = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split()
-        if not words or words[0] != "RAW":
-            continue
-        if len(words) != 3:
-            raise HeadroomError(f"line {number}: expected 'RAW name value', got {line.strip()!r}")
-        name, value = words[1], words[2]
-        try:
-            number_value = float(value)
-        except ValueError:
-            raise HeadroomError(f"line {number}: {name} is not a number: {value!r}") from None
-        if not math.isfinite(number_value):
-            raise HeadroomError(f"line {number}: {name} is {value}")
-        if name in values:
-            raise HeadroomError(f"line {number}: {name} printed twice")
-        values[name] = number_value
-    missing = [name for name in needed if name not in values]
-    if missing:
-        shown = ", ".join(missing[:5]) + (" and more" if len(missing) > 5 else "")
-        raise HeadroomError(f"the deck printed no value for {shown}")
-    return values
+    try:
+        return ngspice.values(text, needed, raw=True)
+    except ngspice.NgspiceError as error:
+        raise HeadroomError(str(error)) from None
 
 
 # ----------------------------------------------------------------------

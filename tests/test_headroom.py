@@ -104,7 +104,7 @@ def test_empty_log_fails():
 
 @pytest.mark.parametrize("line, message", [
     ("RAW br abc", "not a number"),
-    ("RAW br nan", "br is nan"),
+    ("RAW br nan", "br: 'nan' is not a finite number"),
     ("RAW br", "expected"),
     ("RAW br 1.0 2.0", "expected"),
     ("RAW vdd 3.3", "twice"),
