@@ -4,10 +4,14 @@
 # settling times of the bias after power-up
 # ----------------------------------------------------------------------
 
-import math
 import os
 import sys
 from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from transistorgrid import ngspice                      # noqa: E402
 
 # ----------------------------------------------------------------------
 # settings
@@ -31,48 +35,23 @@ class StartupError(ValueError):
 # reading
 # ----------------------------------------------------------------------
 
-def number(text, what):
-    try:
-        value = float(text)
-    except ValueError:
-        raise StartupError(f"{what} is not a number: {text!r}") from None
-    if not math.isfinite(value):
-        raise StartupError(f"{what} is {text}")
-    return value
-
-
 def settled(text):
     """Operating point values of the signals, from RAW lines of the log."""
-    values = {}
-    for line in text.splitlines():
-        words = line.split()
-        if words[:1] != ["RAW"]:
-            continue
-        if len(words) != 3 or words[1] not in SIGNALS:
-            raise StartupError(f"unexpected line in the log: {line.strip()!r}")
-        if words[1] in values:
-            raise StartupError(f"{words[1]} printed twice")
-        values[words[1]] = number(words[2], words[1])
-    missing = [name for name in SIGNALS if name not in values]
-    if missing:
-        raise StartupError(f"the log holds no operating point for {', '.join(missing)}")
-    return values
+    try:
+        return ngspice.values(text, SIGNALS, raw=True, where="the log")
+    except ngspice.NgspiceError as error:
+        raise StartupError(str(error)) from None
 
 
 def waveforms(text):
-    """Time and signal columns of the wrdata file, with its header."""
-    lines = [line.split() for line in text.splitlines() if line.strip()]
-    if not lines:
-        raise StartupError("the waveform file is empty")
-    header = lines[0]
-    if header[:1] != ["time"] or sorted(header[1:]) != sorted(SIGNALS):
-        raise StartupError(f"the waveform file has columns {header}, not time and {SIGNALS}")
-    columns = {name: [] for name in header}
-    for row, words in enumerate(lines[1:], 2):
-        if len(words) != len(header):
-            raise StartupError(f"row {row} of the waveform file has {len(words)} columns")
-        for name, word in zip(header, words):
-            columns[name].append(number(word, f"{name} in row {row}"))
+    """Time and signal columns of the wrdata file."""
+    try:
+        columns = ngspice.table(text, SIGNALS, where="the waveform file")
+    except ngspice.NgspiceError as error:
+        raise StartupError(str(error)) from None
+    scale = next(iter(columns))
+    if scale != "time":
+        raise StartupError(f"the waveform file has the scale {scale}, not time")
     times = columns["time"]
     if len(times) < 2:
         raise StartupError("the waveform file holds fewer than two time points")

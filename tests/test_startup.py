@@ -75,7 +75,7 @@ def test_missing_operating_point_fails():
 @pytest.mark.parametrize("log, message", [
     ("RAW vsg abc\nRAW x 2.3\nRAW branch 1e-5\n", "not a number"),
     ("RAW vsg 1.5\nRAW vsg 1.5\nRAW x 2.3\nRAW branch 1e-5\n", "twice"),
-    ("RAW vsg\nRAW x 2.3\nRAW branch 1e-5\n", "unexpected"),
+    ("RAW vsg\nRAW x 2.3\nRAW branch 1e-5\n", "line 1: expected 'RAW name value'"),
     ("RAW vsg 0\nRAW x 2.3\nRAW branch 1e-5\n", "zero"),
 ])
 def test_garbled_log_fails(log, message):
@@ -85,7 +85,8 @@ def test_garbled_log_fails(log, message):
 
 @pytest.mark.parametrize("data, message", [
     ("", "empty"),
-    ("time vsg x\n0 1 2\n", "columns"),
+    ("time vsg x\n0 1 2\n", "no column branch"),
+    ("vsg x branch\n0 1 2\n1 1 2\n", "scale vsg, not time"),
     ("time vsg x branch\n0 1 2 3\n", "fewer than two"),
     ("time vsg x branch\n0 1 2 3\n1e-6 1 2\n", "columns"),
     ("time vsg x branch\n0 1 2 3\n0 1 2 3\n", "do not rise"),
