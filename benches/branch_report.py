@@ -5,9 +5,7 @@
 # ----------------------------------------------------------------------
 
 import argparse
-import math
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -16,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from rst import commit, paragraph, table                   # noqa: E402
+from transistorgrid import ngspice                          # noqa: E402
 
 # ----------------------------------------------------------------------
 # settings
@@ -73,24 +72,10 @@ def deck():
 
 
 def read(text):
-    values = {}
-    for line in text.splitlines():
-        words = line.split()
-        if words[:1] != ["RAW"]:
-            continue
-        if len(words) != 3:
-            fail(f"unexpected line {line.strip()!r}")
-        try:
-            value = float(words[2])
-        except ValueError:
-            fail(f"{words[1]} is not a number: {words[2]!r}")
-        if not math.isfinite(value) or words[1] in values:
-            fail(f"{words[1]} is {words[2]} or printed twice")
-        values[words[1]] = value
-    missing = [name for name in NEEDED if name not in values]
-    if missing:
-        fail(f"the deck printed no value for {', '.join(missing)}")
-    return values
+    try:
+        return ngspice.values(text, NEEDED, raw=True, where="branches.log")
+    except ngspice.NgspiceError as error:
+        raise ReportError(str(error)) from None
 
 
 # ----------------------------------------------------------------------
@@ -151,16 +136,11 @@ def main():
     argparse.ArgumentParser(description="binary branch nets against a thermometer branch").parse_args()
     try:
         RUNS.mkdir(parents=True, exist_ok=True)
-        (RUNS / "branches.sp").write_text(deck())
         try:
-            result = subprocess.run(["ngspice", "-b", "branches.sp"], cwd=RUNS,
-                                    capture_output=True, text=True)
-        except FileNotFoundError:
-            fail("ngspice is not on the PATH")
-        (RUNS / "branches.log").write_text(result.stdout + result.stderr)
-        if result.returncode != 0:
-            fail(f"ngspice failed with exit status {result.returncode}")
-        values = read(result.stdout)
+            log = ngspice.run(RUNS, deck(), name="branches")
+        except ngspice.NgspiceError as error:
+            raise ReportError(str(error)) from None
+        values = read(log.read_text())
         rows, slope = figures(values)
         write(rows, slope, values, commit(ROOT, [REPORT], fail))
     except ReportError as error:
