@@ -21,7 +21,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import headroom                                            # noqa: E402
 from rst import commit, heading, paragraph, table          # noqa: E402
-from transistorgrid import PolyResistor                    # noqa: E402
+from transistorgrid import PolyResistor, ngspice           # noqa: E402
 
 
 def load(name, path):
@@ -187,42 +187,36 @@ def check_deck():
     head = [lines[0], f".lib {kit}/sky130A/libs.tech/combined/sky130.lib.spice tt", ".temp 27"]
     for name in ("dac10_bias", "cs_quarter", "sw_cell"):
         head.append(f".include {ROOT / 'designs' / 'dac10' / (name + '.spice')}")
-    probes = [f'echo "CIRCUIT vdsat_{device} $&@m.{path}.m{MODEL}[vdsat]"'
+    probes = [f'echo "RAW circuit_vdsat_{device} $&@m.{path}.m{MODEL}[vdsat]"'
               for device, path in PROBES.items()]
     body = "\n".join(lines[1:]).replace("{vdd}", "3.3")
-    body = body.replace("ac lin 1 1e6 1e6", "\n".join(probes) + "\nac lin 1 1e6 1e6")
+    # Put the probes before the first of the deck's two AC runs only, so that each is
+    # printed once, at the operating point.
+    body = body.replace("ac lin 1 1e6 1e6", "\n".join(probes) + "\nac lin 1 1e6 1e6", 1)
     return "\n".join(head) + "\n" + body + "\n"
 
 
 def replica_check(folder):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "check.sp").write_text(check_deck())
     try:
-        result = subprocess.run(["ngspice", "-b", "check.sp"], cwd=folder, capture_output=True,
-                                text=True)
-    except FileNotFoundError:
-        fail("ngspice is not on the PATH")
-    (folder / "check.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        fail(f"the replica check deck failed with exit status {result.returncode}")
-    return compare_replicas(result.stdout)
+        log = ngspice.run(folder, check_deck(), name="check")
+    except ngspice.NgspiceError as error:
+        raise ReportError(f"the replica check deck: {error}") from None
+    return compare_replicas(log.read_text())
 
 
 def compare_replicas(text):
     """Replica and in-circuit margins of M1, M2 and the on switch, each pair within AGREE."""
     values = headroom.read(text)
     replica = headroom.margins(values)
-    circuit = {}
-    for line in text.splitlines():
-        words = line.split()
-        if words[:1] == ["CIRCUIT"] and len(words) == 3:
-            circuit[words[1]] = number(words[2], words[1])
+    try:
+        circuit = ngspice.values(text, [f"circuit_vdsat_{device}" for device in headroom.DEVICES],
+                                 raw=True, where="check.log")
+    except ngspice.NgspiceError as error:
+        raise ReportError(f"in-circuit VDSAT: {error}") from None
     inside = dict(values)
     for device in headroom.DEVICES:
-        key = f"vdsat_{device}"
-        if key not in circuit:
-            fail(f"the check deck printed no in-circuit {key}")
-        inside[key] = circuit[key]
+        inside[f"vdsat_{device}"] = circuit[f"circuit_vdsat_{device}"]
     direct = headroom.margins(inside)
     for device in headroom.DEVICES:
         if abs(replica[device] - direct[device]) > AGREE:

@@ -77,7 +77,7 @@ def test_compare_just_past_a_factor_of_two_fails(measured, hand):
 def test_replicas_agree_with_the_circuit():
     text = open(os.path.join(ROOT, "tests", "cases", "headroom_tt.out")).read()
     values = bias_report.headroom.read(text)
-    lines = [f"CIRCUIT vdsat_{d} {values['vdsat_' + d]}" for d in ("m1", "m2", "m3")]
+    lines = [f"RAW circuit_vdsat_{d} {values['vdsat_' + d]}" for d in ("m1", "m2", "m3")]
     replica, direct = bias_report.compare_replicas(text + "\n".join(lines) + "\n")
     assert replica == direct
 
@@ -85,8 +85,9 @@ def test_replicas_agree_with_the_circuit():
 def test_replica_off_by_more_than_the_bar_fails():
     text = open(os.path.join(ROOT, "tests", "cases", "headroom_tt.out")).read()
     values = bias_report.headroom.read(text)
-    lines = [f"CIRCUIT vdsat_m1 {values['vdsat_m1'] + 0.021}",
-             f"CIRCUIT vdsat_m2 {values['vdsat_m2']}", f"CIRCUIT vdsat_m3 {values['vdsat_m3']}"]
+    lines = [f"RAW circuit_vdsat_m1 {values['vdsat_m1'] + 0.021}",
+             f"RAW circuit_vdsat_m2 {values['vdsat_m2']}",
+             f"RAW circuit_vdsat_m3 {values['vdsat_m3']}"]
     with pytest.raises(bias_report.ReportError, match="M1"):
         bias_report.compare_replicas(text + "\n".join(lines) + "\n")
 
