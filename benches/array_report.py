@@ -20,10 +20,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-import klayout.db as kdb                                  # noqa: E402
+import klayout.db as kdb                                     # noqa: E402
 
-from transistorgrid import draw, linearity, router        # noqa: E402
-from rst import commit, heading, paragraph, table         # noqa: E402
+from transistorgrid import draw, linearity, ngspice, router  # noqa: E402
+from rst import commit, heading, paragraph, table            # noqa: E402
 
 
 def load(name, path):
@@ -274,7 +274,7 @@ class Piece:
 
 def parse_log(text, where="weight.log"):
     """VDD supply and the voltage of every VDD piece from ngspice's print lines."""
-    supply, pieces = None, {}
+    nodes = []
     for count, raw in enumerate(text.splitlines(), 1):
         line = raw.strip()
         place = f"{where} line {count}"
@@ -282,21 +282,18 @@ def parse_log(text, where="weight.log"):
             match = PIECE.fullmatch(line)
             if not match:
                 fail(f"{place}: '{line}' is not 'v(xdut.vdd__NODE) = number'")
-            if match.group(1) in pieces:
-                fail(f"{place}: {match.group(1)} printed twice")
-            pieces[match.group(1)] = number(match.group(2), place)
-        elif line.startswith("v(vdd)"):
-            match = SUPPLY.fullmatch(line)
-            if not match:
-                fail(f"{place}: '{line}' is not 'v(vdd) = number'")
-            if supply is not None:
-                fail(f"{place}: v(vdd) printed twice")
-            supply = number(match.group(1), place)
-    if supply is None:
-        fail(f"{where} has no v(vdd)")
-    if not pieces:
+            nodes.append(match.group(1))
+        elif line.startswith("v(vdd)") and not SUPPLY.fullmatch(line):
+            fail(f"{place}: '{line}' is not 'v(vdd) = number'")
+    if not nodes:
         fail(f"{where} has no VDD piece (v(xdut.vdd__...))")
-    return supply, pieces
+
+    names = ["v(vdd)"] + [f"v(xdut.{node})" for node in dict.fromkeys(nodes)]
+    try:
+        values = ngspice.values(text, names, where=where)
+    except ngspice.NgspiceError as error:
+        raise ReportError(str(error)) from None
+    return values["v(vdd)"], {node: values[f"v(xdut.{node})"] for node in nodes}
 
 
 def parse_res(text, where="flat.res.ext"):

@@ -160,7 +160,7 @@ def test_missing_file(tmp_path):
 
 def test_unparsable_number():
     garbled = text(LOG).replace("3.299800000000e+00", "3.2998x")
-    with pytest.raises(report.ReportError, match="line 21: '3.2998x' is not a number"):
+    with pytest.raises(report.ReportError, match=r"line 21: v\(xdut.vdd__label7xn3\): '3.2998x' is not a number"):
         report.parse_log(garbled)
 
 
