@@ -12,7 +12,6 @@ import json
 import math
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -26,6 +25,7 @@ import dc                                                  # noqa: E402
 import headroom                                            # noqa: E402
 from bias_report import ReportError, fail, number          # noqa: E402
 from rst import commit, paragraph, table                   # noqa: E402
+from transistorgrid import ngspice                         # noqa: E402
 
 # ----------------------------------------------------------------------
 # settings
@@ -277,16 +277,14 @@ PROBE = ('echo "RAW vdd $&v(vsup)"\necho "RAW vbp $&v(xdut.vbp)"\necho "RAW vbc 
          'echo "RAW ifs $&i(VOUTP)"')
 
 
-def ngspice(folder, deck, cells):
+def run_deck(folder, deck, cells):
+    """Log text of the deck run as run.sp in `folder` beside its cells.spice."""
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck.replace(".include cells.spice", ".include cells.spice", 1))
     (folder / "cells.spice").write_text(cells)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, OMP_NUM_THREADS="1"))
-    (folder / "run.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        fail(f"ngspice failed in {folder.relative_to(ROOT)}")
-    return result.stdout
+    try:
+        return ngspice.run(folder, deck, name="run").read_text()
+    except ngspice.NgspiceError as error:
+        raise ReportError(f"{folder.relative_to(ROOT)}: {error}") from None
 
 
 def phasor(values):
@@ -299,11 +297,11 @@ def paths(folder):
     cells = (folder / "cells.spice").read_text()
     deck = replace_once(deck, 'echo "RAW ifs $&i(VOUTP)"', PROBE, "the operating point probes")
     needed = ("vdd", "vbp", "vbc", "ifs", "ripple_re", "ripple_im")
-    full = headroom.read(ngspice(RUNS / "paths" / "full", deck, cells), needed)
+    full = headroom.read(run_deck(RUNS / "paths" / "full", deck, cells), needed)
 
     def one(name):
         text, netlist = variant(name, deck, cells, full)
-        return name, headroom.read(ngspice(RUNS / "paths" / name, text, netlist), needed)
+        return name, headroom.read(run_deck(RUNS / "paths" / name, text, netlist), needed)
     with ThreadPoolExecutor(max(1, len(os.sched_getaffinity(0)))) as pool:
         rest = dict(pool.map(one, [name for name, _, _ in PATHS]))
     scale = 100 / abs(full["ifs"])
@@ -335,14 +333,12 @@ def offgate(widths):
         text = replace_once(text, device, size, "a branch device")
     folder = RUNS / "offgate"
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "offgate.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", "offgate.sp"], cwd=folder, capture_output=True,
-                            text=True, env=dict(os.environ, OMP_NUM_THREADS="1"))
-    (folder / "offgate.log").write_text(result.stdout + result.stderr)
-    found = re.search(r"^mag\(iout_difference\) = (\S+)", result.stdout, re.M)
-    if result.returncode != 0 or not found:
-        fail("benches/offgate_ripple.sp printed no mag(iout_difference)")
-    return number(found.group(1), "mag(iout_difference)")
+    try:
+        log = ngspice.run(folder, text, name="offgate")
+        found = ngspice.values(log.read_text(), ["mag(iout_difference)"], where="offgate.log")
+    except ngspice.NgspiceError as error:
+        raise ReportError(f"benches/offgate_ripple.sp: {error}") from None
+    return found["mag(iout_difference)"]
 
 
 def gate_wiring(cells):
@@ -379,7 +375,7 @@ def sweep(folder):
                         'echo "RAW ripple_im $&ripple_im"\nlet sweep_f = real(frequency)\n'
                         'let sweep_i = mag(i(VOUTP))\nprint sweep_f sweep_i',
                         "the sweep print")
-    text = ngspice(RUNS / "sweep", deck, cells)
+    text = run_deck(RUNS / "sweep", deck, cells)
     return sweep_points(text, headroom.read(text, ("ifs",))["ifs"])
 
 
