@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from rst import commit, paragraph, table                   # noqa: E402
-from transistorgrid import ngspice                          # noqa: E402
+from transistorgrid import ngspice                         # noqa: E402
 
 # ----------------------------------------------------------------------
 # settings

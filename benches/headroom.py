@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from transistorgrid import ngspice                      # noqa: E402
+from transistorgrid import ngspice                     # noqa: E402
 
 # ----------------------------------------------------------------------
 # settings
