@@ -5,12 +5,14 @@
 # ----------------------------------------------------------------------
 
 import os
-import re
-import subprocess
 import sys
 import time
 import tomllib
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from transistorgrid import ngspice                     # noqa: E402
 
 # ----------------------------------------------------------------------
 # settings
@@ -31,6 +33,7 @@ BRANCHES  = 67
 # linearity bench
 START     = VDD - 1.2
 STEP      = 0.005
+PRINTED   = ("i(vb0)[0]", "i(vb0)[66]")
 
 
 class TimingError(RuntimeError):
@@ -70,17 +73,15 @@ def run(name, netlist):
         raise TimingError(f"no netlist at {netlist}; run signoff first")
     folder = BUILD / name
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set ng_nomodcheck\nset num_threads=1\n")
-    (folder / "sweep.sp").write_text(deck(Path(netlist).resolve()))
+    text = deck(Path(netlist).resolve())
     start = time.monotonic()
-    result = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, OMP_NUM_THREADS="1"))
-    seconds = time.monotonic() - start
-    (folder / "sweep.log").write_text(result.stdout + result.stderr)
-    found = re.findall(r"^i\(vb0\)\[(?:0|66)\] = (\S+)$", result.stdout, re.M)
-    if result.returncode or len(found) != 2:
-        raise TimingError(f"ngspice failed on the {name} sweep; see {folder / 'sweep.log'}")
-    return seconds, [float(value) for value in found]
+    try:
+        log = ngspice.run(folder, text, name="sweep")
+        seconds = time.monotonic() - start
+        found = ngspice.values(log.read_text(), PRINTED, where=str(log))
+    except ngspice.NgspiceError as error:
+        raise TimingError(f"the {name} sweep: {error}") from None
+    return seconds, [found[probe] for probe in PRINTED]
 
 
 def main():

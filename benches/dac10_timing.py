@@ -11,6 +11,10 @@ import sys
 import time
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from transistorgrid import ngspice                     # noqa: E402
+
 # ----------------------------------------------------------------------
 # settings
 # ----------------------------------------------------------------------
@@ -37,6 +41,7 @@ CEILING   = 1e-9
 # a ramp: each sample turns on four more thermometer branches and adds one LSB
 CODES     = [65 * sample for sample in range(16)]
 STOP      = PERIOD * len(CODES)
+PRINTED   = ("i(voutp)[last]", "i(voutn)[last]")
 
 
 class TimingError(RuntimeError):
@@ -132,22 +137,19 @@ def run(name, netlists, fixed=True):
                               "run signoff extract signoff/dac10.toml dac10 first")
     folder = BUILD / f"dac10_{name}"
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set ng_nomodcheck\nset num_threads=1\n")
-    (folder / "tran.sp").write_text(deck([netlist.resolve() for netlist in netlists], fixed))
+    text = deck([netlist.resolve() for netlist in netlists], fixed)
 
     start = time.monotonic()
-    result = subprocess.run(["ngspice", "-b", "tran.sp"], cwd=folder, capture_output=True, text=True,
-                            env=environment())
-    seconds = time.monotonic() - start
+    try:
+        log = ngspice.run(folder, text, name="tran")
+        seconds = time.monotonic() - start
+        output = log.read_text()
+        found = ngspice.values(output, PRINTED, where=str(log))
+    except ngspice.NgspiceError as error:
+        raise TimingError(f"the {name} transient: {error}") from None
 
-    output = result.stdout + result.stderr
-    (folder / "tran.log").write_text(output)
-    found = re.findall(r"^i\(vout[pn]\)\[last\] = (\S+)$", result.stdout, re.M)
-    failed = re.search(r"^\s*error", output, re.I | re.M)
-    if result.returncode or failed or len(found) != 2:
-        raise TimingError(f"ngspice failed on the {name} transient; see {folder / 'tran.log'}")
-    points = re.search(r"^Accepted timepoints = (\d+)$", result.stdout, re.M)
-    return seconds, int(points.group(1)) if points else None, [float(value) for value in found]
+    points = re.search(r"^Accepted timepoints = (\d+)$", output, re.M)
+    return seconds, int(points.group(1)) if points else None, [found[probe] for probe in PRINTED]
 
 
 def main():
