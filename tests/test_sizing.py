@@ -61,8 +61,9 @@ def test_figure_printed_twice_fails():
 
 
 def test_garbled_figure_fails():
-    with pytest.raises(sizing.SizingError, match="pelgrom_small.out line 17: vsg_high: '1.7x' is not"):
-        sizing.parse_show(small_text().replace("1.700000e+00", "1.7x"), GROUPS, where="pelgrom_small.out")
+    text = small_text().replace("1.700000e+00", "1.7x")
+    with pytest.raises(sizing.SizingError, match="small.out line 17: vsg_high: '1.7x' is not"):
+        sizing.parse_show(text, GROUPS, where="small.out")
 
 
 def test_short_row_fails():
