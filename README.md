@@ -99,6 +99,8 @@ Side k of the mirror gets `ratio[k]` units, each a copy of the unit's W, L and f
 
 The unit size comes from `transistorgrid.sizing`, which fits the Pelgrom coefficients to Monte Carlo runs of single devices and finds the largest unit spread at which the 30-sample yield rows pass with a probability of 0.99. `transistorgrid.linearity` gives the INL and DNL of the 6+4 DAC from its 67 branch weights.
 
+`transistorgrid/ngspice.py` runs the ngspice of the bench scripts, in batch on one thread, and reads what it prints: SPICE numbers, `name = value` and `RAW name value` lines and `wrdata` tables, each value finite and printed once, with a failure that names the file and line. It is the project's own code rather than spicelib, because the benches read these printed lines and tables from ngspice's batch log and not binary raw files, which are the part spicelib serves. `benches/core_timing.py` keeps its own runs, because its timings were taken under `ngbehavior=hsa`.
+
 The bias cell `dac10_bias` is drawn in `designs/dac10/build.py` from these primitives: a `Mirror` of M1 units (16 for the IREF diode, 8 for the source of the VBC stack), an nfet `Mirror` that sinks the stack current, a `PolyResistor` of 2 Mohm from IREF to VBP, the two stack devices and MOS capacitors that decouple VBP (24 of 10 x 10 um) and VBC (100) to VDD. Its nets reach a channel of met3 trunks on the left, where VBC, VBP and IREF are labelled, and VDD a met1 spine on the right. The `headroom` bench runs one thermometer branch from it and prints the smallest saturation margin of M1, the cascode and the on switch from replica devices at the node voltages of the extracted block (`benches/headroom.py`), and the `startup` bench ramps VDD from 0 V, with the gates of the rest of the array on VBP, and prints when VBP, VBC and the branch current settle within 1 % (`benches/startup.py`). The rows of the project's own hold the smallest margin at 0.1 V or more at every corner, 3.0 and 3.6 V and -40 and 125 C (`branch_margin`), the bias current at 50 uA or less (`bias_current`), VBC within 1.5 % of the VDD ripple at 1 MHz (`vbc_tracking`) and the settling within 300 us at ss and ff (`bias_start`). Both post scripts fail on a missing or garbled ngspice output.
 
 The cascode of every branch has L = 1 um, two fingers of W = 4 um in `sw_cell`. The binary branches have their own cells `sw_bit0` to `sw_bit3`, whose cascode and switch pair run at the current density of `sw_cell`, with a longer L where W would fall below 0.42 um. `designs/dac10/top_netlist.py` writes the schematic of the whole core, `dac10.spice`, with the ports VDD, VSS, IREF, IOUTP, IOUTN, SWP0 to SWP66 and SWN0 to SWN66. The `dc` bench (`benches/dc.sp`, written by `benches/dc_deck.py`) steers every branch to IOUTP and prints the full-scale current, the supply current and the smallest saturation margin of all 67 branches from replica devices (`benches/dc.py`). Its supply node is `vsup` rather than `vdd`, because ngspice read the later `vdd` nodes of the long instance line as the parameter `{vdd}` that signoff defines. The rows `full_scale`, `supply_current` and `dc_margin` run on the rc extraction of `dac10`. The `psrr` bench (`benches/psrr.sp`, written by `benches/psrr_deck.py`) puts 1 V of AC on VDD and on every high switch gate and prints the rejection of the IOUTP ripple against full scale at 1 MHz (`benches/psrr.py`), which fails on a zero or missing AC result. The row `psrr_temp` of the project's own holds the same figure at -40 and 125 C.
