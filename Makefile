@@ -7,6 +7,7 @@ BASE_PYTHON ?= $(or $(PYTHON_EXE),python3)
 VENV        := build/venv
 PYTHON      := $(VENV)/bin/python
 SIGNOFF     ?= signoff
+N           ?= 40
 CELLS       := cs_quarter sw_cell sw_bit0 sw_bit1 sw_bit2 sw_bit3 dac10_bias dac10
 ARRAYS      := dac10_array
 SWEEP_ENDS  := sweep_w0p42_l0p5 sweep_w5_l20
@@ -14,7 +15,7 @@ GDS         := $(CELLS:%=build/gds/%.gds) $(ARRAYS:%=build/gds/%.gds) $(ARRAYS:%
                $(SWEEP_ENDS:%=build/gds/%.gds)
 LIBRARY     := $(wildcard transistorgrid/*.py)
 
-.PHONY: dac10 test unit gds sizing placement array-report bias-report branch-report dac10-report sweep ci-budget clean
+.PHONY: dac10 test unit gds sizing placement array-report bias-report branch-report dac10-report sweep mc signoff-full ci-budget clean
 
 # ---- main job --------------------------------------------------------
 
@@ -68,6 +69,14 @@ dac10-report: $(GDS) | $(VENV)/.plot
 # the array at every unit size of the sweep, DRC and LVS two at a time
 sweep: | $(VENV)/.done
 	$(PYTHON) benches/sweep.py --signoff "$(SIGNOFF)"
+
+# N mismatch samples of the linearity bench on the extracted dac10
+mc: $(GDS) | $(VENV)/.plot
+	$(PYTHON) benches/mc.py --samples $(N) --signoff "$(SIGNOFF)"
+
+# the whole sign-off with the linearity bench, which CI leaves out for time
+signoff-full: $(GDS) | $(VENV)/.done
+	$(SIGNOFF) run signoff/dac10_full.toml
 
 ci-budget: | $(VENV)/.done
 	$(PYTHON) benches/core_timing.py

@@ -18,6 +18,7 @@ Both main commands do their own set-up on a fresh machine: they make the Python 
 | `make bias-report`, `make branch-report`, `make array-report` | the bias, binary branch and array reports | 1 to 5 min |
 | `make sizing`, `make placement`, `make ci-budget` | the unit sizing study, the placement study and the core timing study | 1 to 2 min |
 | `make sweep` | the array at 20 unit sizes (W 0.42 to 5 um, L 0.5 to 20 um), DRC and LVS of each, `doc/sizes.rst` | 6.6 min |
+| `make mc N=40`, `make mc N=500` | the linearity bench on the extracted dac10 at every corner and at N mismatch samples at tt, with the yield of the dnl_yield and inl_yield rows and their intervals, `doc/linearity.rst` | about 5 min on 8 cores at N=40, about 1 h at N=500 |
 
 `make dac10` ends with `SIGNOFF PARTIAL`, because it runs DRC, LVS and extraction only. `make test` ends with the verdict of the whole run. `SIGNOFF PASS` means that every check passed and is the only verdict that signs the design off. `SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`, so the design is not signed off yet. `SIGNOFF FAIL` means that a check failed that is not on that list. The list also names every row, cell, bench and fault of the plan that is not built yet: today the linearity, carry, fft, glitch and Monte Carlo benches, the W-cut fault, and the whole of phase 2 (bandgap, bias mirror, decoder and latches).
 
