@@ -35,6 +35,7 @@ DATA       = ROOT / "doc" / "linearity"
 NOMINAL    = DATA / "nominal.csv"
 REPORT     = ROOT / "doc" / "linearity.rst"
 PICTURE    = ROOT / "doc" / "linearity.png"
+COMPARISON = DATA / "weight_compare.csv"
 SIZING     = ROOT / "doc" / "sizing.rst"
 COMMAND    = "make mc"
 CORNERS    = ("tt", "ss", "ff", "sf", "fs")
@@ -58,6 +59,9 @@ PREDICTED_YIELD = "INL and DNL yield at the predicted sigma"
 SAMPLE_FOLDER = re.compile(r"tt_sample_(.*)")
 SAMPLES_FILE  = re.compile(r"samples_(\d+)\.csv")
 SOURCE_LINE   = re.compile(r"# make mc ran (signoff sim \S.*?) at commit (\S.*?), netlist (\S+)")
+COMPARE_LINE  = re.compile(r"# written by benches/weight_compare.py from (\S.*?) and (\S.*?), "
+                           r"commit ([0-9a-f]{7,40})")
+COMPARE_NAMES = ("linearity_ua", "weight_ua", "linearity_lsb", "weight_lsb", "diff_lsb")
 SIZING_RUN    = re.compile(r"``(make sizing)``\s+at\s+commit\s+([0-9a-f]{7,40})")
 
 
@@ -338,6 +342,32 @@ def list_row(lines, label, path):
     return lines[at].strip()[2:].strip()
 
 
+def read_comparison(path=COMPARISON):
+    """Sources and the 67 branch rows of the weight comparison of weight_compare.py."""
+    if not path.is_file():
+        fail(f"{path} is missing; run benches/weight_compare.py with --out")
+    lines = path.read_text().splitlines()
+    match = COMPARE_LINE.fullmatch(lines[0].strip()) if lines else None
+    if not match:
+        fail(f"{path}: the first line does not name the two runs and the commit")
+    header = ("branch",) + COMPARE_NAMES
+    if len(lines) < 2 or tuple(lines[1].split(",")) != header:
+        fail(f"{path}: the second line is not the header {','.join(header)}")
+    rows = []
+    for count, line in enumerate(lines[2:], 3):
+        words = line.split(",")
+        if len(words) != len(header) or words[0] != str(len(rows)):
+            fail(f"{path} line {count}: not branch {len(rows)} with {len(header)} fields")
+        try:
+            rows.append({name: ngspice.number(word) for name, word in zip(COMPARE_NAMES, words[1:])})
+        except ngspice.NgspiceError:
+            fail(f"{path} line {count}: a field is not a number")
+    if len(rows) != bench.BRANCHES:
+        fail(f"{path} holds {len(rows)} branches, not {bench.BRANCHES}")
+    source = {"linearity": match.group(1), "weight": match.group(2), "commit": match.group(3)}
+    return source, rows
+
+
 def read_sizing(path=SIZING):
     """Predicted unit sigma and yields, in %, and the run that made them."""
     path = Path(path)
@@ -426,7 +456,38 @@ def against(predicted, lower, upper):
     return "inside"
 
 
-def write_report(runs, nominal, sizing, conditions):
+def comparison_section(comparison):
+    source, rows = comparison
+    thermo = rows[:THERMO]
+    ratio = (math.fsum(row["linearity_ua"] for row in thermo)
+             / math.fsum(row["weight_ua"] for row in thermo))
+    worst = max(range(THERMO), key=lambda k: abs(rows[k]["diff_lsb"]))
+    out = heading("7. Against the weight bench")
+    out += paragraph(
+        f"The 67 weights of ``{source['linearity']}`` were compared with the branch currents "
+        f"of ``{source['weight']}``, which holds every branch pin of ``dac10_array`` alone at "
+        f"VDD - 1.0 V, both at commit {source['commit']}, by ``benches/weight_compare.py`` "
+        "(``doc/linearity/weight_compare.csv``). Each branch is scaled to 16 times its "
+        "bench's mean thermometer branch, so that a swapped binary branch or a shifted "
+        "branch index shows as a difference of 1 LSB or more. The thermometer branches are "
+        "equal by design, and a swap among them leaves no trace. The binary branches and "
+        "the worst thermometer branch are listed in the following table.")
+    names = {THERMO + bit: f"bit {bit}" for bit in range(4)}
+    picked = [worst] + list(range(THERMO, bench.BRANCHES))
+    table_rows = [[names.get(k, f"branch {k}"), f"{rows[k]['linearity_lsb']:.4f}",
+                   f"{rows[k]['weight_lsb']:.4f}", f"{rows[k]['diff_lsb']:+.4f}"] for k in picked]
+    out += table(["Branch", "Linearity bench (LSB)", "Weight bench (LSB)", "Difference (LSB)"],
+                 table_rows, [18, 26, 26, 26], "weights of the two benches")
+    out += paragraph(
+        f"The mean thermometer branch of the top is {ratio:.4f} times that of the array "
+        "alone. By hand at commit 6ccf714, the top runs M1 at 1.63 mV more VSG than the "
+        "weight bench, which a single operating point of the weight deck puts at +0.48 %, "
+        "and at 0.16 V less VSD, at -0.31 %. Together they gave +0.17 % against the "
+        "+0.19 % of the two benches.")
+    return out
+
+
+def write_report(runs, nominal, sizing, conditions, comparison):
     """runs: [(source, samples)] in order of sample count; nominal: (source, {corner: figures})."""
     largest_source, largest = runs[-1]
     largest_count = largest_source["count"]
@@ -606,6 +667,7 @@ def write_report(runs, nominal, sizing, conditions):
             "the sizes above can show a yield well short of the prediction but cannot confirm "
             "it to its last digit.")
 
+    out += comparison_section(comparison)
     REPORT.write_text("\n".join(out).rstrip() + "\n")
     plot(largest, largest_count)
 
@@ -618,7 +680,7 @@ def report():
     if not files:
         fail(f"{DATA.relative_to(ROOT)} holds no samples_N.csv; run make mc first")
     runs = [read_samples(path) for path in files]
-    write_report(runs, read_nominal(NOMINAL), read_sizing(), read_conditions())
+    write_report(runs, read_nominal(NOMINAL), read_sizing(), read_conditions(), read_comparison())
     return runs
 
 

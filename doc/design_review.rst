@@ -568,3 +568,121 @@ resistor at 1.35 Mohm at ff and 125 C with its coefficient applied,
 above the 1.2 Mohm of the plan; start-up with ramps of 100 ns to 1 ms;
 and recovery from supply dips to 2.0 V and 0.5 V and from a step from
 3.6 V to 3.0 V.
+
+
+5. Linearity placement findings
+===============================
+
+The linearity bench could not join CI whole, so the placement of its
+rows was looked at twice for failing cases, each time by a look that
+got only the requirements, the timing and the proposed configuration.
+The first look judged a split in which a second configuration took the
+name ``dac10``. The second judged the split as built here, in which
+``signoff/dac10_full.toml`` has a name of its own. LP-1 to LP-9 come
+from the second look and LP-10 and LP-11 from the first. Each finding
+is listed with its failing case, severity, fix and covering test or run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - LP-1
+     - With the bench only in the full configuration, a change that left
+       binary bit 3 0.6 LSB short through ``sw_bit3`` or its branch net
+       in the top would pass CI. The weight bench sees only the array,
+       and it gates no bit error.
+     - high
+     - The same deck and post run in CI at tt as the bench
+       ``linearity_tt``, judged by the own rows ``dnl_typical`` and
+       ``inl_typical`` at the locked bars, and the W-cut fault of CI
+       fails ``dnl_typical``. The four other corners and the 30 samples
+       stay in the full configuration.
+     - ``dnl_typical``, ``inl_typical`` and the ``wcut`` fault in CI.
+   * - LP-2
+     - ``signoff run signoff/dac10.toml --release`` fails on the open
+       linearity rows, and a release from the full configuration would
+       leave the ``dac10:`` rows on the list, against the rule of no
+       release while the list holds a row.
+     - high
+     - No fix in this step. The design is not released while the yield
+       and corner rows are judged outside CI, and the rows say so with
+       the figures of the last full run.
+     - The rows ``dac10:spec:dnl_yield``, ``inl_yield``, ``dnl_nominal``
+       and ``inl_nominal`` of ``signoff/pending``.
+   * - LP-3
+     - A commit after the last full run can break the corner or yield
+       figures, and nothing records which commit the full run judged.
+     - medium
+     - Each of the four pending rows gives the commit and the figures of
+       the last full run, and the linearity report names its command
+       and commit.
+     - ``signoff/pending``, the Linearity report.
+   * - LP-4
+     - The pending rows and the budget named sections and figures that
+       did not exist yet (26.9 s a sweep, 38.1 min, linearity not
+       built).
+     - medium
+     - Section 13 of the CI time budget gives the measured sweep and the
+       lever analysis, and the rows were rewritten.
+     - ``signoff/pending`` as CI prints it.
+   * - LP-5
+     - The README gave about 5 min for ``make mc N=40`` and about 1 h
+       for N=500, against 45 and 505 sweeps of about 5 min.
+     - medium
+     - The make target table gives the measured times, and
+       ``make signoff-full`` has its own line.
+     - The ``make mc N=40`` log.
+   * - LP-6
+     - The carry bench meets the same limit: its 193 points a corner
+       cost near 3 s each on this network, not the 0.25 s of the
+       projection.
+     - medium
+     - The third lever of the plan's time budget (a VDD grid with a
+       smaller extracted network) is drawn and measured before the carry
+       bench is placed. The bound measured here (the VDD network shorted)
+       leaves about 1.5 s a point.
+     - CI time budget, section 13, and the carry step (pending).
+   * - LP-7
+     - ``endpoint_fit`` stood in CI with no bench that could print its
+       figure, so it needed a pending row for good.
+     - low
+     - It is judged on ``linearity_tt`` in CI, and ``endpoint_corners``
+       holds the same bar at every corner in the full configuration.
+     - ``endpoint_fit`` and ``endpoint_corners``.
+   * - LP-8
+     - A W-cut fault on the weight bench would be caught with a margin
+       of 40 and would test nothing of the linearity deck or its post.
+     - low
+     - The W-cut fault fails ``dnl_typical`` in CI and ``dnl_nominal``
+       in the full run. No fault rests on the weight bench.
+     - ``wcut`` and ``wcut_nominal``.
+   * - LP-9
+     - Since the full deck never runs in CI, a hand edit of
+       ``benches/linearity.sp`` would go unseen.
+     - low
+     - The committed deck is compared with its generator.
+     - ``test_committed_deck_is_generated`` of the linearity bench tests.
+   * - LP-10
+     - A second configuration named ``dac10`` shares the pending rows of
+       CI, so a row that covers a linearity row in CI has nothing under
+       it in the full run, which then fails.
+     - high
+     - The full configuration keeps the name of its file, and rows meant
+       for both are keyed ``dac10*``.
+     - The full run (section 13 of the CI time budget).
+   * - LP-11
+     - ngspice in its ``hsa`` compatibility mode spends 9.2 Newton
+       iterations on a static sweep point of the schematic core against
+       2.8 without it, which looked like a fault of the sign-off tool's
+       start-up file.
+     - medium
+     - No row. The same sweep with ``set ngbehavior=spe`` through
+       ``[spice] init`` took 5 min 9 s on the rc ``dac10`` against
+       5 min 2 s, because the switching points dominate (13 iterations
+       a point either way), so the tool's setting costs no time here.
+     - CI time budget, section 13.

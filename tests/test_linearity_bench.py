@@ -13,6 +13,7 @@ ROOT = os.path.join(os.path.dirname(__file__), "..")
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import linearity as bench                         # noqa: E402
+import linearity_deck                             # noqa: E402
 from transistorgrid import linearity as reporter  # noqa: E402
 
 # A power-of-two LSB keeps every level exact, so a DNL built at 0.5 lands on
@@ -202,3 +203,18 @@ def test_table_to_printed_figures(tmp_path, capsys):
     assert values["fit_diff_lsb"] < 1e-9
     assert (values["dnl_pass"], values["inl_pass"]) == (1, 1)
     assert values["ifs_ma"] == pytest.approx(1023 * LSB * 1e3)
+
+
+# ---- deck ------------------------------------------------------------
+
+def test_committed_deck_is_generated():
+    with open(os.path.join(ROOT, "benches", "linearity.sp")) as handle:
+        assert handle.read() == linearity_deck.deck()
+
+
+def test_deck_sweeps_every_branch_once():
+    deck = linearity_deck.deck()
+    assert "dc VIDX 0 66 1" in deck
+    for k in range(67):
+        assert f"BSWP{k} swp{k} 0 V = abs(v(idx) - {k}) < 0.5 ? 0 : v(vsup)" in deck
+        assert f"BSWN{k} swn{k} 0 V = abs(v(idx) - {k}) < 0.5 ? v(vsup) : 0" in deck

@@ -318,10 +318,44 @@ def test_report_names_its_runs(tmp_path, monkeypatch):
     sizing.write_text(SIZING)
     mc.write_report([mc.read_samples(tmp_path / "samples_3.csv")],
                     mc.read_nominal(tmp_path / "nominal.csv"), mc.read_sizing(sizing),
-                    mc.read_conditions())
+                    mc.read_conditions(), mc.read_comparison())
     text = (tmp_path / "linearity.rst").read_text()
     assert text.startswith(".. " + "-" * 70 + "\n.. linearity.rst\n")
     assert ".. samples_3.csv from signoff sim signoff/dac10.toml linearity --samples 3 " \
            "at commit c43b652" in text
     assert "     - 2 of 3\n     - 66.67 %\n     - 9.43 % to 99.16 %" in text
     assert "lies above its interval" in text
+    assert "7. Against the weight bench" in text
+    assert "bit 3" in text
+
+
+# ---- weight comparison -----------------------------------------------
+
+def comparison_file(path, rows=67, first=None, field="15.9"):
+    lines = [first or "# written by benches/weight_compare.py from signoff sim a and "
+             "signoff sim b, commit c43b652", ",".join(("branch",) + mc.COMPARE_NAMES)]
+    lines += [f"{k},{field},15.9,16,16,0" for k in range(rows)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_comparison_reads(tmp_path):
+    source, rows = mc.read_comparison(comparison_file(tmp_path / "c.csv"))
+    assert source == {"linearity": "signoff sim a", "weight": "signoff sim b", "commit": "c43b652"}
+    assert len(rows) == 67 and rows[66]["diff_lsb"] == 0
+
+
+def test_project_comparison_reads():
+    source, rows = mc.read_comparison()
+    assert max(abs(row["diff_lsb"]) for row in rows) < 0.1
+
+
+@pytest.mark.parametrize("kwargs", [{"rows": 66}, {"first": "# no source"}, {"field": "x"}])
+def test_broken_comparison_fails(tmp_path, kwargs):
+    with pytest.raises(McError):
+        mc.read_comparison(comparison_file(tmp_path / "c.csv", **kwargs))
+
+
+def test_missing_comparison_fails(tmp_path):
+    with pytest.raises(McError, match="missing"):
+        mc.read_comparison(tmp_path / "c.csv")
