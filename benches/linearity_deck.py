@@ -50,6 +50,12 @@ def deck(count=BRANCHES):
              f".param vout = {LOAD * HALF:g}",
              ".param iref = 16u",
              "",
+             "* At the default pivrel of 1e-3 the solves of some extractions are not",
+             "* accurate enough for Newton, which then stalls at switching points and",
+             "* falls back to gmin stepping, 50 s a point on one tt extraction against",
+             "* 2.6 s at 0.01.",
+             ".options pivrel=0.01",
+             "",
              "* ---- supply, sink and outputs ----------------------------------------",
              "VDD      vsup   0      DC {vdd}",
              "VIDX     idx    0      DC 0"]
