@@ -774,3 +774,201 @@ took 245 s, 47 s of them for LVS and the extraction of every cell and
 the rest for 15 runs of 22 s to 31 s each (372 CPU seconds). In the
 projection of section 10 the ``psrr`` line of 1.0 minute becomes 3.1
 minutes on 2 cores with both rows, and the total 38.1 minutes.
+
+
+12. Unit size sweep step
+========================
+
+The size sweep step added the two ends of the unit size sweep,
+``sweep_w0p42_l0p5`` and ``sweep_w5_l20``, to the cells of
+``signoff/dac10.toml`` for DRC, LVS and extraction, with no bench.
+``.ci/run`` was timed on a clean clone of commit b3f316f with an empty
+HOME, pinned to cores 0 and 1 of a machine of 8 cores. It returned exit
+status 0 after 24 min 56 s, ``make test`` taking 1,496 s, and ended with
+``SIGNOFF OPEN``, 15 of 20 rows met and 7 of 7 faults caught. Inside the
+whole run signoff reported 68 s for DRC, 107 s for LVS and 122 s for the
+extraction of eleven cells, 1,112 s for the specification rows and 303 s
+for the faults. The two ends were not timed on their own.
+
+
+13. Linearity step
+==================
+
+The linearity bench is one ``.dc`` sweep of 67 points on the rc
+extraction of ``dac10``, and each point steers a different branch to
+IOUTP, so that two switch pairs change state between points. The first
+timing, ``signoff sim signoff/dac10_full.toml linearity --corner tt
+--samples 0 -j 1`` at commit 6ccf714 on one otherwise idle core, took
+302 s, 252 s of them in ngspice (about 20 s of netlist load and 3.5 s a
+point). That is ten times the 26.9 s of section 10, which scaled one
+operating point, while a switching point needs about 13 Newton
+iterations with a factorisation of the whole matrix each.
+
+13.1 Solver
+-----------
+
+Single decks taken from the run folders were run with ``ngspice -b``
+and the start-up lines that signoff writes, over the first 9 points of
+the sweep (``dc VIDX 0 8 1``), one core each. The extraction changes
+from one run to the next in the order of its reduced network, and the
+runs split into two kinds. On some extractions Newton stalls at the
+switching points at the default pivrel of 1e-3 and falls back to gmin
+stepping, and the tolerance decides it, not the compatibility mode. The
+runs are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 34 12 12 12
+
+   * - Deck
+     - Setting
+     - Newton iterations
+     - Analysis (s)
+     - gmin fallbacks
+   * - tt, the extraction of the ``.ci/run`` of commit ff1883c
+     - hsa (signoff's), pivrel 1e-3
+     - 1,033
+     - 453.6
+     - 6
+   * - the same
+     - no compatibility mode, pivrel 1e-3
+     - 371
+     - 81.1
+     - 1
+   * - the same
+     - spe, pivrel 1e-3
+     - 520
+     - 308.1
+     - 1
+   * - the same
+     - hsa, pivrel 0.003
+     - 117
+     - 24.5
+     - 0
+   * - the same
+     - hsa, pivrel 0.01
+     - 117
+     - 23.3
+     - 0
+   * - the same
+     - hsa, pivrel 0.1
+     - 117
+     - 101.8
+     - 0
+   * - tt, the extraction of the ``make mc`` run of commit 6ccf714
+     - hsa, pivrel 0.1
+     - 117
+     - 27.4
+     - 0
+   * - tt, the extraction of the first timing, VDD network as it is
+     - hsa, pivrel 1e-3
+     - 117
+     - 32.6
+     - 0
+   * - the same with every VDD piece joined into one node
+     - hsa, pivrel 1e-3
+     - 117
+     - 4.3
+     - 0
+   * - ff, the extraction of the ``make mc`` run of commit 6ccf714
+     - hsa, pivrel 1e-3
+     - 641
+     - 124.7
+     - 3
+   * - the same
+     - hsa, pivrel 0.01, rshunt 1e11
+     - 189
+     - 19.6
+     - 0
+   * - fs, the same extraction
+     - no compatibility mode, pivrel 0.01
+     - 354
+     - 54.9
+     - 1
+   * - the same
+     - hsa, pivrel 0.01, rshunt 1e12
+     - 153
+     - 14.9
+     - 0
+
+The deck therefore sets pivrel to 0.01. With it a five-corner run,
+``signoff sim signoff/dac10_full.toml linearity --corner
+tt,ss,ff,sf,fs --samples 0 -j 5`` on 5 cores with the deck of commit
+4e9b94e, took 3.0 min at tt, 3.3 min at ss and 3.6 min at sf, and the
+nominal figures fell to a sixth or less, to a worst |DNL| of 0.0011 to
+0.0014 LSB against 0.0069 to 0.0166 LSB at pivrel 1e-3, because the
+solves before were not accurate to the last 0.01 LSB. At ff
+and fs most points still fell back to gmin stepping, and both runs were
+cut at signoff's 30 minutes with 50 and 44 of 67 points done. rshunt
+cured it at ff only from 1e11 ohm, and there it pulled VBP, which the
+2 Mohm reference resistor feeds, so far that every branch carried 13 %
+more current, so it is not used. The full configuration gives the
+bench 90 minutes a run instead.
+
+The joined VDD network bounds the third lever of the plan's time
+budget: a VDD grid whose extracted network is smaller can make a point
+at most 7.6 times faster, and only where no gmin stepping is left.
+
+13.2 Runs
+---------
+
+The runs of the bench and of CI with it are listed in the following
+table. Each names its command and commit, and CPU times are those of
+the ngspice run alone, from the run folders.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 40 20
+
+   * - Run
+     - Command and commit
+     - Time
+   * - One sweep at tt on an idle core, pivrel 1e-3
+     - ``signoff sim signoff/dac10_full.toml linearity --corner tt
+       --samples 0 -j 1``, 6ccf714
+     - 302 s, 252 s of it in ngspice
+   * - 40 samples and 5 corners on 6 cores, beside ``.ci/run`` on the
+       other two
+     - ``make mc N=40``, 4e9b94e
+     - 78 min, ff and fs setting the end
+   * - One sample in that run
+     - the same
+     - 3.0 to 3.5 min
+   * - ff and fs in that run
+     - the same
+     - 39 min and 43 min, 65 and 66 of 67 points with gmin stepping
+   * - ``.ci/run`` on a clean clone, empty HOME, cores 0 and 1
+     - ``bash .ci/run``, 4e9b94e
+     - 34 min 32 s
+   * - ``linearity_tt`` inside that run
+     - the same
+     - 4 min 43 s
+
+Inside that ``.ci/run`` signoff reported 77 s for DRC, 113 s for LVS,
+125 s for extraction, 1,381 s for the specification rows and 617 s for
+the eight faults, against 303 s for seven at commit b3f316f. The W-cut
+fault was caught by ``dnl_typical`` at 0.7499 LSB. The run ended with
+``SIGNOFF FAIL`` for one reason only, a pending row for ``endpoint_fit``
+under which nothing failed any more, and the row was removed at commit
+704c0d5. ``dnl_typical`` read 0.0014 LSB, ``inl_typical`` 0.0035 LSB and
+``endpoint_fit`` 1.5e-14 LSB.
+
+13.3 Projection
+---------------
+
+In CPU minutes the whole linearity bench is 30 samples of about 3.5
+minutes, three corners of about 3.5 minutes and ff and fs of about half
+an hour each, some 180 CPU minutes, and the W-cut fault on
+``dnl_nominal`` adds an extraction and the same five corners, some 80
+more. On 2 cores that is about 130 minutes on top of the 34.5 minutes
+that CI takes today, so the corners and the samples cannot run in CI.
+The first lever of the plan's time budget is already taken, and the
+second applies to transients only. The third, a VDD grid whose extracted
+network is smaller, can make a point at most 7.6 times faster (section
+13.1), which would bring the 35 sweeps to about 25 minutes on 2 cores
+only once ff and fs no longer fall back to gmin stepping. The fourth
+does not apply, because every cell that the bench simulates is needed.
+CI therefore runs the bench once at tt with the W-cut fault on it, and
+``signoff/dac10_full.toml`` (``make signoff-full``) judges the locked
+linearity rows. The carry bench of the next step meets the same limit,
+so the third lever is to be drawn and measured before it is placed.

@@ -579,8 +579,10 @@ got only the requirements, the timing and the proposed configuration.
 The first look judged a split in which a second configuration took the
 name ``dac10``. The second judged the split as built here, in which
 ``signoff/dac10_full.toml`` has a name of its own. LP-1 to LP-9 come
-from the second look and LP-10 and LP-11 from the first. Each finding
-is listed with its failing case, severity, fix and covering test or run.
+from the second look, LP-10 and LP-11 from the first, and LP-12 and LP-13
+from the timing runs of the bench (CI time budget, section 13). Each
+finding is listed with its failing case, severity, fix and covering test
+or run.
 
 .. list-table::
    :header-rows: 1
@@ -686,3 +688,23 @@ is listed with its failing case, severity, fix and covering test or run.
        5 min 2 s, because the switching points dominate (13 iterations
        a point either way), so the tool's setting costs no time here.
      - CI time budget, section 13.
+   * - LP-12
+     - On the extraction of one clean clone at tt, Newton stalled at the
+       switching points and fell back to gmin stepping, 453.6 s for 9
+       points against 23.3 s, and the nominal figures of every run
+       carried about 0.01 LSB of solver error.
+     - high
+     - The deck sets pivrel to 0.01. The 9 points then took 117 Newton
+       iterations on both extractions that were tried, and the worst
+       nominal |DNL| fell to 0.0011 to 0.0014 LSB at tt, ss and sf.
+     - ``linearity_tt`` in CI, ``test_committed_deck_is_generated``.
+   * - LP-13
+     - At ff and fs most points still fall back to gmin stepping, so a
+       run takes about half an hour against 3 to 4 minutes at the other
+       corners. A shunt of 1e11 ohm from every node cured it at ff but
+       pulled VBP through its 2 Mohm resistor and raised every branch
+       13 %, so the node that stalls was not found.
+     - medium
+     - No fix in this step. The full configuration gives the bench 90
+       minutes a run, and the corners are judged there.
+     - ``dnl_nominal`` and ``inl_nominal`` in the full run.
