@@ -951,7 +951,13 @@ fault was caught by ``dnl_typical`` at 0.7499 LSB. The run ended with
 ``SIGNOFF FAIL`` for one reason only, a pending row for ``endpoint_fit``
 under which nothing failed any more, and the row was removed at commit
 704c0d5. ``dnl_typical`` read 0.0014 LSB, ``inl_typical`` 0.0035 LSB and
-``endpoint_fit`` 1.5e-14 LSB.
+``endpoint_fit`` 1.5e-14 LSB. ``.ci/run`` at commit a58a709, on a clean
+clone pinned to cores 0 and 1 in the same way, returned exit status 0
+after 31 min 4 s (``make test`` 1,864 s) with ``SIGNOFF OPEN`` and 8 of
+8 faults caught, while the full configuration ran on the other six
+cores. In ``signoff run signoff/dac10_full.toml -j 6`` at commit
+704c0d5 on six cores the specification rows took 4,476 s, with every
+linearity row met.
 
 13.3 Projection
 ---------------
