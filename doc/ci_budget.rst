@@ -963,10 +963,10 @@ linearity row met.
 ---------------
 
 In CPU minutes the whole linearity bench is 30 samples of about 3.5
-minutes, three corners of about 3.5 minutes and ff and fs of about half
-an hour each, some 180 CPU minutes, and the W-cut fault on
-``dnl_nominal`` adds an extraction and the same five corners, some 80
-more. On 2 cores that is about 130 minutes on top of the 34.5 minutes
+minutes, three corners of about 3.5 minutes and ff and fs of about 40
+minutes each, some 195 CPU minutes, and the W-cut fault on
+``dnl_nominal`` adds an extraction and the same five corners, some 90
+more. On 2 cores that is about 140 minutes on top of the 34.5 minutes
 that CI takes today, so the corners and the samples cannot run in CI.
 The first lever of the plan's time budget is already taken, and the
 second applies to transients only. The third, a VDD grid whose extracted

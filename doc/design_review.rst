@@ -700,7 +700,7 @@ or run.
      - ``linearity_tt`` in CI, ``test_committed_deck_is_generated``.
    * - LP-13
      - At ff and fs most points still fall back to gmin stepping, so a
-       run takes about half an hour against 3 to 4 minutes at the other
+       run takes about 40 minutes against 3 to 4 minutes at the other
        corners. A shunt of 1e11 ohm from every node cured it at ff but
        pulled VBP through its 2 Mohm resistor and raised every branch
        13 %, so the node that stalls was not found.

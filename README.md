@@ -21,7 +21,7 @@ Both main commands do their own set-up on a fresh machine: they make the Python 
 | `make mc N=40`, `make mc N=500` | the linearity bench on the extracted dac10 at every corner and at N mismatch samples at tt, with the yield of the dnl_yield and inl_yield rows and their intervals, `doc/linearity.rst` | 78 min on 6 cores at N=40 (ff and fs take about 40 min each), about 3.5 h on 8 cores at N=500 |
 | `make signoff-full` | the whole sign-off with the linearity bench at every corner and on the 30 samples of the yield rows, and the W-cut fault on dnl_nominal (`signoff/dac10_full.toml`) | about 2 h on 6 cores (its specification rows took 75 min at commit 704c0d5) |
 
-`make dac10` ends with `SIGNOFF PARTIAL`, because it runs DRC, LVS and extraction only. `make test` ends with the verdict of the whole run. `SIGNOFF PASS` means that every check passed and is the only verdict that signs the design off. `SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`, so the design is not signed off yet. `SIGNOFF FAIL` means that a check failed that is not on that list. The list also names every row, cell, bench and fault of the plan that is not built yet: today the carry, fft and glitch benches, `make mc N=500`, and the whole of phase 2 (bandgap, bias mirror, decoder and latches). CI runs the linearity bench at tt only, as the bench `linearity_tt` with own rows at the locked bars, because one sweep of the extracted dac10 takes 3 to 4 minutes at tt and about half an hour at ff and fs. The corner rows dnl_nominal and inl_nominal and the yield rows dnl_yield and inl_yield are judged by `make signoff-full`, and in CI they stand on the list with the figures of its last run. The design is not released while they do.
+`make dac10` ends with `SIGNOFF PARTIAL`, because it runs DRC, LVS and extraction only. `make test` ends with the verdict of the whole run. `SIGNOFF PASS` means that every check passed and is the only verdict that signs the design off. `SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`, so the design is not signed off yet. `SIGNOFF FAIL` means that a check failed that is not on that list. The list also names every row, cell, bench and fault of the plan that is not built yet: today the carry, fft and glitch benches, `make mc N=500`, and the whole of phase 2 (bandgap, bias mirror, decoder and latches). CI runs the linearity bench at tt only, as the bench `linearity_tt` with own rows at the locked bars, because one sweep of the extracted dac10 takes 3 to 4 minutes at tt and about 40 min at ff and fs. The corner rows dnl_nominal and inl_nominal and the yield rows dnl_yield and inl_yield are judged by `make signoff-full`, and in CI they stand on the list with the figures of its last run. The design is not released while they do.
 
 To use the library from another folder, install it into a Python that has klayout, for example the project's own: `build/venv/bin/python -m pip install -e .` from the project's root, after which `import transistorgrid` works anywhere with that Python.
 
