@@ -504,6 +504,11 @@ def write_report(context):
             ["SWN0 to SWN66", "input", "met3, lower edge", "gate of the switch to IOUTN"]]
     out += table(["Port", "Direction", "Pin", "Description"], rows, [18, 12, 20, 50], "dac10 ports")
     out += paragraph("Branches 0 to 62 are the thermometer branches and 63 to 66 the bits 0 to 3.")
+    out += paragraph(
+        "SWPk and SWNk must never be high together, at reset, in standby or during a "
+        "transition. With both switches of a branch off, its branch net rises towards VDD, and "
+        "on the next code the array pulls VBP through its gate-drain capacitance, so full scale "
+        "reads far too high until VBP has settled through its filter.")
 
     # floorplan
     region_w, region_h = plan["region"]

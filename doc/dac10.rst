@@ -66,6 +66,12 @@ pin on metal in the top cell, at the cell edge.
 Branches 0 to 62 are the thermometer branches and 63 to 66 the bits 0 to
 3.
 
+SWPk and SWNk must never be high together, at reset, in standby or
+during a transition. With both switches of a branch off, its branch net
+rises towards VDD, and on the next code the array pulls VBP through its
+gate-drain capacitance, so full scale reads far too high until VBP has
+settled through its filter.
+
 2. Floorplan
 ============
 

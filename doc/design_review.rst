@@ -304,6 +304,12 @@ the plan step that builds it is named, and the part stands in
      - Both reports and the dac10 datasheet were rebuilt after it.
      - ``make bias-report``, ``make branch-report`` and ``make
        dac10-report``.
+   * - DS-1
+     - Every SWPk and SWNk high, then a code: full scale reads far too
+       high until VBP settles.
+     - major
+     - Datasheet start, section 1: SWPk and SWNk never high together.
+     - No bench; a rule of use.
 
 2. Off-gate run
 ===============
